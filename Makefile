@@ -1,0 +1,31 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := vco_core_h vco_core_l split mixer ifbuf bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/lorband.toml
+
+.PHONY: all netlist sweep test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs its user folder, and several runs in one second need the memory undo
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+
+# nine-point sweep at typical, with its table
+sweep: netlist
+	signoff sim $(CONFIG) sweep --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+GATES = []
+
+STRESS_DEVICES = {}
