@@ -1,9 +1,10 @@
+PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := vco_core_h vco_core_l split mixer ifbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/lorband.toml
 
-.PHONY: all netlist sweep test signoff clean
+.PHONY: all netlist sweep disturb test signoff clean
 
 all: netlist
 
@@ -20,6 +21,10 @@ build/netlist/%.spice: cells/%.sch
 # nine-point sweep at typical, with its table
 sweep: netlist
 	signoff sim $(CONFIG) sweep --corner tt
+
+# vco_h running while en_l rises
+disturb: netlist
+	signoff sim $(CONFIG) disturb --corner tt
 
 test:
 	python3 -m pytest -q tests

@@ -25,12 +25,18 @@ ikick_l xdut.tank_l_n xdut.tank_l_p pulse(0 4m 50p 20p 20p 80p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) v(if_p) v(if_n)
+set probes = ( v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) v(if_p) v(if_n)
++ v(xdut.xvcoh.xcore.gate_p) v(xdut.xvcoh.xcore.gate_n) v(xdut.vbias_h) v(xdut.xvcol.xcore.gate_p)
++ v(xdut.xvcol.xcore.gate_n) v(xdut.vbias_l) v(xdut.xvcoh.xcore.src) v(xdut.xvcoh.xcore.sd)
++ v(xdut.xvcol.xcore.src) v(xdut.xvcol.xcore.sd) v(xdut.xmixer.drain_p) v(xdut.xmixer.drain_n)
++ v(xdut.xmixer.source_p) v(xdut.xmixer.source_n) v(xdut.xmixer.gate_p) v(xdut.xmixer.gate_n)
++ v(xdut.xmixer.tail) )
+save $probes
 foreach vt 0.30 0.45 0.60 0.75 0.90 1.05 1.20 1.35 1.50
   alterparam vt = $vt
   reset
   tran 2p 25n 10n 2p
-  wrdata point_$vt v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) v(if_p) v(if_n)
+  wrdata point_$vt $probes
   destroy all
 end
 .endc

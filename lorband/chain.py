@@ -5,7 +5,9 @@ from .sweep import measure_point
 
 def measure_run(folder):
     point = measure_point(m.read_wrdata(folder / "chain"))
+    reference = measure_point(m.read_wrdata(folder / "reference"))
     figure("if_ghz", point["f_if"] / 1e9)
+    figure("if_error_mhz", (point["f_if"] - reference["f_if"]) / 1e6)
     figure("fh_ghz", point["f_h"] / 1e9)
     figure("fl_ghz", point["f_l"] / 1e9)
     figure("if_swing_mvppd", point["swing"] * 1e3)

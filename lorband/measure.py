@@ -205,6 +205,21 @@ def settle_time(t, x, t_start, tolerance=0.1, average=1e-9):
     return float(max(0.0, last - t_start))
 
 
+def band_entry(t, x, t_start, band, hold=0.2):
+    """Time from t_start after which x stays within band of its final value.
+
+    The record must end with at least hold (a share of its length after t_start) inside the band,
+    so that a value still moving at the end is never taken as settled."""
+    final = float(x[-1])
+    outside = np.nonzero(np.abs(x - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = t[outside[-1]]
+    if t[-1] - last < hold * (t[-1] - t_start):
+        raise MeasurementError(f"still outside {band:g} of its final value {t[-1] - last:.3g} s before the end")
+    return float(max(0.0, last - t_start))
+
+
 def stress(waves, devices, ground=("0", "vss")):
     """Largest voltage across any two terminals of any listed device, over the record."""
     if not devices:

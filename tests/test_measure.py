@@ -147,3 +147,17 @@ def test_cycle_mean_over_whole_cycles():
     t = np.arange(0, 10e-9, STEP)
     reference = tone(t, 2.5e9)
     assert m.cycle_mean(t, 0.7 + tone(t, 2.5e9, 0.3), reference) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_band_entry_of_an_exponential():
+    t = np.arange(0, 30e-6, 2e-9)
+    x = np.where(t < 1e-6, 0.0, 1.2 * (1 - np.exp(-(t - 1e-6) / 2e-6)))
+    entry = m.band_entry(t, x, 1e-6, 2e-3, hold=0.05)
+    # the band is judged against the last sample, which is itself 2e-7 short of 1.2 V
+    assert entry == pytest.approx(2e-6 * math.log(1.2 / 2e-3), rel=0.02)
+
+
+def test_band_entry_refuses_a_value_still_moving():
+    t = np.arange(0, 10e-6, 2e-9)
+    with pytest.raises(m.MeasurementError):
+        m.band_entry(t, t / 10e-6, 0.0, 2e-3)

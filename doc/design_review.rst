@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, and fixed as each finding says. A second reading of the plan and the specification later found three more cases (R1 to R3). Each finding keeps here the test or run that covers it. A run named with a corner was run at that corner and read. "Not covered yet" means that no test or run exists in the project for it now.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - F1
+     - blocks rows
+     - The f_H + f_L line at 4.53 GHz, at -12 to -22 dBc and with a slope two to three times the IF's, makes zero crossings at the buffer output read 0.35 to 0.6 GHz when the IF is 0.27 GHz.
+     - f_IF is f_H - f_L from the tank crossings. Lines at the output are least-squares fits at known frequencies. A third real pole, and the IF at 0.30 V kept at or above 0.20 GHz.
+     - Unit test ``test_f1_case_lines_at_known_frequencies`` (a 0.35 GHz IF with a -12 dBc line at 4.53 GHz and a -20 dBc line at 2.44 GHz gives f_IF within 1 MHz and each amplitude within 2 %, and shows that the output's own crossings read wrong). The sweep prints extra_edges at all nine points, 0 at tt.
+   * - F2
+     - blocks rows
+     - Bank taps from a ladder on vdd track neither the varactor threshold nor the supply, so the steep points leave the range at ss_cold and ff_hot.
+     - Each tap is a diode-connected replica of the varactor unit on a divider of vref.
+     - Bench ``taps`` (.op) prints tap_minus_vth_h_mv and tap_minus_vth_l_mv. At tt, ss_cold and ff_hot they spread by 8.4 and 9.3 mV (goal 20 mV), before the replica current was raised tenfold. The sweep at ss_cold and ff_hot prints if_low, if_high and kvco_ratio.
+   * - F3
+     - costs margin
+     - Two poles at 1.8 GHz leave the sideband near -13 dBc at ff_hot and lose 6 to 7 dB of top IF at ss_cold.
+     - Three real poles near 1.2 to 1.4 GHz, sideband at most -25 dBc, buffer gain at least 4.
+     - Bench ``poles`` (.ac fit) prints pole1_ghz, pole2_ghz, pole3_ghz and buffer_gain at the three corners. A two-section passive ladder cannot put both of its poles inside 1.2 to 1.4 GHz: they sit at 0.87 and 1.49 GHz at tt, whose geometric mean is 1.19 GHz. The sweep prints sideband_dbc and if_swing_mvppd at every corner.
+   * - F4
+     - risks a row
+     - f_H feedthrough with mismatch was checked at tt only, and a small RF drive fails at ff_hot.
+     - Eight mismatch samples at every corner. RF drive at least 100 mV, RF gate area at least 6 um^2.
+     - The sweep with eight samples at tt, ss_cold and ff_hot (locked row fh_feedthrough). RF devices are 48/0.15 (7.2 um^2), driven at 108 to 162 mV.
+   * - F5
+     - risks every row
+     - The CI run needed at least 210 CPU-min.
+     - Short sweep points from their own start state, short benches for faults.
+     - CPU per run is recorded in the README (sweep 2.4 CPU-min a run at tt).
+   * - F6
+     - risks rows
+     - Start-up at one tuning point misses each VCO's slow end, and a switch under the tail source kicks the mirror gate line.
+     - Start-up at vtune 0.30 and 1.50 V, the enable switch above the tail source with a grounding device, a reference branch per block.
+     - Bench ``startup`` prints vco_h_ns and vco_l_ns (worse of both ends) and tail_settle_ns. The make target ``disturb`` runs VCO_H while en_l rises and prints fh_shift_mhz and amplitude_step_pct.
+   * - F7
+     - risks the stress budget
+     - Swing grows with f^2 at fixed coil R, so stress measured at 0.90 V alone misses the ends.
+     - Tanks sized at their top frequency, stress at all nine points.
+     - The sweep prints stress_max_v over all nine points at every corner (goal 1.95 V). The cross pairs' and the quad's bodies sit on their own sources, because drain to a grounded body reached 2.33 V at tt.
+   * - F8
+     - risks a row
+     - A large-L, large-C loop break leaves the op-amp unloaded and reads the margin high.
+     - Two-injection loop gain at the op-amp output with VCO_L's bank in place, nulling resistor.
+     - Bench ``stability`` prints phase_margin_deg and pm_step_deg (from the closed-loop step) and their difference pm_difference_deg, held to 3 degrees by a goal. At tt they are 65.7 and 63.8 degrees.
+   * - F9
+     - costs margin
+     - The varactor gate network settles in tens to hundreds of ns, so a point measured early reads 10 to 30 MHz off.
+     - Each point starts near steady amplitude, and the drift across the window is reported.
+     - The gate network's time constant is 2.7 and 3.1 ns. The sweep prints drift_mhz (goal 2 MHz) and gate_offset_mv (goal 2 mV).
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - what was done
+     - test or run
+   * - R1
+     - The drift over a 15 ns window can pass while the varactor gates are still far from their settled charge, so the IF and K_VCO rows read wrong.
+     - In steady state each gate's mean voltage equals its tap. The sweep prints the largest difference between them over whole cycles, for both banks at every point.
+     - Goal sweep.gate_offset_mv at most 2 mV, and the unit test ``test_unsettled_gate_is_reported``.
+   * - R2
+     - The controller can raise ready while the varactor gates are still charging.
+     - The case holds, and worse than the reading said: the taps charge about 20 pF of gate network, and took about 10 us with the first bias cell. The replica current was raised tenfold, and the datasheet states the minimum waits from en_bias to the VCO enables and from en_if to ready. The controller is not built yet, and its entry in signoff/pending carries the rule.
+     - Bench ``settle`` prints tap_settle_us (goal at most the stated wait). The chain bench starts from the settled bias, enables the VCOs and the IF path, and the goal chain_if_error_mhz holds its IF within 5 MHz of the sweep's value at 0.90 V.
+   * - R3
+     - The splitter's input resistor draws (vtune - vref)/R_in from the loop filter, which no port table or bench shows.
+     - R_in is stated in the port table with the vtune current range, with the rule that the loop filter must have a low-impedance output.
+     - The PLL bench is not built yet. Its entry in signoff/pending carries the rule that R_in to vref is one of its loads.
