@@ -4,7 +4,7 @@ CELLS := vco_core_h vco_core_l split mixer ifbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/lorband.toml
 
-.PHONY: all netlist sweep disturb test signoff clean
+.PHONY: all netlist sweep disturb test signoff plots clean
 
 all: netlist
 
@@ -31,6 +31,10 @@ test:
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# from the waveforms of the last signoff run
+plots:
+	PYTHONPATH=. python3 doc/plot_tuning.py doc/tuning.png
 
 clean:
 	rm -rf build

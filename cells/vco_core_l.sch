@@ -102,6 +102,10 @@ C {lab_pin.sym} 600 -570 0 0 {name=l63 lab=vss}
 C {capa.sym} 500 200 0 0 {name=C8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 500 170 0 0 {name=l64 lab=src}
 C {lab_pin.sym} 500 230 0 0 {name=l65 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=C9 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 370 0 0 {name=l90 lab=ib}
+C {lab_pin.sym} -400 430 0 0 {name=l91 lab=vss}
+T {ib line decoupling, about seven times the tail's gate capacitance, so the enable kick stays inside 10 % of the tail current} -560 470 0 0 0.2 0.2 {}
 C {iopin.sym} -1200 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1200 -780 0 0 {name=p2 lab=vss}
 C {iopin.sym} -1200 -760 0 0 {name=p3 lab=ib}

@@ -29,7 +29,7 @@ Findings of the first review
      - costs margin
      - Two poles at 1.8 GHz leave the sideband near -13 dBc at ff_hot and lose 6 to 7 dB of top IF at ss_cold.
      - Three real poles near 1.2 to 1.4 GHz, sideband at most -25 dBc, buffer gain at least 4.
-     - Bench ``poles`` (.ac fit) prints pole1_ghz, pole2_ghz, pole3_ghz and buffer_gain at the three corners. A two-section passive ladder cannot put both of its poles inside 1.2 to 1.4 GHz: they sit at 0.87 and 1.49 GHz at tt, whose geometric mean is 1.19 GHz. The sweep prints sideband_dbc and if_swing_mvppd at every corner.
+     - Bench ``poles`` (.ac fit) prints pole1_ghz, pole2_ghz, pole3_ghz and buffer_gain at the three corners. A two-section passive ladder cannot put both of its poles inside 1.2 to 1.4 GHz: they sit at 0.87 and 1.49 GHz at tt, whose geometric mean is 1.19 GHz, 1.21 and 1.21 GHz at ss_cold and 0.79 and 2.57 GHz at ff_hot, with the buffer pole at 1.26, 1.05 and 1.50 GHz. The sweep prints sideband_dbc and if_swing_mvppd at every corner.
    * - F4
      - risks a row
      - f_H feedthrough with mismatch was checked at tt only, and a small RF drive fails at ff_hot.
@@ -39,12 +39,12 @@ Findings of the first review
      - risks every row
      - The CI run needed at least 210 CPU-min.
      - Short sweep points from their own start state, short benches for faults.
-     - CPU per run is recorded in the README (sweep 2.4 CPU-min a run at tt).
+     - CPU per run of every bench is timed and recorded in the README. A sweep run takes 2.8 CPU-min at tt, and the whole sign-off run about 85 CPU-min.
    * - F6
      - risks rows
      - Start-up at one tuning point misses each VCO's slow end, and a switch under the tail source kicks the mirror gate line.
      - Start-up at vtune 0.30 and 1.50 V, the enable switch above the tail source with a grounding device, a reference branch per block.
-     - Bench ``startup`` prints vco_h_ns and vco_l_ns (worse of both ends) and tail_settle_ns. The make target ``disturb`` runs VCO_H while en_l rises and prints fh_shift_mhz and amplitude_step_pct.
+     - Bench ``startup`` prints vco_h_ns and vco_l_ns (worse of both ends) and tail_settle_ns, held to 5 ns at every corner by a row of the project's own. The make target ``disturb`` runs VCO_H while en_l rises and prints fh_shift_mhz and amplitude_step_pct: 0.19 MHz and 0.07 % at tt, before the ib line decoupling was added.
    * - F7
      - risks the stress budget
      - Swing grows with f^2 at fixed coil R, so stress measured at 0.90 V alone misses the ends.

@@ -21,6 +21,9 @@ Replica current into the divider
 Enable kick on the tail mirror
    Even with the tail drain grounded while disabled, the tail's return to saturation kicked the mirror gate line up by 67 mV. With L = 0.5 um units the line took 15 ns to recover, and the amplitude overshot by 44 %. Units of L = 0.25 um recover in about 5 ns, and extra units restore the current.
 
+Tail current after enable
+   With L = 0.25 um units the tail current still took 5.3 to 5.7 ns to come within 10 % of its final value, against the 5 ns goal, because the enable kick moved the mirror gate line by tens of millivolts and a single 20 uA diode restores it. A 3.2 pF MIM on the line, about seven times the tail's gate capacitance, keeps the kick inside the band, and the tails settle in 0.4 to 0.7 ns at every corner. The line then takes about 100 ns to charge after en_bias, well inside the wait for the taps.
+
 Cross pair drain to body
    With the cross pairs' bodies on vss, drain to body reached vdd plus the swing, 2.33 V at tt, against the 1.95 V stress goal. The pairs' bodies now sit on their common source in an isolated p-well, and the sweep's stress figure at tt fell to 1.72 V.
 

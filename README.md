@@ -17,7 +17,7 @@ The IF is f_H − f_L, and the equivalent gain is K_E(vtune) = K_H(vtune) + K_L(
 
 The whole circuit is built at transistor level as first-cut schematics and works at every locked corner. Nothing is drawn yet. The model, the controller, the layout and the planted faults are not built yet; signoff/pending lists them with every row not met.
 
-Figures below are from `signoff run signoff/lorband.toml` on the schematic netlists with estimated wire loads (nothing is extracted yet), at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). A dash marks a row that the specification judges at one corner only.
+Figures below are from `signoff run signoff/lorband.toml` on the schematic netlists with estimated wire loads (nothing is extracted yet), at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). A dash marks a row that the specification judges at one corner only. The power and the poles at ss_cold and ff_hot come from `signoff sim` of the same benches at those corners.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -32,7 +32,7 @@ Figures below are from `signoff run signoff/lorband.toml` on the schematic netli
 | f_L at 1.50 and 0.30 V (GHz) | sweep | 1.90 and 2.15 covered | 1.827 to 2.187 | - | - |
 | IF swing at 0.90 V from enable (mVppd) | chain | at least 300 | 1049 | 1172 | 852 |
 | start-up to 90 %, VCO_H and VCO_L (ns) | startup | at most 20 | - | 3.1 and 5.1 | - |
-| power (mW) | power | at most 40 | 22.8 | - | - |
+| power (mW) | power | at most 40 at tt | 22.8 | 20.2 | 25.3 |
 | splitter phase margin (deg) | stability | at least 45 | 65.7 | 69.1 | 62.6 |
 
 Rows of the project's own, from the same run:
@@ -48,7 +48,8 @@ Rows of the project's own, from the same run:
 | tap minus replica threshold, VCO_H and VCO_L (mV) | taps | 20 mV windows | 453 and 346 | 450 and 341 | 458 and 351 |
 | loop-gain margin against the step's margin (deg) | stability | at most 3 | 1.9 | 2.9 | 1.2 |
 | tail current within 10 % after enable (ns) | startup | at most 5 | 5.69 | 5.30 | 5.69 |
-| ladder poles and buffer pole (GHz) | poles | 1.2 to 1.4 | 0.87, 1.49, 1.26 | - | - |
+| ladder poles and buffer pole (GHz) | poles | 1.2 to 1.4 at tt | 0.87, 1.49, 1.26 | 1.21, 1.21, 1.05 | 0.79, 2.57, 1.50 |
+| buffer gain at low frequency | poles | at least 4 | 6.2 | 7.3 | 5.4 |
 
 The tail settling and the two ladder poles are missed and stand in signoff/pending. At tt the nine-point sweep gives:
 
@@ -63,6 +64,10 @@ The tail settling and the two ladder poles are missed and stand in signoff/pendi
 | 1.20 | 3.0904 | 2.0306 | 1.0598 | 793 | 767 | -32.0 |
 | 1.35 | 3.0995 | 1.9207 | 1.1787 | 641 | 646 | -30.0 |
 | 1.50 | 3.1018 | 1.8269 | 1.2749 |  | 571 | -28.3 |
+
+![IF and K_E against vtune at the three corners](doc/tuning.png)
+
+doc/tuning.png is drawn by doc/plot_tuning.py (`make plots`) from the sweep waveforms of the same signoff run.
 
 ## Getting started
 
@@ -126,6 +131,20 @@ Every bench is a plain ngspice deck in benches/ that drives vtune through 100 oh
 | taps | operating point of the bias cell | tap minus the replica threshold at its steep point |
 | poles | .ac of the mixer load, ladder and buffer from a test current at the quad drains | the three real poles, buffer gain |
 | disturb | VCO_H running while en_l rises (make target) | f_H shift and amplitude step |
+
+CPU time per run, timed once at tt with `signoff sim` (user and system time, with signoff's own start-up of about 2 s):
+
+| bench | CPU per run (s) | runs in `signoff run` |
+| --- | --- | --- |
+| sweep | 167 | 27 (three corners, each nominal and eight mismatch samples) |
+| chain | 73 | 3 |
+| startup | 77 | 3 |
+| settle | 20 | 3 |
+| power | 14 | 3 |
+| stability | 8 | 3 |
+| taps, poles | 3 each | 3 each |
+
+The whole run is about 85 CPU-min, 12 minutes on 8 cores.
 
 Frequencies are interpolated zero crossings of the differential tank voltages over whole cycles, so f_IF is f_H − f_L from the tanks. The IF, sideband, feedthrough and spur lines at the buffer output are least-squares fits at those known frequencies. The IF swing is twice the fitted IF amplitude at the divider gates. The spur is the 2·f_L − f_H line, reported at the points where the window resolves it from the other lines. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device over the record.
 
