@@ -24,7 +24,7 @@ Findings of the first review
      - blocks rows
      - Bank taps from a ladder on vdd track neither the varactor threshold nor the supply, so the steep points leave the range at ss_cold and ff_hot.
      - Each tap is a diode-connected replica of the varactor unit on a divider of vref.
-     - Bench ``taps`` (.op) prints tap_minus_vth_h_mv and tap_minus_vth_l_mv. At tt, ss_cold and ff_hot they spread by 8.4 and 9.3 mV (goal 20 mV), before the replica current was raised tenfold. The sweep at ss_cold and ff_hot prints if_low, if_high and kvco_ratio.
+     - Bench ``taps`` (.op) prints tap_minus_vth_h_mv and tap_minus_vth_l_mv. At tt, ss_cold and ff_hot they spread by 8.4 and 9.3 mV (goal 20 mV), held by two rows of the project's own with 20 mV windows. The sweep at ss_cold and ff_hot prints if_low, if_high and kvco_ratio.
    * - F3
      - costs margin
      - Two poles at 1.8 GHz leave the sideband near -13 dBc at ff_hot and lose 6 to 7 dB of top IF at ss_cold.
@@ -44,22 +44,22 @@ Findings of the first review
      - risks rows
      - Start-up at one tuning point misses each VCO's slow end, and a switch under the tail source kicks the mirror gate line.
      - Start-up at vtune 0.30 and 1.50 V, the enable switch above the tail source with a grounding device, a reference branch per block.
-     - Bench ``startup`` prints vco_h_ns and vco_l_ns (worse of both ends) and tail_settle_ns, held to 5 ns at every corner by a row of the project's own. The make target ``disturb`` runs VCO_H while en_l rises and prints fh_shift_mhz and amplitude_step_pct: 0.19 MHz and 0.07 % at tt, before the ib line decoupling was added.
+     - Bench ``startup`` prints vco_h_ns and vco_l_ns (worse of both ends) and tail_settle_ns, held to 5 ns at every corner by a row of the project's own. The make target ``disturb`` runs VCO_H while en_l rises and prints fh_shift_mhz and amplitude_step_pct: 0.24 MHz and 0.10 % at tt.
    * - F7
      - risks the stress budget
      - Swing grows with f^2 at fixed coil R, so stress measured at 0.90 V alone misses the ends.
      - Tanks sized at their top frequency, stress at all nine points.
-     - The sweep prints stress_max_v over all nine points at every corner (goal 1.95 V). The cross pairs' and the quad's bodies sit on their own sources, because drain to a grounded body reached 2.33 V at tt.
+     - The sweep prints stress_max_v over all nine points at every corner, held to 1.95 V by a row of the project's own (1.77 V worst). The cross pairs' and the quad's bodies sit on their own sources, because drain to a grounded body reached 2.33 V at tt.
    * - F8
      - risks a row
      - A large-L, large-C loop break leaves the op-amp unloaded and reads the margin high.
      - Two-injection loop gain at the op-amp output with VCO_L's bank in place, nulling resistor.
-     - Bench ``stability`` prints phase_margin_deg and pm_step_deg (from the closed-loop step) and their difference pm_difference_deg, held to 3 degrees by a goal. At tt they are 65.7 and 63.8 degrees.
+     - Bench ``stability`` prints phase_margin_deg and pm_step_deg (from the closed-loop step) and their difference pm_difference_deg, held to 3 degrees by a row of the project's own. At tt they are 65.7 and 63.8 degrees, and the difference is 2.9 degrees worst, at ss_cold.
    * - F9
      - costs margin
      - The varactor gate network settles in tens to hundreds of ns, so a point measured early reads 10 to 30 MHz off.
      - Each point starts near steady amplitude, and the drift across the window is reported.
-     - The gate network's time constant is 2.7 and 3.1 ns. The sweep prints drift_mhz (goal 2 MHz) and gate_offset_mv (goal 2 mV).
+     - The gate network's time constant is 2.7 and 3.1 ns. The sweep prints drift_mhz and gate_offset_mv, held to 2 MHz and 2 mV by rows of the project's own.
 
 Cases of the second reading
 ---------------------------
@@ -75,11 +75,11 @@ Cases of the second reading
    * - R1
      - The drift over a 15 ns window can pass while the varactor gates are still far from their settled charge, so the IF and K_VCO rows read wrong.
      - In steady state each gate's mean voltage equals its tap. The sweep prints the largest difference between them over whole cycles, for both banks at every point.
-     - Goal sweep.gate_offset_mv at most 2 mV, and the unit test ``test_unsettled_gate_is_reported``.
+     - Row gate_offset (sweep.gate_offset_mv at most 2 mV, 0.03 mV worst), and the unit test ``test_unsettled_gate_is_reported``.
    * - R2
      - The controller can raise ready while the varactor gates are still charging.
-     - The case holds, and worse than the reading said: the taps charge about 20 pF of gate network, and took about 10 us with the first bias cell. The replica current was raised tenfold, and the datasheet states the minimum waits from en_bias to the VCO enables and from en_if to ready. The controller is not built yet, and its entry in signoff/pending carries the rule.
-     - Bench ``settle`` prints tap_settle_us (goal at most the stated wait). The chain bench starts from the settled bias, enables the VCOs and the IF path, and the goal chain_if_error_mhz holds its IF within 5 MHz of the sweep's value at 0.90 V.
+     - The case holds, and worse than the reading said: the taps charge about 20 pF of gate network from 2 uA replica feeds and settle in 14 to 20 us. A tenfold replica current halved that but spread the taps by 77 mV over corners, so it was not kept. The README states the minimum waits from en_bias to the VCO enables (25 us) and from en_if to ready (35 ns). The controller is not built yet, and its entry in signoff/pending carries the rule.
+     - Bench ``settle`` prints tap_settle_us, held to the stated wait by a row (19.3 us at ss_cold). The chain bench starts from the settled bias, enables the VCOs and the IF path, and the row chain_if_error holds its IF within 5 MHz of a settled reference point at 0.90 V that the same deck runs (1.3 MHz worst).
    * - R3
      - The splitter's input resistor draws (vtune - vref)/R_in from the loop filter, which no port table or bench shows.
      - R_in is stated in the port table with the vtune current range, with the rule that the loop filter must have a low-impedance output.

@@ -28,7 +28,7 @@ Cross pair drain to body
    With the cross pairs' bodies on vss, drain to body reached vdd plus the swing, 2.33 V at tt, against the 1.95 V stress goal. The pairs' bodies now sit on their common source in an isolated p-well, and the sweep's stress figure at tt fell to 1.72 V.
 
 Taps slow after en_bias
-   The chain bench read the IF 48 MHz high, with the taps at 0.37 V where they settle at 1.21 and 1.08 V. Each tap charges about 20 pF of gate network from zero at enable, and the 2 uA replica feed took about 10 us. The feeds, replicas and sinks were raised tenfold at the same current density, which keeps the corner tracking. The rest of the time is set by the divider's resistance times the gate network, so the taps still need 9.4 us at ss_cold (bench settle), and the VCO enables must wait for them.
+   The chain bench, started from en_bias, read the IF 48 MHz high, with the taps at 0.37 V where they settle at 1.21 and 1.08 V. Each tap charges about 20 pF of gate network from zero at enable from a 2 uA replica feed, and the last part of the approach is the divider's resistance times that network. The taps need 14 to 20 us to come within 2 mV (bench settle). Feeds, replicas and sinks raised tenfold at the same current density halved the time, but the mismatch between feed and sink currents then reached the divider and spread tap minus threshold by 77 mV over corners, so that change was reverted. The VCO enables must wait 25 us after en_bias, and the chain bench starts from a settled bias.
 
 Splitter
 --------

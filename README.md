@@ -17,21 +17,21 @@ The IF is f_H − f_L, and the equivalent gain is K_E(vtune) = K_H(vtune) + K_L(
 
 The whole circuit is built at transistor level as first-cut schematics and works at every locked corner. Nothing is drawn yet. The model, the controller, the layout and the planted faults are not built yet; signoff/pending lists them with every row not met.
 
-Figures below are from `signoff run signoff/lorband.toml` on the schematic netlists with estimated wire loads (nothing is extracted yet), at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). A dash marks a row that the specification judges at one corner only. The power and the poles at ss_cold and ff_hot come from `signoff sim` of the same benches at those corners.
+Figures below are from `signoff run signoff/lorband.toml`, as CI runs it, on the schematic netlists with estimated wire loads (nothing is extracted yet), at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). Where the specification judges a row at one corner, the other corners are printed when the bench runs there for another row, and a dash marks the rest.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | IF at vtune 0.30 V (GHz) | sweep | at most 0.35 | 0.230 | 0.235 | 0.225 |
-| IF at vtune 1.50 V (GHz) | sweep | at least 1.0 | 1.275 | 1.288 | 1.258 |
-| K_E largest over smallest step | sweep | 1 to 3 | 1.77 | 1.79 | 1.77 |
-| relative bandwidth of the IF (%) | sweep | at least 110 (stretch) | 138.8 | 138.3 | 139.3 |
-| IF swing at the divider gates, smallest point (mVppd) | sweep | at least 300 | 571 | 620 | 492 |
+| IF at vtune 1.50 V (GHz) | sweep | at least 1.0 | 1.277 | 1.291 | 1.260 |
+| K_E largest over smallest step | sweep | 1 to 3 | 1.75 | 1.78 | 1.76 |
+| relative bandwidth of the IF (%) | sweep | at least 110 (stretch) | 138.8 | 138.3 | 139.4 |
+| IF swing at the divider gates, smallest point (mVppd) | sweep | at least 300 | 568 | 617 | 491 |
 | f_H + f_L sideband, largest point (dBc) | sweep | at most -12 | -28.3 | -30.1 | -26.2 |
-| f_H feedthrough, worst of eight mismatch samples (dBc) | sweep | at most -20 | -41.1 | -35.9 | -36.2 |
-| f_H at 0.30 and 1.50 V (GHz) | sweep | 2.45 and 3.05 covered | 2.417 to 3.102 | - | - |
-| f_L at 1.50 and 0.30 V (GHz) | sweep | 1.90 and 2.15 covered | 1.827 to 2.187 | - | - |
-| IF swing at 0.90 V from enable (mVppd) | chain | at least 300 | 1049 | 1172 | 852 |
-| start-up to 90 %, VCO_H and VCO_L (ns) | startup | at most 20 | - | 3.1 and 5.1 | - |
+| f_H feedthrough, worst of eight mismatch samples (dBc) | sweep | at most -20 | -44.7 | -37.1 | -38.6 |
+| f_H at 0.30 and 1.50 V (GHz) | sweep | 2.45 and 3.05 covered | 2.419 to 3.105 | - | - |
+| f_L at 1.50 and 0.30 V (GHz) | sweep | 1.90 and 2.15 covered | 1.828 to 2.189 | - | - |
+| IF swing at 0.90 V from enable (mVppd) | chain | at least 300 | 1054 | 1175 | 857 |
+| start-up to 90 %, VCO_H and VCO_L (ns) | startup | at most 20 at ss_cold | 3.9 and 5.5 | 4.0 and 5.9 | 4.4 and 6.6 |
 | power (mW) | power | at most 40 at tt | 22.8 | 20.2 | 25.3 |
 | splitter phase margin (deg) | stability | at least 45 | 65.7 | 69.1 | 62.6 |
 
@@ -40,30 +40,31 @@ Rows of the project's own, from the same run:
 | row | bench | bound | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | extra edges at the divider gates | sweep | 0 | 0 | 0 | 0 |
-| IF drift across a point's window (MHz) | sweep | at most 2 | 1.18 | 0.85 | 1.38 |
-| varactor gate mean against its tap (mV) | sweep | at most 2 | 0.03 | 0.03 | 0.03 |
-| device stress over the nine points (V) | sweep | at most 1.95 | 1.72 | 1.78 | 1.64 |
-| IF error after enable against the settled IF (MHz) | chain | within 5 | 2.07 | 2.36 | 1.89 |
+| IF drift across a point's window (MHz) | sweep | at most 2 | 1.16 | 0.83 | 1.37 |
+| varactor gate mean against its tap (mV) | sweep | at most 2 | 0.02 | 0.03 | 0.02 |
+| device stress over the nine points (V) | sweep | at most 1.95 | 1.72 | 1.77 | 1.64 |
+| IF error after enable against the settled IF (MHz) | chain | within 5 | 0.95 | 1.29 | 0.94 |
 | taps settled within 2 mV after en_bias (us) | settle | at most 25 | 15.9 | 19.3 | 14.5 |
 | tap minus replica threshold, VCO_H and VCO_L (mV) | taps | 20 mV windows | 453 and 346 | 450 and 341 | 458 and 351 |
 | loop-gain margin against the step's margin (deg) | stability | at most 3 | 1.9 | 2.9 | 1.2 |
-| tail current within 10 % after enable (ns) | startup | at most 5 | 5.69 | 5.30 | 5.69 |
+| tail current within 10 % after enable (ns) | startup | at most 5 | 0.65 | 0.43 | 0.65 |
 | ladder poles and buffer pole (GHz) | poles | 1.2 to 1.4 at tt | 0.87, 1.49, 1.26 | 1.21, 1.21, 1.05 | 0.79, 2.57, 1.50 |
 | buffer gain at low frequency | poles | at least 4 | 6.2 | 7.3 | 5.4 |
+| power at every corner (mW) | power | at most 40 | 22.8 | 20.2 | 25.3 |
 
-The tail settling and the two ladder poles are missed and stand in signoff/pending. At tt the nine-point sweep gives:
+The two ladder poles are missed and stand in signoff/pending. At tt the nine-point sweep gives:
 
 | vtune (V) | f_H (GHz) | f_L (GHz) | IF (GHz) | K_E to the next point (MHz/V) | swing (mVppd) | sideband (dBc) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0.30 | 2.4171 | 2.1868 | 0.2303 | 759 | 1480 | -39.1 |
-| 0.45 | 2.5305 | 2.1864 | 0.3441 | 1098 | 1418 | -39.4 |
-| 0.60 | 2.6941 | 2.1852 | 0.5088 | 1133 | 1297 | -38.1 |
-| 0.75 | 2.8594 | 2.1806 | 0.6788 | 955 | 1162 | -36.4 |
-| 0.90 | 2.9854 | 2.1634 | 0.8220 | 805 | 1034 | -35.2 |
-| 1.05 | 3.0594 | 2.1166 | 0.9427 | 781 | 905 | -33.8 |
-| 1.20 | 3.0904 | 2.0306 | 1.0598 | 793 | 767 | -32.0 |
-| 1.35 | 3.0995 | 1.9207 | 1.1787 | 641 | 646 | -30.0 |
-| 1.50 | 3.1018 | 1.8269 | 1.2749 |  | 571 | -28.3 |
+| 0.30 | 2.4190 | 2.1885 | 0.2305 | 759 | 1478 | -39.2 |
+| 0.45 | 2.5325 | 2.1882 | 0.3444 | 1096 | 1416 | -39.3 |
+| 0.60 | 2.6958 | 2.1869 | 0.5088 | 1131 | 1295 | -38.1 |
+| 0.75 | 2.8608 | 2.1824 | 0.6784 | 957 | 1161 | -36.5 |
+| 0.90 | 2.9872 | 2.1652 | 0.8220 | 810 | 1032 | -35.3 |
+| 1.05 | 3.0618 | 2.1183 | 0.9435 | 783 | 904 | -33.8 |
+| 1.20 | 3.0932 | 2.0321 | 1.0610 | 794 | 766 | -32.1 |
+| 1.35 | 3.1023 | 1.9222 | 1.1801 | 645 | 644 | -30.0 |
+| 1.50 | 3.1047 | 1.8279 | 1.2768 |  | 568 | -28.3 |
 
 ![IF and K_E against vtune at the three corners](doc/tuning.png)
 
@@ -100,7 +101,7 @@ vtune drives the splitter's input resistor R_in (res_high_po, 100 kohm nominal) 
 | step | minimum wait | reason |
 | --- | --- | --- |
 | en_bias to en_h and en_l | 25 us | the bank taps charge about 20 pF of varactor gate network from 2 uA replica feeds; they are within 2 mV after 19.3 us at ss_cold (bench settle) |
-| en_h and en_l to en_if | none | the VCOs reach 90 % amplitude within 6 ns (bench startup) |
+| en_h and en_l to en_if | none | the VCOs reach 90 % amplitude within 7 ns at every corner (bench startup) |
 | en_if to a valid IF | 35 ns | the mixer and buffer tail mirrors charge their gate lines from 20 uA; the IF is within 5 MHz of its settled value 33 ns after en_if (bench chain) |
 
 ## Blocks
