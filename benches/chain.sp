@@ -4,10 +4,9 @@ lorband whole chain at mid tuning from the enable edges
 
 .param t_vco=2n t_if=12n edge=100p
 * settled=1 runs the reference: every enable high from the start, as a sweep point
-.param settled=0 kick={15u+settled*3.985m} t_kick={t_vco*(1-settled)+settled*50p}
+.param settled=0 kick_edge=15u kick_start=4m
+.param kick={settled*kick_start+(1-settled)*kick_edge} t_kick={settled*50p+(1-settled)*t_vco}
 vsupply vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd}
-vdivider vdd_div 0 {vdd}
 vtune vtune_src 0 0.9
 vref vref_src 0 0.9
 * en_bias has been high for longer than the taps' settling time, which the settle bench shows
@@ -16,7 +15,7 @@ ven_h en_h_in 0 pwl(0 {settled*vdd} {t_vco} {settled*vdd} {t_vco+edge} {vdd})
 ven_l en_l_in 0 pwl(0 {settled*vdd} {t_vco} {settled*vdd} {t_vco+edge} {vdd})
 ven_if en_if_in 0 pwl(0 {settled*vdd} {t_if} {settled*vdd} {t_if+edge} {vdd})
 
-xfixture vdd vdd_logic vdd_div vtune_src vref_src en_bias_in en_h_in en_l_in en_if_in
+xfixture vdd vtune_src vref_src en_bias_in en_h_in en_l_in en_if_in
 + vtune vref ibias en_bias en_h en_l en_if if_p if_n fixture
 xdut vdd 0 vtune vref ibias en_bias en_h en_l en_if if_p if_n lorband
 

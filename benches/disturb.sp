@@ -4,8 +4,6 @@ lorband VCO_H disturbance while en_l rises
 
 .param t_vco=15n edge=100p
 vsupply vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd}
-vdivider vdd_div 0 {vdd}
 vtune vtune_src 0 0.9
 vref vref_src 0 0.9
 ven_bias en_bias_in 0 {vdd}
@@ -13,7 +11,7 @@ ven_h en_h_in 0 {vdd}
 ven_l en_l_in 0 pwl(0 0 {t_vco} 0 {t_vco+edge} {vdd})
 ven_if en_if_in 0 {vdd}
 
-xfixture vdd vdd_logic vdd_div vtune_src vref_src en_bias_in en_h_in en_l_in en_if_in
+xfixture vdd vtune_src vref_src en_bias_in en_h_in en_l_in en_if_in
 + vtune vref ibias en_bias en_h en_l en_if if_p if_n fixture
 xdut vdd 0 vtune vref ibias en_bias en_h en_l en_if if_p if_n lorband
 

@@ -1,7 +1,11 @@
 * bench fixture: pin drive and the divider-input pair
 
-.subckt fixture vdd vdd_logic vdd_div vtune_src vref_src en_bias_in en_h_in en_l_in en_if_in
+.subckt fixture vdd vtune_src vref_src en_bias_in en_h_in en_l_in en_if_in
 + vtune vref ibias en_bias en_h en_l en_if if_p if_n
+
+* logic and divider supplies of their own, so their current stays out of the macro's
+vlogic vdd_logic 0 {vdd}
+vdivider vdd_div 0 {vdd}
 
 rtune vtune_src vtune 100
 rref vref_src vref 1k

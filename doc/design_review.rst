@@ -19,7 +19,7 @@ Findings of the first review
      - blocks rows
      - The f_H + f_L line at 4.53 GHz, at -12 to -22 dBc and with a slope two to three times the IF's, makes zero crossings at the buffer output read 0.35 to 0.6 GHz when the IF is 0.27 GHz.
      - f_IF is f_H - f_L from the tank crossings. Lines at the output are least-squares fits at known frequencies. A third real pole, and the IF at 0.30 V kept at or above 0.20 GHz.
-     - Unit test ``test_f1_case_lines_at_known_frequencies`` (a 0.35 GHz IF with a -12 dBc line at 4.53 GHz and a -20 dBc line at 2.44 GHz gives f_IF within 1 MHz and each amplitude within 2 %, and shows that the output's own crossings read wrong). The sweep prints extra_edges at all nine points, 0 at tt.
+     - Unit test ``test_f1_case_lines_at_known_frequencies`` (a 0.35 GHz IF with a -12 dBc line at 4.53 GHz and a -20 dBc line at 2.44 GHz gives f_IF within 1 MHz and each amplitude within 2 %, and shows that the output's own crossings read wrong). The sweep prints extra_edges at all nine points, 0 at every corner.
    * - F2
      - blocks rows
      - Bank taps from a ladder on vdd track neither the varactor threshold nor the supply, so the steep points leave the range at ss_cold and ff_hot.
@@ -34,7 +34,7 @@ Findings of the first review
      - risks a row
      - f_H feedthrough with mismatch was checked at tt only, and a small RF drive fails at ff_hot.
      - Eight mismatch samples at every corner. RF drive at least 100 mV, RF gate area at least 6 um^2.
-     - The sweep with eight samples at tt, ss_cold and ff_hot (locked row fh_feedthrough). RF devices are 48/0.15 (7.2 um^2), driven at 108 to 162 mV.
+     - The sweep with eight samples at tt, ss_cold and ff_hot (locked row fh_feedthrough). RF devices are 48/0.15 (7.2 um^2), driven at 108 to 162 mV over drive levels and corners in development runs of the mixer alone. Worst sample: -44.7, -37.1 and -38.6 dBc at tt, ss_cold and ff_hot.
    * - F5
      - risks every row
      - The CI run needed at least 210 CPU-min.
@@ -59,7 +59,7 @@ Findings of the first review
      - costs margin
      - The varactor gate network settles in tens to hundreds of ns, so a point measured early reads 10 to 30 MHz off.
      - Each point starts near steady amplitude, and the drift across the window is reported.
-     - The gate network's time constant is 2.7 and 3.1 ns. The sweep prints drift_mhz and gate_offset_mv, held to 2 MHz and 2 mV by rows of the project's own.
+     - The gate network's time constant is 2.7 and 3.1 ns, from its sizes. The sweep prints drift_mhz and gate_offset_mv, held to 2 MHz and 2 mV by rows of the project's own.
 
 Cases of the second reading
 ---------------------------

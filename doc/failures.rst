@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from schematic runs at the corner named.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from schematic runs at tt unless a corner is named: development runs of the block alone in the block entries, and the project's benches, named, in the others.
 
 VCOs and bias
 -------------
@@ -13,10 +13,10 @@ Gate start state
    Started with the tanks at amplitude but the gates at their taps, the gate means sat 18 mV off and drifted through the window. The gate network's time constant was cut to 2.7 and 3.1 ns (about 340 ohm of res_high_po), so a sweep point's 10 ns of settling brings the gates within 0.03 mV of their taps at tt.
 
 Control filter too slow
-   A 3 kohm control resistor made the bank's source-drain node settle over about 17 ns, which read as 8 MHz of drift. It is about 0.5 kohm now.
+   A 3 kohm control resistor made the bank's source-drain node settle over about 17 ns, which read as 8 MHz of drift in a development sweep of VCO_H. It is about 0.5 kohm now.
 
 Replica current into the divider
-   The replica current flowing into the vref divider spread the taps by 33 mV over corners. Matched sinks now take the replica current back out, so only their mismatch reaches the divider, and the spread is 8 to 9 mV.
+   The replica current flowing into the vref divider spread the taps by 33 mV over the three corners (bench taps). Matched sinks now take the replica current back out, so only their mismatch reaches the divider, and the spread is 8 to 9 mV.
 
 Enable kick on the tail mirror
    Even with the tail drain grounded while disabled, the tail's return to saturation kicked the mirror gate line up by 67 mV. With L = 0.5 um units the line took 15 ns to recover, and the amplitude overshot by 44 %. Units of L = 0.25 um recover in about 5 ns, and extra units restore the current.
@@ -49,13 +49,13 @@ Mixer and IF buffer
 -------------------
 
 Buffer gain
-   A low-threshold 0.15 um input pair had too little output resistance, which held the buffer gain to 4.1. A standard-threshold 96/0.2 pair with a 530 ohm load gives 6.2.
+   A low-threshold 0.15 um input pair had too little output resistance, which held the buffer gain to 4.1. A standard-threshold 96/0.2 pair with a 530 ohm load gives 6.2 (bench poles).
 
 Ladder pole at 0.34 GHz
    The buffer's Miller capacitance (about 190 fF) loaded the ladder. Cross-coupled neutralisation MIMs cut the buffer's input capacitance from 286 to 148 fF per side, and the series resistors went to 860 ohm.
 
 Pole-zero analysis
-   ngspice's .pz returned right-half-plane and complex poles near 1 GHz on the mixer load. The poles bench fits |H(0)/H(f)|^2 - 1 as a polynomial in f^2 from .ac results, which returns the poles of an ideal ladder within 0.1 %.
+   ngspice's .pz returned right-half-plane and complex poles near 1 GHz on the mixer load. Bench poles fits |H(0)/H(f)|^2 - 1 as a polynomial in f^2 from .ac results, which returns the poles of an ideal ladder within 0.1 %.
 
 Whole circuit
 -------------

@@ -5,7 +5,7 @@ GATES = [
     ("xdut.xvcol.xcore.gate_n", "xdut.vbias_l", "l"),
 ]
 
-# terminals of every thin-oxide device that sees a tank swing: drain, gate, source, body
+# terminals of every thin-oxide device that sees a tank swing; a body tied to its source is not listed again
 STRESS_DEVICES = {
     "vco_h pair": ["xdut.tank_h_p", "xdut.tank_h_n", "xdut.xvcoh.xcore.src"],
     "vco_h varactor p": ["xdut.xvcoh.xcore.sd", "xdut.xvcoh.xcore.gate_p", "0"],

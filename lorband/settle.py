@@ -2,16 +2,15 @@ from . import measure as m
 from .run import figure, main
 from .startup import enable_time
 
-TAP_BAND = 2e-3
-SPLIT_BAND = 2e-3
+BAND = 2e-3
 
 
 def measure_run(folder):
     waves = m.read_wrdata(folder / "settle")
     t = m.column(waves, "time")
     t_enable = enable_time(t, m.column(waves, "v(en_bias)"))
-    taps = [m.band_entry(t, m.column(waves, f"v(xdut.vbias_{bank})"), t_enable, TAP_BAND) for bank in "hl"]
-    split = m.band_entry(t, m.column(waves, "v(xdut.vtune_l)"), t_enable, SPLIT_BAND)
+    taps = [m.band_entry(t, m.column(waves, f"v(xdut.vbias_{bank})"), t_enable, BAND) for bank in "hl"]
+    split = m.band_entry(t, m.column(waves, "v(xdut.vtune_l)"), t_enable, BAND)
     figure("tap_h_settle_us", taps[0] * 1e6)
     figure("tap_l_settle_us", taps[1] * 1e6)
     figure("tap_settle_us", max(taps) * 1e6)

@@ -13,13 +13,14 @@ def differential(waves, positive, negative):
 
 
 def measure_point(waves, gates=GATES, devices=STRESS_DEVICES):
-    t = m.column(waves, "time")
-    tank_h = differential(waves, "xdut.tank_h_p", "xdut.tank_h_n")
-    tank_l = differential(waves, "xdut.tank_l_p", "xdut.tank_l_n")
-    output = differential(waves, "if_p", "if_n")
-    t, tank_h = m.window(t, tank_h, SETTLE, t[-1])
     keep = m.column(waves, "time") >= SETTLE
-    tank_l, output = tank_l[keep], output[keep]
+    if np.count_nonzero(keep) < 3:
+        raise m.MeasurementError("no samples after the settling time")
+    clipped = {key: value[keep] for key, value in waves.items()}
+    t = clipped["time"]
+    tank_h = differential(clipped, "xdut.tank_h_p", "xdut.tank_h_n")
+    tank_l = differential(clipped, "xdut.tank_l_p", "xdut.tank_l_n")
+    output = differential(clipped, "if_p", "if_n")
 
     f_h = m.frequency(t, tank_h)
     f_l = m.frequency(t, tank_l)
@@ -38,11 +39,10 @@ def measure_point(waves, gates=GATES, devices=STRESS_DEVICES):
     offsets = []
     for gate, tap, tank in gates:
         reference = tank_h if tank == "h" else tank_l
-        gate_mean = m.cycle_mean(t, m.column(waves, f"v({gate})")[keep], reference)
-        tap_mean = m.cycle_mean(t, m.column(waves, f"v({tap})")[keep], reference)
+        gate_mean = m.cycle_mean(t, m.column(clipped, f"v({gate})"), reference)
+        tap_mean = m.cycle_mean(t, m.column(clipped, f"v({tap})"), reference)
         offsets.append(abs(gate_mean - tap_mean))
 
-    clipped = {key: value[keep] for key, value in waves.items()}
     stress, where = m.stress(clipped, devices)
 
     return {

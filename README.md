@@ -87,14 +87,14 @@ make test     # the measurement code's tests
 | --- | --- | --- | --- |
 | vdd, vss | supply | 1.7 to 1.9 V | one supply domain |
 | vtune | in | 0.30 to 1.50 V | tuning voltage from the loop filter |
-| vref | in | 0.90 V | splitter and bank-tap reference; the bias cell draws about 5 uA from it |
+| vref | in | 0.90 V | splitter and bank-tap reference; the bias cell draws 4.5 to 5.1 uA from it (bench taps, three corners) |
 | ibias | in | 20 uA into the macro | reference current for the bias cell |
 | en_bias | in | CMOS 1.8 V | bias cell and splitter |
 | en_h, en_l | in | CMOS 1.8 V | VCO_H and VCO_L |
 | en_if | in | CMOS 1.8 V | mixer and IF buffer |
 | if_p, if_n | out | at least 300 mVppd | IF to the divider input |
 
-vtune drives the splitter's input resistor R_in (res_high_po, 100 kohm nominal) to vref, so it sources 5.4 to 6.5 uA into the loop filter at 0.30 V and sinks the same at 1.50 V over corners. The loop filter must have a low-impedance output, or the loop carries a static phase error that changes along the chirp.
+vtune drives the splitter's input resistor R_in (res_high_po, 100 kohm nominal) to vref, so it sources 5.4 to 6.5 uA into the loop filter at 0.30 V and sinks the same at 1.50 V over corners (a development DC sweep of the split cell at tt, ss_cold and ff_hot). The loop filter must have a low-impedance output, or the loop carries a static phase error that changes along the chirp.
 
 ## Enable sequence
 
@@ -106,7 +106,7 @@ vtune drives the splitter's input resistor R_in (res_high_po, 100 kohm nominal) 
 
 ## Blocks
 
-| block | cell | function | current at tt |
+| block | cell | function | current at tt (schematic) |
 | --- | --- | --- | --- |
 | VCO_H | vco_core_h + coil (4.8 nH) | NMOS cross-coupled pair, enable switch above the tail source, nfet_01v8 inversion-mode varactor bank | 3.5 mA |
 | VCO_L | vco_core_l + coil (6.6 nH) | the same topology, larger coil and bank | 3.0 mA |
@@ -114,6 +114,8 @@ vtune drives the splitter's input resistor R_in (res_high_po, 100 kohm nominal) 
 | MIXER | mixer | NMOS Gilbert cell, f_H on the quad, f_L on the RF pair through a MIM attenuator, two-section RC ladder load | 2.5 mA |
 | IFBUF | ifbuf | NMOS differential pair with resistive load, third pole at its output | 3.0 mA |
 | BIAS | bias | a reference branch per block from ibias, replica-referenced bank taps | 0.15 mA |
+
+Block currents come from development operating-point runs of each cell at tt, and the bias cell's from bench taps. The whole macro draws 12.66 mA at tt (bench power).
 
 Coils are lumped models (spice/coil.spice): two halves with series R for Q = 10 at the VCO's centre frequency and 30 fF to vss at each end. The top level spice/lorband.spice is hand-written SPICE above the xschem leaf cells in cells/, with estimated wire loads on the nets between blocks. The cross pairs' and the mixer quad's bodies sit on their own sources, so they need isolated p-wells in layout.
 
