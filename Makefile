@@ -3,10 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := vco_core_h vco_core_l split mixer ifbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/lorband.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := vco_core_h vco_core_l mixer
 
-.PHONY: all netlist sweep disturb test signoff plots clean
+.PHONY: all netlist layout sweep disturb test signoff plots clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -17,6 +19,13 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 
+# drawn cells: magic writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/mixer.gds: layout/mixer.tcl layout/extract.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mixer.tcl > mixer.log 2>&1
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl mixer > mixer_extract.log 2>&1
 
 # nine-point sweep at typical, with its table
 sweep: netlist
@@ -25,6 +34,26 @@ sweep: netlist
 # vco_h running while en_l rises
 disturb: netlist
 	signoff sim $(CONFIG) disturb --corner tt
+
+# 32 fixed-seed mismatch samples of the sweep at ss_cold, on at most four cores
+.PHONY: mismatch
+mismatch: netlist
+	signoff sim $(CONFIG) sweep --corner ss_cold --samples 32 -j 4 --out build/mismatch
+
+# every bench at the crossed corners, one run at a time; a failed run is counted and the rest still run
+CROSSED_BENCHES := taps stability startup poles tank sweep
+CROSSED_CORNERS := ss_cold_low ff_hot_1v7 ff_hot_high sf fs
+
+.PHONY: crossed
+crossed: netlist
+	@failed=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  mkdir -p build/crossed/$$bench; \
+	  echo "signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0"; \
+	  signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/crossed/$$bench/$$corner > build/crossed/$$bench/$$corner.log 2>&1 \
+	    || { echo "  exit $$?, build/crossed/$$bench/$$corner.log"; failed=$$((failed + 1)); }; \
+	  grep '^row ' build/crossed/$$bench/$$corner.log; \
+	done; done; echo "$$failed runs exited non-zero"; test $$failed -eq 0
 
 test:
 	python3 -m pytest -q tests

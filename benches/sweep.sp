@@ -20,6 +20,15 @@ xdut vdd 0 vtune vref ibias en_bias en_h en_l en_if if_p if_n lorband
 ikick_h xdut.tank_h_n xdut.tank_h_p pulse(0 4m 50p 20p 20p 80p 1)
 ikick_l xdut.tank_l_n xdut.tank_l_p pulse(0 4m 50p 20p 20p 80p 1)
 
+* start charge on the varactor gates: the oscillation shifts both gates of a bank together,
+* and the shift drains through the gate resistors and the tap over a microsecond, so each
+* point puts the opposite charge on the gates as the shift forms, over about 2 ns
+.param charge_h=0 charge_l=0
+igate_hp 0 xdut.xvcoh.xcore.gate_p exp(0 {charge_h/2n} 50p 50p 100p 2n)
+igate_hn 0 xdut.xvcoh.xcore.gate_n exp(0 {charge_h/2n} 50p 50p 100p 2n)
+igate_lp 0 xdut.xvcol.xcore.gate_p exp(0 {charge_l/2n} 50p 50p 100p 2n)
+igate_ln 0 xdut.xvcol.xcore.gate_n exp(0 {charge_l/2n} 50p 50p 100p 2n)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -30,11 +39,77 @@ set probes = ( v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_
 + v(xdut.xmixer.source_p) v(xdut.xmixer.source_n) v(xdut.xmixer.gate_p) v(xdut.xmixer.gate_n)
 + v(xdut.xmixer.tail) )
 save $probes
-foreach vt 0.30 0.45 0.60 0.75 0.90 1.05 1.20 1.35 1.50
+* the gates hold about 82 % of a bank network's capacitance and the tap's decoupling the rest,
+* so this mean of both is where they meet once the charge has spread between them
+set gates_weight = 0.82
+
+* the ends come first, because their trial charges give the volts per coulomb between them
+foreach vt 0.30 1.50 0.45 0.60 0.75 0.90 1.05 1.20 1.35
   alterparam vt = $vt
+
+  * shift of each bank network's mean over whole cycles after the shift has formed (about 8 ns),
+  * with no start charge and, at the ends, with a trial charge
+  foreach trial 0 1
+    if $trial = 0
+      set charge = 0
+    else
+      set charge = 0.1p
+    end
+    if $trial = 0 | $vt = 0.30 | $vt = 1.50
+      alterparam charge_h = $charge
+      alterparam charge_l = $charge
+      reset
+      tran 2p 8n 0 2p
+      let tap_h = v(xdut.vbias_h)[0]
+      let tap_l = v(xdut.vbias_l)[0]
+      let common_h = $gates_weight * (v(xdut.xvcoh.xcore.gate_p) + v(xdut.xvcoh.xcore.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.vbias_h) - tap_h
+      let common_l = $gates_weight * (v(xdut.xvcol.xcore.gate_p) + v(xdut.xvcol.xcore.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.vbias_l) - tap_l
+      let tank_h = v(xdut.tank_h_p) - v(xdut.tank_h_n)
+      let tank_l = v(xdut.tank_l_p) - v(xdut.tank_l_n)
+      meas tran first_h when tank_h = 0 rise = 1 from = 6n
+      meas tran last_h when tank_h = 0 rise = last to = 8n
+      meas tran first_l when tank_l = 0 rise = 1 from = 6n
+      meas tran last_l when tank_l = 0 rise = last to = 8n
+      meas tran shift_h avg common_h from = $&first_h to = $&last_h
+      meas tran shift_l avg common_l from = $&first_l to = $&last_l
+      if $trial = 0
+        set shift_h = "$&shift_h"
+        set shift_l = "$&shift_l"
+        echo "v(xdut.vbias_h) $&tap_h" > start_$vt
+        echo "v(xdut.vbias_l) $&tap_l" >> start_$vt
+      else
+        let slope_h = ($&shift_h - $shift_h) / 0.1p
+        let slope_l = ($&shift_l - $shift_l) / 0.1p
+        if $vt = 0.30
+          set low_h = "$&slope_h"
+          set low_l = "$&slope_l"
+        else
+          set high_h = "$&slope_h"
+          set high_l = "$&slope_l"
+        end
+      end
+      destroy all
+    end
+  end
+
+  if $vt = 0.30
+    let slope_h = $low_h
+    let slope_l = $low_l
+  else
+    let slope_h = $low_h + ($high_h - $low_h) * ($vt - 0.30) / 1.2
+    let slope_l = $low_l + ($high_l - $low_l) * ($vt - 0.30) / 1.2
+  end
+  let start_h = -$shift_h / slope_h
+  let start_l = -$shift_l / slope_l
+  set start_h = "$&start_h"
+  set start_l = "$&start_l"
+
+  alterparam charge_h = $start_h
+  alterparam charge_l = $start_l
   reset
   tran 2p 25n 10n 2p
   wrdata point_$vt $probes
+  echo "start charge at $vt V: $start_h and $start_l C for shifts of $shift_h and $shift_l V"
   destroy all
 end
 .endc

@@ -145,25 +145,6 @@ C {lab_pin.sym} 780 1400 0 0 {name=l91 lab=vss}
 T {200 ohm keeps the drop under 0.3 V at ss_cold} -40 1460 0 0 0.2 0.2 {}
 T {ladder caps sit across the pair, so common-mode lo products pass to the buffer, which rejects them} -40 1490 0 0 0.2 0.2 {}
 
-T {estimated wire loads} -40 1680 0 0 0.3 0.3 {}
-C {capa.sym} 0 1800 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1770 0 1 {name=l94 lab=lo_p}
-C {lab_pin.sym} 0 1830 0 1 {name=l95 lab=vss}
-C {capa.sym} 200 1800 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1770 0 1 {name=l96 lab=lo_n}
-C {lab_pin.sym} 200 1830 0 1 {name=l97 lab=vss}
-C {capa.sym} 400 1800 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1770 0 1 {name=l98 lab=rf_p}
-C {lab_pin.sym} 400 1830 0 1 {name=l99 lab=vss}
-C {capa.sym} 600 1800 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1770 0 1 {name=l100 lab=rf_n}
-C {lab_pin.sym} 600 1830 0 1 {name=l101 lab=vss}
-C {capa.sym} 800 1800 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1770 0 1 {name=l102 lab=out_p}
-C {lab_pin.sym} 800 1830 0 1 {name=l103 lab=vss}
-C {capa.sym} 1000 1800 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1770 0 1 {name=l104 lab=out_n}
-C {lab_pin.sym} 1000 1830 0 1 {name=l105 lab=vss}
 
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}

@@ -11,11 +11,11 @@ T {tail 160 x 1/0.25 on a 1/0.25 diode: 3 mA from 20 uA at 0.2 V vdsat. 160 rath
 T {holds the tail drain at ground while disabled so the tail keeps its channel} 450 420 0 0 0.2 0.2 {}
 T {bank: 112 x 5/0.35 per side, Cmax/Cmin of 3 at L = 0.35} -420 -420 0 0 0.2 0.2 {}
 T {coupling: 7.6 pF, 4.6 x the largest varactor capacitance} -660 -220 0 0 0.2 0.2 {}
-T {gate bias: about 340 ohm, so R times the gate capacitance is about 3 ns} -900 -220 0 0 0.2 0.2 {}
-T {the gate resistors take 40 to 55 % of the tank q, most at the top of the band. they are kept this low so the gate charge settles within 10 ns of a tuning step or start-up} -900 -180 0 0 0.2 0.2 {}
+T {gate bias: 5.2 kohm, so the bias network takes under 10 % of the tank's parallel resistance} -900 -220 0 0 0.2 0.2 {}
+T {res_high_po is noiseless in the kit's ngspice model, so no simulation here sees this resistor's noise on the gates} -900 -180 0 0 0.2 0.2 {}
 T {vctl filter: about 0.5 kohm into the bank node, 0.8 pF to ground} 100 -700 0 0 0.2 0.2 {}
 T {fixed tank capacitance, 0.44 pF differential} 100 -230 0 0 0.2 0.2 {}
-T {estimated wire loads} -380 -700 0 0 0.2 0.2 {}
+T {estimated wire loads, and the coupling mim's bottom plate on each gate until drawn} -380 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 170 170 0 1 {name=l9 lab=src}
 C {lab_pin.sym} 130 200 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 170 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 170 200 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 400 0 0 {name=M4 L=0.25 W=1 nf=1 mult=160 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 400 0 0 {name=M4 L=0.25 W=1 nf=1 mult=118 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 370 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 130 400 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 170 430 0 1 {name=l15 lab=vss}
@@ -72,11 +72,11 @@ C {lab_pin.sym} -600 -270 0 0 {name=l42 lab=gate_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=C2 model=cap_mim_m3_1 W=27.5 L=27.5 MF=5 spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 0 {name=l43 lab=tank_n}
 C {lab_pin.sym} 900 -270 0 0 {name=l44 lab=gate_n}
-C {sky130_fd_pr/res_high_po.sym} -800 -300 0 0 {name=R1 W=2.85 L=1.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -800 -300 0 0 {name=R1 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -800 -330 0 0 {name=l45 lab=vbias}
 C {lab_pin.sym} -800 -270 0 0 {name=l46 lab=gate_p}
 C {lab_pin.sym} -820 -300 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=R2 W=2.85 L=1.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=R2 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -330 0 0 {name=l48 lab=vbias}
 C {lab_pin.sym} 1100 -270 0 0 {name=l49 lab=gate_n}
 C {lab_pin.sym} 1080 -300 0 0 {name=l50 lab=vss}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 130 -600 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -630 0 0 {name=l54 lab=sd}
 C {lab_pin.sym} 400 -570 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -300 0 0 {name=C4 model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -300 0 0 {name=C4 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 -330 0 0 {name=l56 lab=tank_p}
 C {lab_pin.sym} 150 -270 0 0 {name=l57 lab=tank_n}
 C {capa.sym} -200 -600 0 0 {name=C5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
@@ -114,3 +114,9 @@ C {iopin.sym} -1200 -720 0 0 {name=p5 lab=vctl}
 C {iopin.sym} -1200 -700 0 0 {name=p6 lab=vbias}
 C {iopin.sym} -1200 -680 0 0 {name=p7 lab=tank_p}
 C {iopin.sym} -1200 -660 0 0 {name=p8 lab=tank_n}
+C {capa.sym} -500 -600 0 0 {name=C10 m=1 value=80f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -500 -630 0 0 {name=l92 lab=gate_p}
+C {lab_pin.sym} -500 -570 0 0 {name=l93 lab=vss}
+C {capa.sym} -650 -600 0 0 {name=C11 m=1 value=80f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -650 -630 0 0 {name=l94 lab=gate_n}
+C {lab_pin.sym} -650 -570 0 0 {name=l95 lab=vss}

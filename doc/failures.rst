@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from schematic runs at tt unless a corner is named: development runs of the block alone in the block entries, and the project's benches, named, in the others.
+Each entry is a failure met while the circuit was built, repaired or drawn, with its cause and the fix. Figures are from schematic runs at tt unless a corner is named: development runs of the block alone in the block entries, and the project's benches, named, in the others.
 
 VCOs and bias
 -------------
@@ -9,8 +9,20 @@ VCOs and bias
 Coupling MIM ten times too small
    The first bank coupled its varactors through 1.6 pF, so the series capacitance hid the varactor and both VCOs ran far above their bands. The coupling MIM is now 4.4 to 4.6 times the varactor's largest capacitance (6.7 and 7.6 pF).
 
-Gate start state
-   Started with the tanks at amplitude but the gates at their taps, the gate means sat 18 mV off and drifted through the window. The gate network's time constant was cut to 2.7 and 3.1 ns (about 340 ohm of res_high_po), so a sweep point's 10 ns of settling brings the gates within 0.03 mV of their taps at tt.
+Gate bias resistors sized for the bench
+   The first bank biased each varactor gate through about 340 ohm, chosen so that a sweep point's 10 ns of settling brought the gates within 0.03 mV of their taps. Behind its coupling MIM that resistor loads the tank at the oscillation frequency, and bench tank read it taking 36 to 55 % of the tanks' parallel resistance at tt, so the tails made up the loss with current. The size was set by the simulation, not by the circuit. Each gate now has 5.2 kohm (res_high_po 0.69/10), which takes 3.7 to 7.4 % at tt, and the sweep starts each point from a matching gate charge instead (next entry). With the tank's Q nearly doubled, the tails went from 188 to 100 units (VCO_H) and from 160 to 118 (VCO_L) to keep the varactor stress under 1.95 V, and the band tops were restored by cutting the fixed tank capacitors.
+
+Start state of the bank networks
+   With 5.2 kohm gates the shift that the oscillation puts on both gates of a bank drains through the gate resistors and the tap over about a microsecond, so every frequency bench needs a start state. Three tries failed before the one in use:
+
+   - ``.ic`` on the gates and taps. ngspice holds ``.ic`` nodes in a plain operating point too, so the taps' operating point could not be read in the same deck.
+   - A charge on the gates from a 4 ns trial run, sized from the gates' mean alone. The tap's own 3.6 pF decoupling and the two gate resistors form a mode of about 8 ns, so charge was still moving between gates and tap when the trial read them, and the taps drifted 1.5 mV through the window.
+   - The same with the charge-weighted mean of gates and tap, averaged over 1.5 ns. The gates' common mode carries a strong second harmonic, and a window that is not a whole number of cycles left a 2 to 4 mV bias, which the correction then built in.
+
+   The sweep now reads the weighted mean over whole tank cycles at 6 to 8 ns, once the shift has formed, takes the volts per coulomb at both ends of the range from a trial charge, and puts the cancelling charge on the gates as a 2 ns exponential while the swing builds. The taps then stay within 0.9 mV of their operating points through every window at tt (row tap_shift).
+
+Band tops after the gate estimate
+   The 80 fF estimate for each coupling MIM's bottom plate on the gates, together with the larger swing of the repaired tanks, pulled f_H at 1.50 V from 3.105 to 2.944 GHz and f_L at 0.30 V from 2.189 to 2.124 GHz at tt, below both band rows. The fixed tank capacitors went from 10.1 to 9.0 um squares (VCO_H) and from 14.8 to 14.0 um (VCO_L).
 
 Control filter too slow
    A 3 kohm control resistor made the bank's source-drain node settle over about 17 ns, which read as 8 MHz of drift in a development sweep of VCO_H. It is about 0.5 kohm now.
@@ -53,6 +65,9 @@ Buffer gain
 
 Ladder pole at 0.34 GHz
    The buffer's Miller capacitance (about 190 fF) loaded the ladder. Cross-coupled neutralisation MIMs cut the buffer's input capacitance from 286 to 148 fF per side, and the series resistors went to 860 ohm.
+
+Ladder poles
+   A two-section RC ladder has two real poles whose ratio cannot fall to the 1.17 that both poles inside 1.2 to 1.4 GHz need, once the buffer's input capacitance loads the second section. Three ladders were run in bench poles at tt: the first circuit's (0.87 and 1.49 GHz), the ladder capacitor doubled with the second resistor halved (0.63 and 1.62 GHz), and the mixer load halved to about 100 ohm with the capacitor doubled (0.83 and 1.23 GHz, with the buffer pole at 1.36 GHz). The last comes closest but halves the mixer's conversion gain, and with it the IF swing, so the first circuit's ladder was kept. Both pole rows stand unmet in signoff/pending.
 
 Pole-zero analysis
    ngspice's .pz returned right-half-plane and complex poles near 1 GHz on the mixer load. Bench poles fits |H(0)/H(f)|^2 - 1 as a polynomial in f^2 from .ac results, which returns the poles of an ideal ladder within 0.1 %.

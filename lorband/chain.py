@@ -4,8 +4,9 @@ from .sweep import measure_point
 
 
 def measure_run(folder):
-    point = measure_point(m.read_wrdata(folder / "chain"))
-    reference = measure_point(m.read_wrdata(folder / "reference"))
+    start = m.read_values(folder / "start")
+    point = measure_point(m.read_wrdata(folder / "chain"), start)
+    reference = measure_point(m.read_wrdata(folder / "reference"), start)
     figure("if_ghz", point["f_if"] / 1e9)
     figure("if_error_mhz", (point["f_if"] - reference["f_if"]) / 1e6)
     figure("fh_ghz", point["f_h"] / 1e9)
@@ -15,6 +16,8 @@ def measure_run(folder):
     figure("fh_feedthrough_dbc", point["fh_feedthrough"])
     figure("drift_mhz", abs(point["drift"]) / 1e6)
     figure("gate_offset_mv", point["gate_offset"] * 1e3)
+    figure("tap_shift_mv", point["tap_shift"] * 1e3)
+    figure("reference_tap_shift_mv", reference["tap_shift"] * 1e3)
     figure("stress_max_v", point["stress"])
 
 

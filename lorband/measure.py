@@ -40,6 +40,27 @@ def read_wrdata(path):
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
+def read_values(path):
+    """Named values of a file that holds one 'name value' pair a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}:{number}: expected a name and a value in {line.strip()!r}")
+        try:
+            values[fields[0].lower()] = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not values:
+        raise MeasurementError(f"{path}: no values")
+    return values
+
+
 def column(waves, name):
     key = name.lower()
     if key not in waves:

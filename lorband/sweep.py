@@ -12,7 +12,7 @@ def differential(waves, positive, negative):
     return m.column(waves, f"v({positive})") - m.column(waves, f"v({negative})")
 
 
-def measure_point(waves, gates=GATES, devices=STRESS_DEVICES):
+def measure_point(waves, start, gates=GATES, devices=STRESS_DEVICES):
     keep = m.column(waves, "time") >= SETTLE
     if np.count_nonzero(keep) < 3:
         raise m.MeasurementError("no samples after the settling time")
@@ -36,12 +36,14 @@ def measure_point(waves, gates=GATES, devices=STRESS_DEVICES):
     amplitudes = dict(zip(lines, m.fit_lines(t, output, list(lines.values()))))
     carrier = amplitudes["if"]
 
-    offsets = []
+    # gates and taps against the tap's operating point, which the oscillation must not move
+    offsets, shifts = [], []
     for gate, tap, tank in gates:
         reference = tank_h if tank == "h" else tank_l
+        operating = m.column(start, f"v({tap})")
         gate_mean = m.cycle_mean(t, m.column(clipped, f"v({gate})"), reference)
-        tap_mean = m.cycle_mean(t, m.column(clipped, f"v({tap})"), reference)
-        offsets.append(abs(gate_mean - tap_mean))
+        offsets.append(abs(gate_mean - operating))
+        shifts.append(float(np.max(np.abs(m.column(clipped, f"v({tap})") - operating))))
 
     stress, where = m.stress(clipped, devices)
 
@@ -57,6 +59,7 @@ def measure_point(waves, gates=GATES, devices=STRESS_DEVICES):
         "spur": m.dbc(amplitudes["spur"], carrier) if "spur" in amplitudes else None,
         "edges": m.edge_error(t, output, f_if),
         "gate_offset": max(offsets) if offsets else None,
+        "tap_shift": max(shifts) if shifts else None,
         "stress": stress,
         "stress_at": where,
     }
@@ -67,6 +70,7 @@ def summarise(tuning, points):
     gains = m.step_gains(tuning, f_if)
     spurs = [p["spur"] for p in points if p["spur"] is not None]
     offsets = [p["gate_offset"] for p in points if p["gate_offset"] is not None]
+    shifts = [p["tap_shift"] for p in points if p["tap_shift"] is not None]
     low, high = float(f_if.min()), float(f_if.max())
     result = {
         "if_low_ghz": f_if[0] / 1e9,
@@ -92,6 +96,8 @@ def summarise(tuning, points):
         result["spur_dbc"] = max(spurs)
     if offsets:
         result["gate_offset_mv"] = max(offsets) * 1e3
+    if shifts:
+        result["tap_shift_mv"] = max(shifts) * 1e3
     return result
 
 
@@ -99,7 +105,8 @@ def measure_run(folder, gates=GATES, devices=STRESS_DEVICES):
     tuning, points = [], []
     for label in POINTS:
         waves = m.read_wrdata(folder / f"point_{label}")
-        point = measure_point(waves, gates, devices)
+        start = m.read_values(folder / f"start_{label}")
+        point = measure_point(waves, start, gates, devices)
         tuning.append(float(label))
         points.append(point)
         spur = "n/a" if point["spur"] is None else f"{point['spur']:.1f}"
@@ -108,7 +115,8 @@ def measure_run(folder, gates=GATES, devices=STRESS_DEVICES):
             f"IF {point['f_if'] / 1e9:.4f} GHz, swing {point['swing'] * 1e3:.0f} mVppd, "
             f"sideband {point['sideband']:.1f} dBc, f_H {point['fh_feedthrough']:.1f} dBc, "
             f"f_L {point['fl_feedthrough']:.1f} dBc, spur {spur} dBc, edges {point['edges']}, "
-            f"drift {point['drift'] / 1e6:.2f} MHz, stress {point['stress']:.3f} V at {point['stress_at']}"
+            f"drift {point['drift'] / 1e6:.2f} MHz, gate {point['gate_offset'] * 1e3:.2f} mV, "
+            f"tap {point['tap_shift'] * 1e3:.2f} mV, stress {point['stress']:.3f} V at {point['stress_at']}"
         )
     for name, value in summarise(tuning, points).items():
         figure(name, value)

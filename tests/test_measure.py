@@ -44,7 +44,7 @@ def test_f1_case_lines_at_known_frequencies():
     }
     waves["v(if_n)"] = 2.0 - waves["v(if_p)"]
     devices = {"pair": ["xdut.tank_h_p", "xdut.tank_h_n", "0"]}
-    point = sweep.measure_point(waves, gates=[], devices=devices)
+    point = sweep.measure_point(waves, {}, gates=[], devices=devices)
     assert point["f_if"] == pytest.approx(0.35e9, abs=1e6)
     assert point["swing"] / 2 == pytest.approx(carrier, rel=0.02)
     assert 10 ** (point["sideband"] / 20) == pytest.approx(10 ** (-12 / 20), rel=0.02)

@@ -14,14 +14,20 @@ DEVICES = {"pair": ["xdut.tank_h_p", "xdut.tank_h_n", "0"]}
 GATES = [("gate", "tap", "h")]
 
 
-def write_point(path, f_h, f_l, carrier=0.3, gate_offset=0.0):
+def write_start(path, tap=0.8):
+    path.write_text(f"v(tap) {tap}\n")
+    return {"v(tap)": tap}
+
+
+def write_point(path, f_h, f_l, carrier=0.3, gate_offset=0.0, tap_shift=0.0):
     t = np.arange(10e-9, 25e-9, STEP)
     h = 0.4 * np.sin(2 * math.pi * f_h * t)
     low = 0.35 * np.sin(2 * math.pi * f_l * t + 0.5)
     output = carrier * np.sin(2 * math.pi * (f_h - f_l) * t + 0.2)
-    gate = 0.8 + gate_offset + 0.3 * np.sin(2 * math.pi * f_h * t)
+    tap = 0.8 + tap_shift * (t - t[0]) / (t[-1] - t[0])
+    gate = tap + gate_offset + 0.3 * np.sin(2 * math.pi * f_h * t)
     columns = [t, 1.8 + h / 2, 1.8 - h / 2, 1.8 + low / 2, 1.8 - low / 2,
-               1.2 + output / 2, 1.2 - output / 2, gate, np.full_like(t, 0.8)]
+               1.2 + output / 2, 1.2 - output / 2, gate, tap]
     with open(path, "w") as handle:
         handle.write(" ".join(NAMES) + "\n")
         for row in np.array(columns).T:
@@ -38,6 +44,7 @@ def test_sweep_run_prints_every_figure(tmp_path, capsys):
     for label in sweep.POINTS:
         write_point(tmp_path / f"point_{label}", *plan(float(label)),
                     carrier=0.3 if label != "0.90" else 0.2)
+        write_start(tmp_path / f"start_{label}")
     sweep.measure_run(tmp_path, GATES, DEVICES)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["if_low_ghz"]) == pytest.approx(0.2, abs=1e-3)
@@ -49,20 +56,22 @@ def test_sweep_run_prints_every_figure(tmp_path, capsys):
     assert float(printed["fl_low_ghz"]) == pytest.approx(1.85, abs=1e-3)
     assert float(printed["fl_high_ghz"]) == pytest.approx(2.2, abs=1e-3)
     assert float(printed["gate_offset_mv"]) < 0.5
+    assert float(printed["tap_shift_mv"]) < 0.01
     assert float(printed["extra_edges"]) == 0
 
 
 def test_worst_point_is_taken_in_both_orders():
     base = {"f_h": 2.5e9, "f_l": 2.2e9, "drift": 0.0, "swing": 0.5, "sideband": -30.0,
             "fh_feedthrough": -40.0, "fl_feedthrough": -40.0, "spur": None, "edges": 0,
-            "gate_offset": 0.001, "stress": 1.5}
+            "gate_offset": 0.001, "tap_shift": 0.0002, "stress": 1.5}
     tuning = [0.3, 0.45, 0.6]
     for order in ((0, 1), (1, 0)):
         points = []
         for k in range(3):
             point = dict(base, f_if=(0.3 + 0.1 * k) * 1e9)
             points.append(point)
-        worse = dict(swing=0.35, sideband=-20.0, fh_feedthrough=-22.0, stress=1.9, gate_offset=0.004)
+        worse = dict(swing=0.35, sideband=-20.0, fh_feedthrough=-22.0, stress=1.9, gate_offset=0.004,
+                     tap_shift=0.0015)
         points[order[0]].update(worse)
         result = sweep.summarise(tuning, points)
         assert result["if_swing_mvppd"] == pytest.approx(350)
@@ -70,12 +79,36 @@ def test_worst_point_is_taken_in_both_orders():
         assert result["fh_feedthrough_dbc"] == pytest.approx(-22)
         assert result["stress_max_v"] == pytest.approx(1.9)
         assert result["gate_offset_mv"] == pytest.approx(4)
+        assert result["tap_shift_mv"] == pytest.approx(1.5)
 
 
 def test_unsettled_gate_is_reported(tmp_path):
     write_point(tmp_path / "point", 2.5e9, 2.2e9, gate_offset=0.005)
-    point = sweep.measure_point(m.read_wrdata(tmp_path / "point"), GATES, DEVICES)
+    start = write_start(tmp_path / "start")
+    point = sweep.measure_point(m.read_wrdata(tmp_path / "point"), start, GATES, DEVICES)
     assert point["gate_offset"] == pytest.approx(0.005, abs=2e-4)
+
+
+def test_gate_and_tap_off_together_are_reported(tmp_path):
+    # the gate follows its tap exactly, but both sit 3 mV below the tap's operating point
+    write_point(tmp_path / "point", 2.5e9, 2.2e9, tap_shift=-0.003)
+    start = write_start(tmp_path / "start")
+    point = sweep.measure_point(m.read_wrdata(tmp_path / "point"), start, GATES, DEVICES)
+    assert point["tap_shift"] == pytest.approx(0.003, abs=1e-5)
+    assert point["gate_offset"] == pytest.approx(0.0015, abs=2e-4)
+
+
+@pytest.mark.parametrize("content", ["", "v(tap)\n", "v(tap) x\n", "v(tap) 0.8 0.9\n"])
+def test_garbled_start_files_are_refused(tmp_path, content):
+    path = tmp_path / "start"
+    path.write_text(content)
+    with pytest.raises(m.MeasurementError):
+        m.read_values(path)
+
+
+def test_missing_start_file_is_refused(tmp_path):
+    with pytest.raises(m.MeasurementError):
+        m.read_values(tmp_path / "start")
 
 
 @pytest.mark.parametrize("content", ["", "time v(a)\n", "time v(a)\n0 1\n1e-12 x\n2e-12 3\n",
@@ -103,4 +136,4 @@ def test_dead_oscillator_is_refused(tmp_path):
     waves["v(xdut.tank_l_p)"] = np.full_like(waves["time"], 1.8)
     waves["v(xdut.tank_l_n)"] = np.full_like(waves["time"], 1.8)
     with pytest.raises(m.MeasurementError):
-        sweep.measure_point(waves, GATES, DEVICES)
+        sweep.measure_point(waves, {"v(tap)": 0.8}, GATES, DEVICES)
