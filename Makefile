@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := vco_core_h vco_core_l split mixer ifbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -21,6 +22,14 @@ build/netlist/%.spice: cells/%.sch
 
 # drawn cells: magic writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice
 layout: $(DRAWN:%=build/layout/%.gds)
+
+# each core draws and extracts in its own folder; magic exits 0 after a script error, so check the outputs
+build/layout/vco_core_h.gds build/layout/vco_core_l.gds: build/layout/%.gds: layout/vco_core.tcl layout/extract.tcl
+	@mkdir -p build/layout/$*
+	@rm -f $@ build/layout/$*.spice
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/vco_core.tcl $* > draw.log 2>&1
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl $* > extract.log 2>&1
+	@test -s $@ && test -s build/layout/$*.spice || { tail -n 20 build/layout/$*/draw.log build/layout/$*/extract.log; exit 1; }
 
 build/layout/mixer.gds: layout/mixer.tcl layout/extract.tcl
 	@mkdir -p build/layout
@@ -61,9 +70,11 @@ test:
 signoff: netlist
 	signoff run $(CONFIG)
 
-# from the waveforms of the last signoff run
-plots:
+# tuning curves from the waveforms of the last signoff run, cell plots from the built layouts
+plots: layout
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	PYTHONPATH=. python3 doc/plot_tuning.py doc/tuning.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plot_layout.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 clean:
 	rm -rf build

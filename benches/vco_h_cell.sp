@@ -21,7 +21,7 @@ xq4 vdd tank_p quad_b quad_b sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as
 iquad_a quad_a 0 1.25m
 iquad_b quad_b 0 1.25m
 
-* start from a 100 ps current kick across the tank; the gate bias network settles in about 100 ns
+* a 100 ps current kick starts the oscillation, and the record begins at 130 ns, once the gate bias network has settled
 ikick tank_n tank_p pulse(0 4m 50p 20p 20p 80p 1)
 
 .control

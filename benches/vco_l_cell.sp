@@ -13,7 +13,8 @@ iref vdd ib 20.66u
 
 xvco vdd 0 ib en vctl vbias tank_p tank_n vco_l
 
-* rf port of the mixer on each tank: coupling MIM, shunt MIM and gate bias resistor, then the rf pair gate on its 1.25 mA share of the tail
+* rf port of the mixer on each tank as its schematic draws it: coupling MIM, shunt MIM, gate bias
+* resistor and the rf pair gate on its 1.25 mA share of the tail, whose 0.75 V gate bias is an estimate
 vrf_bias rf_bias 0 0.75
 xcc_p tank_p rf_p sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 mf=1
 xcs_p rf_p 0 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 mf=1
@@ -26,7 +27,7 @@ xrg_n rf_n rf_bias 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
 xrf_n vdd rf_n rf_sn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0.006 nrs=0.006
 irf_n rf_sn 0 1.25m
 
-* start from a 100 ps current kick across the tank; the gate bias network settles in about 100 ns
+* a 100 ps current kick starts the oscillation, and the record begins at 130 ns, once the gate bias network has settled
 ikick tank_n tank_p pulse(0 4m 50p 20p 20p 80p 1)
 
 .control

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and fixed as each finding says. A second reading of the plan and the specification later found three more cases (R1 to R3). Each finding keeps here the test or run that covers it. A run named with a corner was run at that corner and read. "Not covered yet" means that no test or run exists in the project for it now.
+The plan was reviewed before any design work by reviewers who had no part in it, and fixed as each finding says. A second reading of the plan and the specification later found three more cases (R1 to R3). The first circuit and the plan for its drawn cells were then reviewed in the same way (F10 to F17). Each finding keeps here the test or run that covers it. A run named with a corner was run at that corner and read. "Not covered yet" means that no test or run exists in the project for it now.
 
 Findings of the first review
 ----------------------------
@@ -84,3 +84,56 @@ Cases of the second reading
      - The splitter's input resistor draws (vtune - vref)/R_in from the loop filter, which no port table or bench shows.
      - R_in is stated in the port table with the vtune current range, with the rule that the loop filter must have a low-impedance output.
      - The PLL bench is not built yet. Its entry in signoff/pending carries the rule that R_in to vref is one of its loads.
+
+Findings on the first circuit and the drawn cells
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - F10
+     - costs margin
+     - Varactor gate resistors of about 340 ohm, sized so that a 10 ns sweep settle was enough, take most of the tank's parallel resistance through the coupling MIMs, so the loaded Q falls to about 4.8 and the tails carry the loss as current.
+     - 5.2 kohm gate resistors, tails retuned for swing and stress, and a start state for the sweep instead of a small resistor. res_high_po is noiseless in the kit's ngspice model, so the resistors' noise on the gates is in no simulation, and the tank description says so.
+     - Bench ``tank`` (.ac injection across each tank with the pairs disabled, both VCOs at vtune 0.30 and 1.50 V) prints tank_loss_pct, held to 20 % at every corner by row tank_loss. It reads 3.7 to 7.4 % at tt against 36 to 55 % with the old resistors in the same bench. Rows stress, gate_offset and drift are still met.
+   * - F11
+     - blocks rows
+     - Extraction writes one device for every gate region, so a drawn circuit of many small units simulates tens of times slower than its schematic and the sweep times out.
+     - Non-RF devices drawn as a few wide fingers. RF fingers are merged for simulation by the project's own extraction (Magic's ext2spice merge) through the ``extracted`` key.
+     - ``make layout`` writes build/layout/CELL.spice. CPU of a sweep run with the three cells extracted is recorded in the README.
+   * - F12
+     - blocks a row
+     - The coupling MIMs' bottom plates add 50 to 70 fF on each varactor gate, which would pull f_H at 1.50 V below 3.05 GHz once drawn.
+     - 80 fF on each gate in the schematics until drawn, and the fixed tank capacitors cut to restore the band tops.
+     - The sweep's fh_high_ghz and fl_high_ghz at tt, on the extracted cores (rows vco_h_high and vco_l_high).
+   * - F13
+     - costs margin
+     - The oscillation shifts both gates of a bank together, and the shift drains through the tap's 45 kohm over about a microsecond, so the tap sits millivolts off its operating point through every point while gate minus tap reads near zero.
+     - Gate offset measured against the tap's operating point, tap_shift_mv added, and every frequency bench starts from a gate charge that cancels the shift.
+     - Rows gate_offset, tap_shift (sweep) and chain_tap_shift (the chain's settled reference), each at 1 or 2 mV. Unit test ``test_gate_and_tap_off_together_are_reported`` (gate and tap both 3 mV below the operating point read 3 mV of tap shift, where the old measure read zero).
+   * - F14
+     - risks a row
+     - At the nine table points any interpolation is exact, so a model with no gain between points passes a comparison there.
+     - The model bench compares at the eight midpoints and prints the model's own IF ends and K_VCO ratio.
+     - Not covered yet: the model bench is not built (signoff/pending).
+   * - F15
+     - risks a row
+     - The planned layout fault was a swapped gate, which signoff already tries, and the configuration with the extracted simulation has no LVS.
+     - The circuit fault is the splitter's Miller capacitor at a tenth of its value. The layout fault is an LVS-clean parasitic slip.
+     - [[fault]] miller_tenth, caught by row splitter_pm (phase margin -4.5 degrees at tt with the fault). The layout fault is listed under F11's run in the README.
+   * - F16
+     - costs margin
+     - No model here includes poly gate resistance, so wide RF fingers contacted at one end would wreck the tank's Q unseen.
+     - RF fingers stay narrow with gate contacts at both ends, and only non-RF devices get wide fingers.
+     - The layout scripts' finger widths and contacts, and the hand estimate of gate resistance and Q in the layout notes.
+   * - F17
+     - costs margin
+     - A two-section RC ladder's two real poles cannot both sit inside 1.2 to 1.4 GHz once the buffer's input loads the second section.
+     - The sideband and the swing are the budgets that matter. The two ladder-pole rows stay unmet with their attempts.
+     - Bench ``poles`` at tt, and the sweep's sideband_dbc and if_swing_mvppd at every corner. Three ladders were run (Design failures, section "Ladder poles"), and the rows stand in signoff/pending with the best figures.

@@ -85,3 +85,163 @@ The cell's own testbench drives the LO at 2.8 GHz with 0.6 V a side and the RF a
      - ≥ -20 dB
 
 The schematic column is simulated without the schematic's wire-load estimates. With them, the gain at tt is -15.4 dB. The row's bound lies 2.3 dB under the worst corner, so corner spread and later extraction changes keep it, while a lost quad pair (6 dB) or a shorted ladder capacitor fails it.
+
+VCO cores
+---------
+
+.. image:: vco_core_h.png
+   :width: 60 %
+
+One Magic script draws vco_core_h and vco_core_l from a table of sizes at its top. It places the kit's device generators and draws every wire itself, so the two cells differ only in their sizes. vco_core_h is 130.5 µm wide and 139.0 µm tall, and vco_core_l is 185.9 µm by 140.0 µm. The tank axis runs vertically through the middle of the cell. The cross pair sits on the axis in its isolated p-well, with the fixed tank capacitor C4 above it and the enable switch M3 and the tail mirror M4 below it. The coupling capacitors C1 and C2 form two mirrored arrays at the top, and the varactor halves M9 and M10 sit beneath them on either side of the pair, with the gate bias resistors R1 and R2 outboard. The decoupling capacitors C9 (ib) and C3 (sd) and the control filter resistor R3 fill the bottom of the cell above a metal 3 vss rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - device
+     - drawn as
+   * - M1, M2
+     - 16 fingers of 6 µm (5 µm in vco_core_l) in one diffusion. Units of two fingers on a shared drain run in the order ABBA BAAB, so the pair is common-centroid and mirror-symmetric about the axis with M1 and M2 exchanged. A dummy on src ends each side.
+   * - p-well of the pair
+     - The kit's deep n-well with its n-well ring, tied to vdd. The pair's tap ring is wired to src, which is the pair's body.
+   * - M9, M10
+     - Four rows of 5 µm fingers in each half (26 a row in vco_core_h, 28 in vco_core_l), one half on each tank side, mirrored. Each row ends in a dummy on sd at both sides, and the spare place of vco_core_h's top row (104 places for 103 units) holds a dummy too. The body is the substrate, vss.
+   * - C1, C2
+     - 4 units of 29 µm (5 units of 27.5 µm) on each side. The bottom plates on metal 3 are the gate net, and the top plates join on metal 5, which carries the tank.
+   * - C4
+     - On the axis above the pair, top plate on tank_p.
+   * - M3
+     - 4 fingers of 6 µm with a dummy at each end, on the axis.
+   * - M4
+     - 100 fingers of 1 µm (118 in vco_core_l) in four rows with dummies, on the axis, with the diode M5 beside it.
+   * - M5 to M8, R1 to R3, C3, C9
+     - Single devices.
+
+Every finger of the cross pair and of the varactors is contacted at both ends, because poly gate resistance sets their Q and neither the kit's models nor the extraction include it. The pair's gate contacts are joined for each unit and run to metal 2 buses above and below the well. The varactors' contact rows carry metal 1 and metal 2 bars, which metal 3 straps from the coupling capacitor's bottom plate feed at every fourth finger.
+
+M4 is drawn as the schematic's own 1 µm units, not as a few wide fingers. At tt, eight fingers of 12.5 µm would mirror 3.02 mA from the 1 µm diode M5 where 100 units of 1 µm mirror 1.88 mA (an operating point with 0.45 V on the drain), because narrow devices have the higher threshold. The merged extraction writes the units as one line with a multiplier, so they cost no simulation time.
+
+Every port and the inner nets below carry a label on metal in the top cell, so the extracted netlist keeps their names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - kind
+     - nets
+   * - ports, in order
+     - vdd, vss, ib, en, vctl, vbias, tank_p, tank_n
+   * - inner nets
+     - gate_p, gate_n, src, sd, tail, en_b
+
+``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. vco_core_h extracts as 28 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and four groups of shorted dummies. There is one substrate net, vss.
+
+The extracted wiring capacitance of each side's nets is listed below against the schematic's estimates. The gate's capacitance to vss is mostly the coupling capacitor's bottom plate. The gate's capacitance to sd and the tank's to the other tank and to src are fringe capacitance between the fingers' gates and their diffusion contacts, which the estimates left out. Magic also counts metal 4 over metal 3 inside every MIM, although the MIM's own top plate lies between them, which adds about 335 fF (380 fF in vco_core_l) between each tank and its gate net, 5 % of C1. Setting those two capacitors to 50 fF moved f_H by less than 0.3 % in the cell testbench below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - each side (fF)
+     - schematic estimate
+     - vco_core_h
+     - vco_core_l
+   * - tank to vss
+     - 20
+     - 16 to 18
+     - 20 to 24
+   * - tank to the other tank
+     - 0
+     - 21
+     - 31
+   * - tank to src
+     - 0
+     - 13
+     - 12
+   * - gate to vss
+     - 80
+     - 76
+     - 86
+   * - gate to sd
+     - 0
+     - 52
+     - 57
+
+Gate resistance of the varactors and cross pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With about 48 Ω per square of poly and fingers contacted at both ends, a device of n fingers of width W and length L has a gate resistance near R\ :sub:`g` = R\ :sub:`sq` W / (12 L n). The gate capacitance below is the gate area times 8.3 fF/µm², the inversion capacitance, which is the varactor's largest. The Q is 1 / (ωR\ :sub:`g`\ C) at the top of each VCO's band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 14 14 14 14
+
+   * - device
+     - fingers
+     - R\ :sub:`g`
+     - C
+     - frequency
+     - Q
+   * - varactor half, vco_core_h
+     - 103 × 5 µm / 0.35 µm
+     - 0.56 Ω
+     - 1.50 pF
+     - 3.1 GHz
+     - 62
+   * - varactor half, vco_core_l
+     - 112 × 5 µm / 0.35 µm
+     - 0.51 Ω
+     - 1.63 pF
+     - 2.2 GHz
+     - 87
+   * - M1 or M2, vco_core_h
+     - 8 × 6 µm / 0.15 µm
+     - 20 Ω
+     - 60 fF
+     - 3.1 GHz
+     - 43
+   * - M1 or M2, vco_core_l
+     - 8 × 5 µm / 0.15 µm
+     - 17 Ω
+     - 50 fF
+     - 2.2 GHz
+     - 87
+
+Contacted at one end only, the same fingers would have four times the resistance and a quarter of the Q (15 for vco_core_h's varactor half), and a 25 µm varactor finger contacted at one end would have a Q below 1 at 3 GHz. The metal bars along the varactors' contact rows add a fraction of an ohm, fed as they are every fourth finger.
+
+Tuning ends of the cell alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each core has its own testbench, which runs the core with its lumped coil, vctl at 0.30 and 1.50 V, vbias and ib from ideal sources at the bias cell's typical values (1.2127 V for vco_core_h, 1.0848 V for vco_core_l and 20.66 µA, bench taps at tt), and en at vdd. vco_core_h drives two quad gates of the mixer on each tank, each quad pair on its own 1.25 mA tail. vco_core_l drives the mixer's RF port as the mixer's schematic draws it, the coupling and shunt MIMs (4.1 and 5.9 µm), the gate bias resistor and an RF pair gate. A 100 ps current kick across the tank starts the oscillation, and the frequency is taken over whole cycles of the differential tank voltage from 130 to 150 ns, after the gate bias network has settled. vco_core_l's rows are written for its own control, vctl, which is vtune_l, so f_L at vtune 1.50 V is the figure at vctl 0.30 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - row, tt
+     - limit (GHz)
+     - schematic
+     - extracted
+     - met
+   * - f_H at vctl 0.30 V
+     - at most 2.45
+     - 2.457
+     - 2.388
+     - yes
+   * - f_H at vctl 1.50 V
+     - at least 3.05
+     - 3.152
+     - 3.010
+     - no
+   * - f_L at vctl 0.30 V
+     - at most 1.90
+     - 1.878
+     - 1.821
+     - yes
+   * - f_L at vctl 1.50 V
+     - at least 2.15
+     - 2.219
+     - 2.128
+     - no
+
+The schematic column is simulated with the schematic's wire-load estimates. The extracted cells run 2.8 to 4.5 % below their schematics, most at the top of each band, where the fixed capacitance weighs most. One extracted run of the testbench takes 39 s of CPU time for vco_core_h and 33 s for vco_core_l, with signoff's own start-up of about 2 s.

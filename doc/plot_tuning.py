@@ -18,7 +18,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 def corner_curve(corner):
     tuning, f_if = [], []
     for label in POINTS:
-        point = measure_point(m.read_wrdata(RUN / corner / f"point_{label}"))
+        folder = RUN / corner
+        point = measure_point(m.read_wrdata(folder / f"point_{label}"), m.read_values(folder / f"start_{label}"))
         tuning.append(float(label))
         f_if.append(point["f_if"])
     return np.array(tuning), np.array(f_if)
@@ -40,7 +41,7 @@ def main(output):
     lower.set_xlabel("vtune (V)")
     lower.set_ylim(bottom=0)
     lower.grid(True, alpha=0.4)
-    figure.suptitle("lorband IF and equivalent gain, sweep bench, schematic")
+    figure.suptitle("lorband IF and equivalent gain, sweep bench, cores and mixer extracted")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -9,7 +9,7 @@ array set common {
     pair_l 0.15 var_w 5 var_l 0.35 var_rows 4
     switch_w 24 switch_nf 4 switch_l 0.15 tail_l 0.25 tail_rows 4 ref_w 1 ref_l 0.25
     ground_w 1 ground_l 0.15 inv_p_w 1 inv_n_w 0.5 inv_l 0.15
-    bias_l 10 filter_w 1.41 filter_l 1 decouple_w 20 line_w 40
+    bias_w 0.69 bias_l 10 filter_w 1.41 filter_l 1 decouple_w 20 line_w 40
 }
 
 set cell [lindex $argv end]
@@ -18,6 +18,9 @@ if {[info exists sizes(vco_core_$cell)]} {set cell vco_core_$cell}
 if {![info exists sizes($cell)]} {puts stderr "unknown cell '$cell'"; quit -noprompt}
 array set size [concat [array get common] $sizes($cell)]
 foreach key [array names size *_\[wl\]] {set size($key) [expr double($size($key))]}
+
+# the tail rows alternate drain and source columns, and an odd count would leave a finger on vss alone
+if {$size(tail_m) % 2} {puts stderr "tail_m must be even"; quit -noprompt}
 
 # drawing helpers, all coordinates in um
 
@@ -42,6 +45,9 @@ proc pin {net layer x y {index {}}} {
     label $net c $layer
     if {$index ne {}} {port make $index}
 }
+
+# the kit draws res_high_po in fixed widths, each its own generator
+proc poly_res {w} {return res_high_po_[string map {. p} [format %.2f $w]]}
 
 # place a kit generator cell with its origin at x y
 proc place {gen x y {orient {}} args} {
@@ -147,110 +153,10 @@ proc mim {x y w {orient {}}} {
 
 # metal 4 tab off a MIM's top plate with a via4 up to metal 5; a via4 painted on the plate itself
 # does not connect in Magic's database, although the GDS has it
-proc mim_top {x y w mirror side} {
+proc mim_top {x y w mirror} {
     set cx [expr $x - $mirror*0.73]
-    if {$side eq "up"} {
-        rect m4 [expr $cx-1.0] [expr $y+$w/2-0.5] [expr $cx+1.0] [expr $y+$w/2+2.2]
-        via 4 $cx [expr $y+$w/2+1.3]
-    } else {
-        rect m4 [expr $cx-$w/2-2.2] [expr $y-1.0] [expr $cx-$w/2+0.5] [expr $y+1.0]
-        via 4 [expr $cx-$w/2-1.3] $y
-    }
-}
-
-set out [file normalize [file dirname [info script]]/../build/layout]
-set top ${cell}_drawn
-cellname create $top
-load $top
-snap internal
-
-# cross pair: ABBA BAAB units of two fingers on one drain, one dummy at each end
-set units [expr $size(pair_nf)/2]
-set pattern {}
-for {set u 0} {$u < $units} {incr u} {lappend pattern [lindex {A B B A} [expr $u%4]]}
-set mirror {}
-foreach p [lreverse $pattern] {lappend mirror [string map {A B B A} $p]}
-set pattern [concat $pattern $mirror]
-set gate(A) tank_n; set drain(A) tank_p
-set gate(B) tank_p; set drain(B) tank_n
-set gates {src}
-set cols {src src}
-foreach p $pattern {
-    lappend gates $gate($p) $gate($p)
-    lappend cols $drain($p) src
-}
-lappend gates src
-lappend cols src
-set pw [expr double($size(pair_w))/$size(pair_nf)]
-fet pair nfet_01v8 0 0 $pw $size(pair_l) $gates $cols guard 1 viagl 100 viagr 100
-set nf [dev pair nf]
-
-# isolated p-well: deep n-well with its n-well ring at vdd
-set guard_x [expr [col pair $nf] + 0.57]
-set dnw_x [expr $guard_x + 0.085 + 1.63]
-set dnw_y [expr $pw/2 + 0.87 + 1.63]
-box values -${dnw_x}um -${dnw_y}um ${dnw_x}um ${dnw_y}um
-sky130::deep_nwell_draw
-# pair drains, sources and body
-set band_hi [list [expr 0.22*$pw] [expr 0.43*$pw]]
-set band_lo [list [expr -0.43*$pw] [expr -0.22*$pw]]
-set jump_x [expr $dnw_x + 1.8]
-columns pair tank_p {*}$band_hi [expr -$jump_x-0.4]
-columns pair tank_n {*}$band_lo [expr $jump_x+0.4]
-columns pair src [expr -0.12*$pw] [expr 0.12*$pw] [list -$guard_x $guard_x]
-foreach x [list -$guard_x $guard_x] {via 1 $x 0 0.26 [expr 0.24*$pw]}
-tie pair 0 0 0 [contact_row pair 1]
-tie pair 0 0 0 [contact_row pair -1]
-tie pair [expr $nf-1] [expr $nf-1] $nf [contact_row pair 1]
-tie pair [expr $nf-1] [expr $nf-1] $nf [contact_row pair -1]
-
-# pair gates: contacts at both ends of every finger, tank_p buses inside, tank_n outside
-set bus_in [expr $dnw_y + 0.9 + 0.25]
-set bus_out [expr $bus_in + 1.0]
-set xs(A) {}; set xs(B) {}
-set u 0
-foreach p $pattern {lappend xs($p) [col pair [expr 2*$u+2]]; incr u}
-foreach side {1 -1} {
-    gate_stubs pair tank_p $side [expr $side*$bus_in] $xs(B)
-    gate_stubs pair tank_n $side [expr $side*$bus_out] $xs(A)
-    rect m2 [expr -$jump_x-0.4] [expr $side*$bus_in-0.25] [expr [lindex $xs(B) end]+0.2] [expr $side*$bus_in+0.25]
-    rect m2 [expr [lindex $xs(A) 0]-0.2] [expr $side*$bus_out-0.25] [expr $jump_x+0.4] [expr $side*$bus_out+0.25]
-    via 2 -$jump_x [expr $side*$bus_in]
-    via 2 $jump_x [expr $side*$bus_out]
-}
-via 2 -$jump_x [expr 0.325*$pw] 0.4 [expr 0.2*$pw]
-via 2 $jump_x [expr -0.325*$pw] 0.4 [expr 0.2*$pw]
-
-# fixed tank capacitor on the axis, top plate tank_p
-set fixed_y [expr $bus_out + 1.25 + $size(fixed_w)/2 + 0.2]
-mim 0.73 $fixed_y $size(fixed_w)
-set tank_top [expr $fixed_y + 0.8]
-rect m3 [expr -$jump_x-0.4] [expr -$bus_out-0.25] [expr -$jump_x+0.4] $tank_top
-rect m3 [expr $jump_x-0.4] [expr -$bus_out-0.25] [expr $jump_x+0.4] $tank_top
-rect m3 [expr $size(fixed_w)/2+0.5] [expr $fixed_y-1] $jump_x [expr $fixed_y+1]
-foreach s {-1 1} {
-    stack 3 4 [expr $s*$jump_x] [expr $tank_top-0.4] 0.6 0.6
-    via 4 [expr $s*$jump_x] [expr $tank_top-0.4]
-}
-rect m4 [expr -$jump_x] [expr $fixed_y-0.1] [expr -$size(fixed_w)/2+0.5] [expr $fixed_y+0.7]
-
-# coupling MIMs in two mirrored arrays above the bank halves, top plates under a metal 5 sheet
-set cw $size(couple_w)
-set pitch [expr $cw + 3.2]
-set mim_y [expr $fixed_y + $size(fixed_w)/2 + 0.2 + 2.5]
-set sheet_x1 [expr 1.5 + ($size(couple_cols)-1)*$pitch + $cw + 1.86]
-foreach s {1 -1} orient {{} h} {
-    for {set i 0} {$i < $size(couple_n)} {incr i} {
-        set x [expr $s*(1.5 + $cw/2 + 0.93 + ($i % $size(couple_cols))*$pitch)]
-        set y [expr $mim_y + $cw/2 + 0.2 + ($i / $size(couple_cols))*$pitch]
-        mim $x $y $cw $orient
-        mim_top $x $y $cw $s up
-        set x0 [expr $x-$cw/2-1.6]
-        set x1 [expr $x+$cw/2+1.6]
-        rect m3 $x0 [expr max($mim_y, $y-$cw/2-1.6)] $x1 [expr $y+$cw/2+1.6]
-        rect m5 $x0 [expr max($mim_y, $y-$cw/2-1.6)] $x1 [expr $y+$cw/2+2.4]
-    }
-    rect m5 [expr $s*($jump_x-0.8)] [expr $tank_top-1.2] [expr $s*($jump_x+0.8)] [expr $mim_y+1]
+    rect m4 [expr $cx-1.0] [expr $y+$w/2-0.5] [expr $cx+1.0] [expr $y+$w/2+2.2]
+    via 4 $cx [expr $y+$w/2+1.3]
 }
 
 # rows of fingers contacted at both ends, with a dummy at each row end and the top row's spare
@@ -316,9 +222,107 @@ proc fet_rows {name gen x y w l nf rows args} {
     set ::fets($name) [dict create x $x y $y w $w pitch 0.64 nf $nf gates {} cols {} rows $rows dy [expr $w+1.09]]
 }
 
+set out [file normalize [file dirname [info script]]/../build/layout]
+set top ${cell}_drawn
+cellname create $top
+load $top
+snap internal
+
+# cross pair: ABBA BAAB units of two fingers on one drain, one dummy at each end
+set units [expr $size(pair_nf)/2]
+set pattern {}
+for {set u 0} {$u < $units} {incr u} {lappend pattern [lindex {A B B A} [expr $u%4]]}
+set mirror {}
+foreach p [lreverse $pattern] {lappend mirror [string map {A B B A} $p]}
+set pattern [concat $pattern $mirror]
+set gate(A) tank_n; set drain(A) tank_p
+set gate(B) tank_p; set drain(B) tank_n
+set gates {src}
+set cols {src src}
+foreach p $pattern {
+    lappend gates $gate($p) $gate($p)
+    lappend cols $drain($p) src
+}
+lappend gates src
+lappend cols src
+set pw [expr double($size(pair_w))/$size(pair_nf)]
+fet pair nfet_01v8 0 0 $pw $size(pair_l) $gates $cols guard 1 viagl 100 viagr 100
+set nf [dev pair nf]
+
+# isolated p-well: deep n-well with its n-well ring at vdd
+set guard_x [expr [col pair $nf] + 0.57]
+set dnw_x [expr $guard_x + 0.085 + 1.63]
+set dnw_y [expr $pw/2 + 0.87 + 1.63]
+box values -${dnw_x}um -${dnw_y}um ${dnw_x}um ${dnw_y}um
+sky130::deep_nwell_draw
+
+# pair drains, sources and body
+set band_hi [list [expr 0.22*$pw] [expr 0.43*$pw]]
+set band_lo [list [expr -0.43*$pw] [expr -0.22*$pw]]
+set jump_x [expr $dnw_x + 1.8]
+columns pair tank_p {*}$band_hi [expr -$jump_x-0.4]
+columns pair tank_n {*}$band_lo [expr $jump_x+0.4]
+columns pair src [expr -0.12*$pw] [expr 0.12*$pw] [list -$guard_x $guard_x]
+foreach x [list -$guard_x $guard_x] {via 1 $x 0 0.26 [expr 0.24*$pw]}
+tie pair 0 0 0 [contact_row pair 1]
+tie pair 0 0 0 [contact_row pair -1]
+tie pair [expr $nf-1] [expr $nf-1] $nf [contact_row pair 1]
+tie pair [expr $nf-1] [expr $nf-1] $nf [contact_row pair -1]
+
+# pair gates: contacts at both ends of every finger; the inner bus is tank_p above the well and
+# tank_n below it, so both devices see one short and one long gate stub
+set bus_in [expr $dnw_y + 0.9 + 0.25]
+set bus_out [expr $bus_in + 1.0]
+set xs(tank_p) {}; set xs(tank_n) {}
+set u 0
+foreach p $pattern {lappend xs($gate($p)) [col pair [expr 2*$u+2]]; incr u}
+foreach side {1 -1} inner {tank_p tank_n} outer {tank_n tank_p} {
+    set bus_y($inner) [expr $side*$bus_in]
+    set bus_y($outer) [expr $side*$bus_out]
+    foreach net {tank_p tank_n} {gate_stubs pair $net $side $bus_y($net) $xs($net)}
+    rect m2 [expr -$jump_x-0.4] [expr $bus_y(tank_p)-0.25] [expr [lindex $xs(tank_p) end]+0.2] [expr $bus_y(tank_p)+0.25]
+    rect m2 [expr [lindex $xs(tank_n) 0]-0.2] [expr $bus_y(tank_n)-0.25] [expr $jump_x+0.4] [expr $bus_y(tank_n)+0.25]
+    via 2 -$jump_x $bus_y(tank_p)
+    via 2 $jump_x $bus_y(tank_n)
+}
+via 2 -$jump_x [expr 0.325*$pw] 0.4 [expr 0.2*$pw]
+via 2 $jump_x [expr -0.325*$pw] 0.4 [expr 0.2*$pw]
+
+# fixed tank capacitor on the axis, top plate tank_p
+set fixed_y [expr $bus_out + 1.25 + $size(fixed_w)/2 + 0.2]
+mim 0.73 $fixed_y $size(fixed_w)
+set tank_top [expr $fixed_y + 0.8]
+rect m3 [expr -$jump_x-0.4] [expr -$bus_out-0.25] [expr -$jump_x+0.4] $tank_top
+rect m3 [expr $jump_x-0.4] [expr -$bus_out-0.25] [expr $jump_x+0.4] $tank_top
+rect m3 [expr $size(fixed_w)/2+0.5] [expr $fixed_y-1] $jump_x [expr $fixed_y+1]
+foreach s {-1 1} {
+    stack 3 4 [expr $s*$jump_x] [expr $tank_top-0.4] 0.6 0.6
+    via 4 [expr $s*$jump_x] [expr $tank_top-0.4]
+}
+rect m4 [expr -$jump_x] [expr $fixed_y-0.1] [expr -$size(fixed_w)/2+0.5] [expr $fixed_y+0.7]
+
+# coupling MIMs in two mirrored arrays above the bank halves, top plates under a metal 5 sheet
+set cw $size(couple_w)
+set pitch [expr $cw + 3.2]
+set mim_y [expr $fixed_y + $size(fixed_w)/2 + 0.2 + 2.5]
+set sheet_x1 [expr 1.5 + ($size(couple_cols)-1)*$pitch + $cw + 1.86]
+foreach s {1 -1} orient {{} h} {
+    for {set i 0} {$i < $size(couple_n)} {incr i} {
+        set x [expr $s*(1.5 + $cw/2 + 0.93 + ($i % $size(couple_cols))*$pitch)]
+        set y [expr $mim_y + $cw/2 + 0.2 + ($i / $size(couple_cols))*$pitch]
+        mim $x $y $cw $orient
+        mim_top $x $y $cw $s
+        set x0 [expr $x-$cw/2-1.6]
+        set x1 [expr $x+$cw/2+1.6]
+        rect m3 $x0 [expr max($mim_y, $y-$cw/2-1.6)] $x1 [expr $y+$cw/2+1.6]
+        rect m5 $x0 [expr max($mim_y, $y-$cw/2-1.6)] $x1 [expr $y+$cw/2+2.4]
+    }
+    rect m5 [expr $s*($jump_x-0.8)] [expr $tank_top-1.2] [expr $s*($jump_x+0.8)] [expr $mim_y+1]
+}
+
+# varactor bank halves, one on each tank side under its coupling MIMs
 set rows $size(var_rows)
 set per_row [expr ($size(var_m) + $rows - 1)/$rows]
-set spare [expr $per_row*$rows - $size(var_m)]
 set vw $size(var_w)
 set vnf [expr $per_row + 2]
 set dy [expr $vw + 1.09]
@@ -332,7 +336,7 @@ foreach s {1 -1} net {gate_n gate_p} {
     fet_rows $name nfet_01v8 [expr $s*$var_x] $var_y $vw $size(var_l) $vnf $rows
     set straps {}
     for {set k 2} {$k < $vnf-2} {incr k 4} {lappend straps [expr $s > 0 ? $k : $vnf-1-$k]}
-    finger_rows $name $size(var_m) $s bank_column [list [list sd [expr -$vw/2+0.3] [expr $vw/2-0.3] [expr $s*$trunk_x]]] $straps
+    finger_rows $name $size(var_m) $s bank_column [list [list sd -0.2 0.2 [expr $s*$trunk_x]]] $straps
     foreach k $straps {
         set x [finger $name $k]
         rect m3 [expr $x-0.25] [expr [contact_row $name -1 0]-0.2] [expr $x+0.25] [expr $mim_y+1]
@@ -346,7 +350,7 @@ set res_y [expr $var_y + $half_h - 8.5]
 set res_top [expr $res_y + $size(bias_l)/2 + 1.1]
 set res_bot [expr $res_y - $size(bias_l)/2 - 1.1]
 foreach s {1 -1} {
-    place res_high_po_0p69 [expr $s*$res_x] $res_y {} l $size(bias_l)
+    place [poly_res $size(bias_w)] [expr $s*$res_x] $res_y {} l $size(bias_l)
     stack 1 3 [expr $s*$res_x] $res_top 0.4 0.6
     rect m3 [expr $s*$res_x-0.3] [expr $res_top-0.4] [expr $s*$res_x+0.3] [expr $mim_y+1]
     stack 1 4 [expr $s*$res_x] $res_bot 0.4 0.6
@@ -484,7 +488,7 @@ rect m4 [expr -$trunk_x-0.3] [expr $sd_y-0.3] [expr $dec_cx+$dw/2+3] [expr $sd_y
 rect m4 [expr $dec_cx-2] $sd_y [expr $dec_cx] [expr $dec_cy]
 set filt_x [expr $dec_cx + $dw/2 + 3]
 set filt_y [expr $sd_y - 4.5]
-place res_high_po_1p41 $filt_x $filt_y {} l $size(filter_l)
+place [poly_res $size(filter_w)] $filt_x $filt_y {} l $size(filter_l)
 set filt_top [expr $filt_y + $size(filter_l)/2 + 1.1]
 set filt_bot [expr $filt_y - $size(filter_l)/2 - 1.1]
 stack 1 4 $filt_x $filt_top 0.6 0.6
@@ -512,9 +516,9 @@ pin gate_n m3 $res_x [expr $mim_y-0.5]
 pin src m3 0 [expr $sw_y+0.325*$sw_w+1]
 pin sd m4 0 $sd_y
 pin tail m3 $tail_x [expr $tail_y+0.5]
+pin en_b m2 [expr $ground_x+0.5] $enb_y
 
 # one flat cell, so the .mag needs none of the generator cells beside it
-save $top
 select top cell
 flatten $cell
 load $cell

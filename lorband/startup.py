@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from . import measure as m
@@ -17,6 +19,14 @@ def enable_time(t, enable):
     return float(edges[0])
 
 
+def tail_settle(t, tail, tank, t_enable, tolerance=0.1):
+    """Settling of the tail current, averaged over whole tank cycles so that its ripple at f and 2f cancels."""
+    settled = t >= t[-1] - 5e-9
+    period = 1.0 / m.frequency(t[settled], tank[settled])
+    cycles = max(1, math.ceil(1e-9 / period))
+    return m.settle_time(t, tail, t_enable, tolerance=tolerance, average=cycles * period)
+
+
 def measure_end(waves):
     t = m.column(waves, "time")
     result = {}
@@ -26,7 +36,7 @@ def measure_end(waves):
         delay, settled = m.startup_time(t, tank, t_enable)
         result[name] = (delay, settled)
         tail = m.column(waves, f"tail_{name}")
-        result[f"tail_{name}"] = m.settle_time(t, tail, t_enable, tolerance=0.1, average=1e-9)
+        result[f"tail_{name}"] = tail_settle(t, tail, tank, t_enable)
     return result
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lorband import measure as m
-from lorband import sweep
+from lorband import startup, sweep
 from lorband.run import main
 
 STEP = 2e-12
@@ -137,3 +137,19 @@ def test_dead_oscillator_is_refused(tmp_path):
     waves["v(xdut.tank_l_n)"] = np.full_like(waves["time"], 1.8)
     with pytest.raises(m.MeasurementError):
         sweep.measure_point(waves, {"v(tap)": 0.8}, GATES, DEVICES)
+
+
+def test_tail_ripple_does_not_read_as_unsettled():
+    # 2 mA tail with 90 % ripple at a 1.85 GHz tank's frequency and 50 % at twice it, as VCO_L's
+    # tail at the sf crossing; a fixed 1 ns mean holds 1.85 cycles and keeps part of the ripple
+    t = np.arange(0, 45e-9, STEP)
+    f_tank = 1.85e9
+    tank = 0.8 * np.sin(2 * math.pi * f_tank * t)
+    clean = 2e-3 * (1 - np.exp(-np.clip(t - 2e-9, 0, None) / 0.2e-9))
+    tail = clean * (1 + 0.9 * np.cos(2 * math.pi * f_tank * t) + 0.5 * np.cos(4 * math.pi * f_tank * t))
+    settle = startup.tail_settle(t, tail, tank, 2e-9)
+    # the mean over two cycles (1.08 ns) delays a clean step's 90 % point by about half its width
+    assert settle == pytest.approx(startup.tail_settle(t, clean, tank, 2e-9), abs=0.05e-9)
+    assert settle < 1e-9
+    with pytest.raises(m.MeasurementError, match="never settles"):
+        m.settle_time(t, tail, 2e-9, tolerance=0.1, average=1e-9)
