@@ -9,13 +9,12 @@ T {pair body on its own sources in an isolated p-well: with the body on vss the 
 T {enable switch: about 30 ohm on, drop under 0.1 V at 3.5 mA} 200 220 0 0 0.2 0.2 {}
 T {tail 188 x 1/0.25 on a 1/0.25 diode: 3.5 mA from 20 uA at 0.2 V vdsat. 188 rather than 175 makes up for the lower drain voltage of the tail. the short gate keeps the enable kick on ib brief} 200 420 0 0 0.2 0.2 {}
 T {holds the tail drain at ground while disabled so the tail keeps its channel} 450 420 0 0 0.2 0.2 {}
-T {bank: 103 x 5/0.35 per side, Cmax/Cmin of 3 at L = 0.35} -420 -420 0 0 0.2 0.2 {}
+T {bank: 113 x 5/0.35 per side, Cmax/Cmin of 3 at L = 0.35. the drawn gate wiring adds about 50 fF to sd a side, which the extra units make up in tuning range} -420 -420 0 0 0.2 0.2 {}
 T {coupling: 6.7 pF, 4.4 x the largest varactor capacitance} -660 -220 0 0 0.2 0.2 {}
 T {gate bias: 5.2 kohm, so the bias network takes under 10 % of the tank's parallel resistance} -900 -220 0 0 0.2 0.2 {}
 T {res_high_po is noiseless in the kit's ngspice model, so no simulation here sees this resistor's noise on the gates} -900 -180 0 0 0.2 0.2 {}
 T {vctl filter: about 0.5 kohm into the bank node, 0.8 pF to ground} 100 -700 0 0 0.2 0.2 {}
-T {fixed tank capacitance, 0.2 pF differential} 100 -230 0 0 0.2 0.2 {}
-T {estimated wire loads, and the coupling mim's bottom plate on each gate until drawn} -380 -700 0 0 0.2 0.2 {}
+T {fixed tank capacitance, 0.1 pF differential, trimmed against the extracted cell} 100 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
@@ -56,12 +55,12 @@ C {lab_pin.sym} 670 270 0 1 {name=l29 lab=en_b}
 C {lab_pin.sym} 630 300 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 670 330 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 670 300 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=M9 L=0.35 W=5 nf=1 mult=103 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=M9 L=0.35 W=5 nf=1 mult=113 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 1 {name=l33 lab=sd}
 C {lab_pin.sym} -420 -300 0 0 {name=l34 lab=gate_p}
 C {lab_pin.sym} -380 -270 0 1 {name=l35 lab=sd}
 C {lab_pin.sym} -380 -300 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=M10 L=0.35 W=5 nf=1 mult=103 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=M10 L=0.35 W=5 nf=1 mult=113 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l37 lab=sd}
 C {lab_pin.sym} 680 -300 0 0 {name=l38 lab=gate_n}
 C {lab_pin.sym} 720 -270 0 1 {name=l39 lab=sd}
@@ -87,21 +86,9 @@ C {lab_pin.sym} 130 -600 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -630 0 0 {name=l54 lab=sd}
 C {lab_pin.sym} 400 -570 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -300 0 0 {name=C4 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -300 0 0 {name=C4 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 -330 0 0 {name=l56 lab=tank_p}
 C {lab_pin.sym} 150 -270 0 0 {name=l57 lab=tank_n}
-C {capa.sym} -200 -600 0 0 {name=C5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 -630 0 0 {name=l58 lab=tank_p}
-C {lab_pin.sym} -200 -570 0 0 {name=l59 lab=vss}
-C {capa.sym} -350 -600 0 0 {name=C6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -350 -630 0 0 {name=l60 lab=tank_n}
-C {lab_pin.sym} -350 -570 0 0 {name=l61 lab=vss}
-C {capa.sym} 600 -600 0 0 {name=C7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 -630 0 0 {name=l62 lab=sd}
-C {lab_pin.sym} 600 -570 0 0 {name=l63 lab=vss}
-C {capa.sym} 500 200 0 0 {name=C8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 170 0 0 {name=l64 lab=src}
-C {lab_pin.sym} 500 230 0 0 {name=l65 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=C9 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 370 0 0 {name=l90 lab=ib}
 C {lab_pin.sym} -400 430 0 0 {name=l91 lab=vss}
@@ -114,9 +101,3 @@ C {iopin.sym} -1200 -720 0 0 {name=p5 lab=vctl}
 C {iopin.sym} -1200 -700 0 0 {name=p6 lab=vbias}
 C {iopin.sym} -1200 -680 0 0 {name=p7 lab=tank_p}
 C {iopin.sym} -1200 -660 0 0 {name=p8 lab=tank_n}
-C {capa.sym} -500 -600 0 0 {name=C10 m=1 value=80f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -500 -630 0 0 {name=l92 lab=gate_p}
-C {lab_pin.sym} -500 -570 0 0 {name=l93 lab=vss}
-C {capa.sym} -650 -600 0 0 {name=C11 m=1 value=80f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -650 -630 0 0 {name=l94 lab=gate_n}
-C {lab_pin.sym} -650 -570 0 0 {name=l95 lab=vss}

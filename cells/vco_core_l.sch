@@ -14,8 +14,7 @@ T {coupling: 7.6 pF, 4.6 x the largest varactor capacitance} -660 -220 0 0 0.2 0
 T {gate bias: 5.2 kohm, so the bias network takes under 10 % of the tank's parallel resistance} -900 -220 0 0 0.2 0.2 {}
 T {res_high_po is noiseless in the kit's ngspice model, so no simulation here sees this resistor's noise on the gates} -900 -180 0 0 0.2 0.2 {}
 T {vctl filter: about 0.5 kohm into the bank node, 0.8 pF to ground} 100 -700 0 0 0.2 0.2 {}
-T {fixed tank capacitance, 0.44 pF differential} 100 -230 0 0 0.2 0.2 {}
-T {estimated wire loads, and the coupling mim's bottom plate on each gate until drawn} -380 -700 0 0 0.2 0.2 {}
+T {fixed tank capacitance, 0.34 pF differential, trimmed against the extracted cell} 100 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_n}
@@ -87,21 +86,9 @@ C {lab_pin.sym} 130 -600 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -630 0 0 {name=l54 lab=sd}
 C {lab_pin.sym} 400 -570 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -300 0 0 {name=C4 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -300 0 0 {name=C4 model=cap_mim_m3_1 W=12.8 L=12.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 -330 0 0 {name=l56 lab=tank_p}
 C {lab_pin.sym} 150 -270 0 0 {name=l57 lab=tank_n}
-C {capa.sym} -200 -600 0 0 {name=C5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 -630 0 0 {name=l58 lab=tank_p}
-C {lab_pin.sym} -200 -570 0 0 {name=l59 lab=vss}
-C {capa.sym} -350 -600 0 0 {name=C6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -350 -630 0 0 {name=l60 lab=tank_n}
-C {lab_pin.sym} -350 -570 0 0 {name=l61 lab=vss}
-C {capa.sym} 600 -600 0 0 {name=C7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 -630 0 0 {name=l62 lab=sd}
-C {lab_pin.sym} 600 -570 0 0 {name=l63 lab=vss}
-C {capa.sym} 500 200 0 0 {name=C8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 170 0 0 {name=l64 lab=src}
-C {lab_pin.sym} 500 230 0 0 {name=l65 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=C9 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 370 0 0 {name=l90 lab=ib}
 C {lab_pin.sym} -400 430 0 0 {name=l91 lab=vss}
@@ -114,9 +101,3 @@ C {iopin.sym} -1200 -720 0 0 {name=p5 lab=vctl}
 C {iopin.sym} -1200 -700 0 0 {name=p6 lab=vbias}
 C {iopin.sym} -1200 -680 0 0 {name=p7 lab=tank_p}
 C {iopin.sym} -1200 -660 0 0 {name=p8 lab=tank_n}
-C {capa.sym} -500 -600 0 0 {name=C10 m=1 value=80f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -500 -630 0 0 {name=l92 lab=gate_p}
-C {lab_pin.sym} -500 -570 0 0 {name=l93 lab=vss}
-C {capa.sym} -650 -600 0 0 {name=C11 m=1 value=80f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -650 -630 0 0 {name=l94 lab=gate_n}
-C {lab_pin.sym} -650 -570 0 0 {name=l95 lab=vss}

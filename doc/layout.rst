@@ -134,9 +134,9 @@ Every port and the inner nets below carry a label on metal in the top cell, so t
    * - inner nets
      - gate_p, gate_n, src, sd, tail, en_b
 
-``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. vco_core_h extracts as 28 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and four groups of shorted dummies. There is one substrate net, vss.
+``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. Dummies with all four terminals on one net carry no charge, so the extraction leaves them out, which took 25 s off a sweep run. vco_core_h extracts as 26 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and the dummies of the varactor rows and of the switch, whose bodies lie on vss. There is one substrate net, vss. A sweep run at tt with both cores and the mixer extracted takes 3.1 CPU-min, against 2.7 for the schematics.
 
-The extracted wiring capacitance of each side's nets is listed below against the schematic's estimates. The gate's capacitance to vss is mostly the coupling capacitor's bottom plate. The gate's capacitance to sd and the tank's to the other tank and to src are fringe capacitance between the fingers' gates and their diffusion contacts, which the estimates left out. Magic also counts metal 4 over metal 3 inside every MIM, although the MIM's own top plate lies between them, which adds about 335 fF (380 fF in vco_core_l) between each tank and its gate net, 5 % of C1. Setting those two capacitors to 50 fF moved f_H by less than 0.3 % in the cell testbench below.
+The extracted wiring capacitance of each side's nets is listed below against the schematic's estimates. The gate's capacitance to vss is mostly the coupling capacitor's bottom plate. The gate's capacitance to sd and the tank's to the other tank and to src are mostly fringe capacitance between the fingers' gates and their diffusion contacts, which the estimates left out. Magic also counts metal 4 over metal 3 inside every MIM, although the MIM's own top plate lies between them, which adds about 335 fF (380 fF in vco_core_l) between each tank and its gate net, 5 % of C1. Setting those two capacitors to 50 fF moved f_H by less than 0.3 % in the cell testbench below.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ With about 48 Ω per square of poly and fingers contacted at both ends, a device
      - 2.2 GHz
      - 87
 
-Contacted at one end only, the same fingers would have four times the resistance and a quarter of the Q (15 for vco_core_h's varactor half), and a 25 µm varactor finger contacted at one end would have a Q below 1 at 3 GHz. The metal bars along the varactors' contact rows add a fraction of an ohm, fed as they are every fourth finger.
+Contacted at one end only, the same fingers would have four times the resistance and a quarter of the Q (15 for vco_core_h's varactor half), and a 25 µm varactor finger contacted at one end would have a Q below 1 at 3 GHz. The metal bars along the varactors' contact rows add well under 1 % to R\ :sub:`g`, because metal 3 straps feed them at every fourth finger.
 
 Tuning ends of the cell alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -57,6 +57,8 @@ set have [junctions $cell/merged.spice]
 set input [open $cell/merged.spice]
 set output [open $cell.spice w]
 while {[gets $input line] >= 0} {
+    # a dummy with all four terminals on one net carries nothing but simulation time
+    if {[regexp {^X\S* (\S+) \1 \1 \1 sky130_fd_pr__[np]fet} $line]} continue
     if {[regexp {^X\S* (\S+) \S+ (\S+) \S+ sky130_fd_pr__[np]fet} $line -> drain source]} {
         foreach {key net} [list ad $drain as $source pd $drain ps $source] {
             set kind $net,[string index $key 0]

@@ -2,8 +2,8 @@
 
 # sizes from cells/CELL.sch: widths and lengths in um, totals over fingers
 array set sizes {
-    vco_core_h {pair_w 48 pair_nf 8 var_m 103 couple_w 29 couple_n 4 couple_cols 2 fixed_w 9 tail_m 100}
-    vco_core_l {pair_w 40 pair_nf 8 var_m 112 couple_w 27.5 couple_n 5 couple_cols 3 fixed_w 14.0 tail_m 118}
+    vco_core_h {pair_w 48 pair_nf 8 var_m 113 couple_w 29 couple_n 4 couple_cols 2 fixed_w 6.7 tail_m 100}
+    vco_core_l {pair_w 40 pair_nf 8 var_m 112 couple_w 27.5 couple_n 5 couple_cols 3 fixed_w 12.8 tail_m 118}
 }
 array set common {
     pair_l 0.15 var_w 5 var_l 0.35 var_rows 4
@@ -288,8 +288,10 @@ foreach side {1 -1} inner {tank_p tank_n} outer {tank_n tank_p} {
 via 2 -$jump_x [expr 0.325*$pw] 0.4 [expr 0.2*$pw]
 via 2 $jump_x [expr -0.325*$pw] 0.4 [expr 0.2*$pw]
 
-# fixed tank capacitor on the axis, top plate tank_p
-set fixed_y [expr $bus_out + 1.25 + $size(fixed_w)/2 + 0.2]
+# fixed tank capacitor on the axis, top plate tank_p, in a slot at least 9 um tall so the
+# coupling arrays above keep their place over the enable route whatever its size
+set slot [expr max($size(fixed_w), 9.0)]
+set fixed_y [expr $bus_out + 1.25 + $slot/2 + 0.2]
 mim 0.73 $fixed_y $size(fixed_w)
 set tank_top [expr $fixed_y + 0.8]
 rect m3 [expr -$jump_x-0.4] [expr -$bus_out-0.25] [expr -$jump_x+0.4] $tank_top
@@ -304,7 +306,7 @@ rect m4 [expr -$jump_x] [expr $fixed_y-0.1] [expr -$size(fixed_w)/2+0.5] [expr $
 # coupling MIMs in two mirrored arrays above the bank halves, top plates under a metal 5 sheet
 set cw $size(couple_w)
 set pitch [expr $cw + 3.2]
-set mim_y [expr $fixed_y + $size(fixed_w)/2 + 0.2 + 2.5]
+set mim_y [expr $fixed_y + $slot/2 + 0.2 + 2.5]
 set sheet_x1 [expr 1.5 + ($size(couple_cols)-1)*$pitch + $cw + 1.86]
 foreach s {1 -1} orient {{} h} {
     for {set i 0} {$i < $size(couple_n)} {incr i} {
