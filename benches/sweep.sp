@@ -107,7 +107,7 @@ foreach vt 0.30 1.50 0.45 0.60 0.75 0.90 1.05 1.20 1.35
   alterparam charge_h = $start_h
   alterparam charge_l = $start_l
   reset
-  tran 2p 25n 10n 2p
+  tran 2p 28n 13n 2p
   wrdata point_$vt $probes
   echo "start charge at $vt V: $start_h and $start_l C for shifts of $shift_h and $shift_l V"
   destroy all

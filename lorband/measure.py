@@ -263,6 +263,20 @@ def stress(waves, devices, ground=("0", "vss")):
     return worst, where
 
 
+def cycle_means(t, x, reference):
+    """Mean of x over each cycle of the reference signal."""
+    edges = crossings(t, reference)
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two cycles to average over")
+    grid, y = uniform(t, x)
+    sums = np.cumsum(np.concatenate(([0.0], y)))
+    bounds = np.searchsorted(grid, edges)
+    counts = np.diff(bounds)
+    if np.any(counts == 0):
+        raise MeasurementError("a cycle holds no samples")
+    return (sums[bounds[1:]] - sums[bounds[:-1]]) / counts
+
+
 def cycle_mean(t, x, reference):
     """Mean of x over whole cycles of the reference signal."""
     edges = crossings(t, reference)

@@ -5,7 +5,7 @@ from .probes import GATES, STRESS_DEVICES
 from .run import figure, main
 
 POINTS = ["0.30", "0.45", "0.60", "0.75", "0.90", "1.05", "1.20", "1.35", "1.50"]
-SETTLE = 10e-9
+SETTLE = 13e-9
 
 
 def differential(waves, positive, negative):
@@ -36,14 +36,16 @@ def measure_point(waves, start, gates=GATES, devices=STRESS_DEVICES):
     amplitudes = dict(zip(lines, m.fit_lines(t, output, list(lines.values()))))
     carrier = amplitudes["if"]
 
-    # gates and taps against the tap's operating point, which the oscillation must not move
+    # gates and taps against the tap's operating point, which the oscillation must not move; the
+    # tap is taken cycle by cycle, because its ripple at 2f comes from the gates and is no shift
     offsets, shifts = [], []
     for gate, tap, tank in gates:
         reference = tank_h if tank == "h" else tank_l
         operating = m.column(start, f"v({tap})")
         gate_mean = m.cycle_mean(t, m.column(clipped, f"v({gate})"), reference)
         offsets.append(abs(gate_mean - operating))
-        shifts.append(float(np.max(np.abs(m.column(clipped, f"v({tap})") - operating))))
+        tap_cycles = m.cycle_means(t, m.column(clipped, f"v({tap})"), reference)
+        shifts.append(float(np.max(np.abs(tap_cycles - operating))))
 
     stress, where = m.stress(clipped, devices)
 

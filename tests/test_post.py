@@ -20,7 +20,7 @@ def write_start(path, tap=0.8):
 
 
 def write_point(path, f_h, f_l, carrier=0.3, gate_offset=0.0, tap_shift=0.0):
-    t = np.arange(10e-9, 25e-9, STEP)
+    t = np.arange(sweep.SETTLE, sweep.SETTLE + 15e-9, STEP)
     h = 0.4 * np.sin(2 * math.pi * f_h * t)
     low = 0.35 * np.sin(2 * math.pi * f_l * t + 0.5)
     output = carrier * np.sin(2 * math.pi * (f_h - f_l) * t + 0.2)
@@ -89,12 +89,20 @@ def test_unsettled_gate_is_reported(tmp_path):
     assert point["gate_offset"] == pytest.approx(0.005, abs=2e-4)
 
 
+def test_tap_ripple_is_no_shift(tmp_path):
+    write_point(tmp_path / "point", 2.5e9, 2.2e9)
+    waves = m.read_wrdata(tmp_path / "point")
+    waves["v(tap)"] = waves["v(tap)"] + 0.5e-3 * np.sin(4 * math.pi * 2.5e9 * waves["time"])
+    point = sweep.measure_point(waves, {"v(tap)": 0.8}, GATES, DEVICES)
+    assert point["tap_shift"] < 0.05e-3
+
+
 def test_gate_and_tap_off_together_are_reported(tmp_path):
     # the gate follows its tap exactly, but both sit 3 mV below the tap's operating point
     write_point(tmp_path / "point", 2.5e9, 2.2e9, tap_shift=-0.003)
     start = write_start(tmp_path / "start")
     point = sweep.measure_point(m.read_wrdata(tmp_path / "point"), start, GATES, DEVICES)
-    assert point["tap_shift"] == pytest.approx(0.003, abs=1e-5)
+    assert point["tap_shift"] == pytest.approx(0.003, abs=1.5e-4)
     assert point["gate_offset"] == pytest.approx(0.0015, abs=2e-4)
 
 
