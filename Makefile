@@ -37,37 +37,38 @@ build/layout/mixer.gds: layout/mixer.tcl layout/extract.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl mixer > mixer_extract.log 2>&1
 
 # nine-point sweep at typical, with its table
-sweep: netlist
+sweep: netlist layout
 	signoff sim $(CONFIG) sweep --corner tt
 
 # vco_h running while en_l rises
-disturb: netlist
+disturb: netlist layout
 	signoff sim $(CONFIG) disturb --corner tt
 
 # 32 fixed-seed mismatch samples of the sweep at ss_cold, on at most four cores
 .PHONY: mismatch
-mismatch: netlist
+mismatch: netlist layout
 	signoff sim $(CONFIG) sweep --corner ss_cold --samples 32 -j 4 --out build/mismatch
 
-# every bench at the crossed corners, one run at a time; a failed run is counted and the rest still run
+# every bench at the crossed corners, outside CI; make -j3 crossed runs three at a time,
+# and a failed run is listed while the rest still run
 CROSSED_BENCHES := taps stability startup poles tank sweep
 CROSSED_CORNERS := ss_cold_low ff_hot_1v7 ff_hot_high sf fs
-
+CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=build/crossed/$(bench)/%.log))
 .PHONY: crossed
-crossed: netlist
-	@failed=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
-	  mkdir -p build/crossed/$$bench; \
-	  echo "signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0"; \
-	  signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 -j 1 \
-	    --out build/crossed/$$bench/$$corner > build/crossed/$$bench/$$corner.log 2>&1 \
-	    || { echo "  exit $$?, build/crossed/$$bench/$$corner.log"; failed=$$((failed + 1)); }; \
-	  grep '^row ' build/crossed/$$bench/$$corner.log; \
-	done; done; echo "$$failed runs exited non-zero"; test $$failed -eq 0
+crossed: netlist layout
+	@rm -f $(CROSSED_LOGS)
+	@$(MAKE) --no-print-directory -k $(CROSSED_LOGS); status=$$?; grep -H '^row ' $(CROSSED_LOGS); exit $$status
+
+build/crossed/%.log:
+	@mkdir -p $(@D)
+	signoff sim corners/crossed.toml $(notdir $(*D)) --corner $(notdir $*) --samples 0 -j 1 \
+	  --out build/crossed/$* > $@.part 2>&1 || { echo "exit $$?: $@.part"; exit 1; }
+	@mv $@.part $@
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 # tuning curves from the waveforms of the last signoff run, cell plots from the built layouts

@@ -106,12 +106,12 @@ Findings on the first circuit and the drawn cells
      - blocks rows
      - Extraction writes one device for every gate region, so a drawn circuit of many small units simulates tens of times slower than its schematic and the sweep times out.
      - Non-RF devices drawn as a few wide fingers. RF fingers are merged for simulation by the project's own extraction (Magic's ext2spice merge) through the ``extracted`` key.
-     - ``make layout`` writes build/layout/CELL.spice. CPU of a sweep run with the three cells extracted is recorded in the README.
+     - ``make layout`` writes build/layout/CELL.spice, where parallel fingers are one line: 26, 28 and 30 device lines for vco_core_h, vco_core_l and mixer. A sweep run at tt with the three cells extracted took 185 CPU-s on an idle machine (``signoff sim``, at most 240 s allowed), and the README records the CPU of each bench in the sign-off run.
    * - F12
      - blocks a row
      - The coupling MIMs' bottom plates add 50 to 70 fF on each varactor gate, which would pull f_H at 1.50 V below 3.05 GHz once drawn.
      - 80 fF on each gate in the schematics until drawn, and the fixed tank capacitors cut to restore the band tops.
-     - The sweep's fh_high_ghz and fl_high_ghz at tt, on the extracted cores (rows vco_h_high and vco_l_high).
+     - The sweep's fh_high_ghz and fl_high_ghz at tt, on the extracted cores (rows vco_h_high and vco_l_high). The drawn cores first ran 3 to 4.5 % low, more than the estimate foresaw, so VCO_H's bank was widened and both fixed capacitors trimmed on the extracted cell benches (Design failures, section "Band tops after drawing").
    * - F13
      - costs margin
      - The oscillation shifts both gates of a bank together, and the shift drains through the tap's 45 kohm over about a microsecond, so the tap sits millivolts off its operating point through every point while gate minus tap reads near zero.
@@ -126,12 +126,12 @@ Findings on the first circuit and the drawn cells
      - risks a row
      - The planned layout fault was a swapped gate, which signoff already tries, and the configuration with the extracted simulation has no LVS.
      - The circuit fault is the splitter's Miller capacitor at a tenth of its value. The layout fault is an LVS-clean parasitic slip.
-     - [[fault]] miller_tenth, caught by row splitter_pm (phase margin -4.5 degrees at tt with the fault). The layout fault is listed under F11's run in the README.
+     - [[fault]] miller_tenth, caught by row splitter_pm (phase margin -4.5 degrees at tt in a development run with the patch applied). [[fault]] tank_strap_m1 continues the VCO tank straps on metal 1 under the coupling MIM arrays: DRC and LVS of vco_core_h still pass with it, each tank gains about 96 fF to the substrate, and row vco_h_high reads 3.023 GHz at tt (development run of the patched copy). The sign-off run plants both.
    * - F16
      - costs margin
      - No model here includes poly gate resistance, so wide RF fingers contacted at one end would wreck the tank's Q unseen.
      - RF fingers stay narrow with gate contacts at both ends, and only non-RF devices get wide fingers.
-     - The layout scripts' finger widths and contacts, and the hand estimate of gate resistance and Q in the layout notes.
+     - The layout scripts' finger widths and contacts, and the hand estimate in the layout notes: Q of 62 and 87 for the varactor halves and 43 and 87 for the cross-pair devices at the top of each band, and under 1.5 degrees of phase from the quad and RF pair gates.
    * - F17
      - costs margin
      - A two-section RC ladder's two real poles cannot both sit inside 1.2 to 1.4 GHz once the buffer's input loads the second section.

@@ -42,6 +42,9 @@ Cross pair drain to body
 Taps slow after en_bias
    The chain bench, started from en_bias, read the IF 48 MHz high, with the taps at 0.37 V where they settle at 1.21 and 1.08 V. Each tap charges about 20 pF of gate network from zero at enable from a 2 uA replica feed, and the last part of the approach is the divider's resistance times that network. The taps need 14 to 20 us to come within 2 mV (bench settle). Feeds, replicas and sinks raised tenfold at the same current density halved the time, but the mismatch between feed and sink currents then reached the divider and spread tap minus threshold by 77 mV over corners, so that change was reverted. The VCO enables must wait 25 us after en_bias, and the chain bench starts from a settled bias.
 
+Band tops after drawing
+   Extracted, both cores ran 3 to 4.5 % below their schematics (f_H 2.967 GHz at vtune 1.50 V in the whole-circuit sweep at tt, against 3.05). The drawn gate wiring adds about 50 fF to sd on each side, in parallel with the varactor, besides the 76 to 86 fF to vss that the 80 fF estimate stood for, so VCO_H's band also narrowed to a ratio of 1.253 against the 1.245 its rows need. VCO_H's bank went from 103 to 113 units a side, and the fixed tank capacitors from 9.0 to 6.7 um (VCO_H) and from 14.0 to 12.8 um (VCO_L), trimmed on the extracted cell benches. The sweep at tt now reads 2.408 to 3.100 GHz and 1.862 to 2.195 GHz.
+
 Splitter
 --------
 
@@ -71,6 +74,21 @@ Ladder poles
 
 Pole-zero analysis
    ngspice's .pz returned right-half-plane and complex poles near 1 GHz on the mixer load. Bench poles fits |H(0)/H(f)|^2 - 1 as a polynomial in f^2 from .ac results, which returns the poles of an ideal ladder within 0.1 %.
+
+Layout
+------
+
+Tail mirror in wide fingers
+   The VCO tail mirrors were first drawn as eight fingers of 12.5 um on a 1 um reference diode. The narrow diode's higher threshold made the tail mirror 3.02 mA instead of 1.88 mA in VCO_H at tt (cell bench). The tails are drawn as the schematic's 1 um units, which the merged extraction writes as one line, so they cost no simulation time.
+
+Merged junction areas
+   Magic's ext2spice merge multiplied each merged device's junction areas by its multiplier again, so VCO_L's sd node carried about 40,000 um^2 of junction instead of 539. layout/extract.tcl scales them back to the unmerged totals, and drops dummies whose four terminals sit on one net.
+
+Via on a MIM top plate
+   A via4 drawn on a MIM's top plate connected in the GDS but not in Magic's own database, so extraction and the GDS disagreed. The top plates are reached through metal 4 tabs.
+
+Fixed capacitor below 8 um
+   Cutting VCO_H's fixed tank capacitor below about 8 um moved the coupling MIM arrays, placed above it, down onto the enable route, and LVS found sd shorted to en. The capacitor now sits in a slot at least 9 um tall, so the arrays keep their place whatever its size.
 
 Whole circuit
 -------------

@@ -105,11 +105,11 @@ One Magic script draws vco_core_h and vco_core_l from a table of sizes at its to
    * - p-well of the pair
      - The kit's deep n-well with its n-well ring, tied to vdd. The pair's tap ring is wired to src, which is the pair's body.
    * - M9, M10
-     - Four rows of 5 µm fingers in each half (26 a row in vco_core_h, 28 in vco_core_l), one half on each tank side, mirrored. Each row ends in a dummy on sd at both sides, and the spare place of vco_core_h's top row (104 places for 103 units) holds a dummy too. The body is the substrate, vss.
+     - Four rows of 5 µm fingers in each half (29 a row in vco_core_h, 28 in vco_core_l), one half on each tank side, mirrored. Each row ends in a dummy on sd at both sides, and the three spare places of vco_core_h's top row (116 places for 113 units) hold dummies too. The body is the substrate, vss.
    * - C1, C2
      - 4 units of 29 µm (5 units of 27.5 µm) on each side. The bottom plates on metal 3 are the gate net, and the top plates join on metal 5, which carries the tank.
    * - C4
-     - On the axis above the pair, top plate on tank_p.
+     - On the axis above the pair, top plate on tank_p, in a slot at least 9 µm tall, so the coupling arrays above keep their place when C4 is trimmed.
    * - M3
      - 4 fingers of 6 µm with a dummy at each end, on the axis.
    * - M4
@@ -134,7 +134,7 @@ Every port and the inner nets below carry a label on metal in the top cell, so t
    * - inner nets
      - gate_p, gate_n, src, sd, tail, en_b
 
-``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. Dummies with all four terminals on one net carry no charge, so the extraction leaves them out, which took 25 s off a sweep run. vco_core_h extracts as 26 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and the dummies of the varactor rows and of the switch, whose bodies lie on vss. There is one substrate net, vss. A sweep run at tt with both cores and the mixer extracted takes 3.1 CPU-min, against 2.7 for the schematics.
+``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. Dummies with all four terminals on one net carry no charge, so the extraction leaves them out, which took 25 s off a sweep run. vco_core_h extracts as 26 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and the dummies of the varactor rows and of the switch, whose bodies lie on vss. There is one substrate net, vss. A sweep run at tt with both cores and the mixer extracted took 185 CPU-s (3.1 CPU-min) on an idle machine, timed with `signoff sim`. The same deck ran up to 1.7 times slower on a loaded host.
 
 The extracted wiring capacitance of each side's nets is listed below against the schematic's estimates. The gate's capacitance to vss is mostly the coupling capacitor's bottom plate. The gate's capacitance to sd and the tank's to the other tank and to src are mostly fringe capacitance between the fingers' gates and their diffusion contacts, which the estimates left out. Magic also counts metal 4 over metal 3 inside every MIM, although the MIM's own top plate lies between them, which adds about 335 fF (380 fF in vco_core_l) between each tank and its gate net, 5 % of C1. Setting those two capacitors to 50 fF moved f_H by less than 0.3 % in the cell testbench below.
 
@@ -183,9 +183,9 @@ With about 48 Ω per square of poly and fingers contacted at both ends, a device
      - frequency
      - Q
    * - varactor half, vco_core_h
-     - 103 × 5 µm / 0.35 µm
-     - 0.56 Ω
-     - 1.50 pF
+     - 113 × 5 µm / 0.35 µm
+     - 0.51 Ω
+     - 1.65 pF
      - 3.1 GHz
      - 62
    * - varactor half, vco_core_l
@@ -225,23 +225,23 @@ Each core has its own testbench, which runs the core with its lumped coil, vctl 
      - met
    * - f_H at vctl 0.30 V
      - at most 2.45
-     - 2.457
-     - 2.388
+     - 2.559
+     - 2.429
      - yes
    * - f_H at vctl 1.50 V
      - at least 3.05
-     - 3.152
-     - 3.010
-     - no
+     - 3.465
+     - 3.150
+     - yes
    * - f_L at vctl 0.30 V
      - at most 1.90
-     - 1.878
-     - 1.821
+     - 1.983
+     - 1.881
      - yes
    * - f_L at vctl 1.50 V
      - at least 2.15
-     - 2.219
-     - 2.128
-     - no
+     - 2.388
+     - 2.215
+     - yes
 
-The schematic column is simulated with the schematic's wire-load estimates. The extracted cells run 2.8 to 4.5 % below their schematics, most at the top of each band, where the fixed capacitance weighs most. One extracted run of the testbench takes 39 s of CPU time for vco_core_h and 33 s for vco_core_l, with signoff's own start-up of about 2 s.
+Both columns are `signoff sim` runs of the cell testbench at tt, the schematic one with ``--schematic``. A drawn cell's schematic carries no wire loads or gate estimates, so the extracted cells run 5 to 10 % below it, most at the top of each band, where the fixed capacitance weighs most. With the schematic's former estimates (20 fF on each tank, 80 fF on each gate), the extracted cores first ran 2.8 to 4.5 % low and missed both band tops (3.010 and 2.128 GHz), which set VCO_H's 113 varactor units and the trimmed fixed capacitors (C4 6.7 µm and 12.8 µm square). One extracted run of the testbench takes 39 s of CPU time for vco_core_h and 33 s for vco_core_l, with signoff's own start-up of about 2 s.
