@@ -29,27 +29,27 @@ Findings of the first review
      - costs margin
      - Two poles at 1.8 GHz leave the sideband near -13 dBc at ff_hot and lose 6 to 7 dB of top IF at ss_cold.
      - Three real poles near 1.2 to 1.4 GHz, sideband at most -25 dBc, buffer gain at least 4.
-     - Bench ``poles`` (.ac fit) prints pole1_ghz, pole2_ghz, pole3_ghz and buffer_gain at the three corners. A two-section passive ladder cannot put both of its poles inside 1.2 to 1.4 GHz: they sit at 0.87 and 1.49 GHz at tt, whose geometric mean is 1.19 GHz, 1.21 and 1.21 GHz at ss_cold and 0.79 and 2.57 GHz at ff_hot, with the buffer pole at 1.26, 1.05 and 1.50 GHz. The sweep prints sideband_dbc and if_swing_mvppd at every corner.
+     - Bench ``poles`` (.ac fit) prints pole1_ghz, pole2_ghz, pole3_ghz and buffer_gain at the three corners. A two-section passive ladder cannot put both of its poles inside 1.2 to 1.4 GHz: with the mixer extracted they sit at 0.95 and 1.35 GHz at tt, 1.31 and 1.31 GHz at ss_cold and 0.82 and 2.45 GHz at ff_hot, with the buffer pole at 1.22, 1.01 and 1.47 GHz (sign-off run). The sweep prints sideband_dbc and if_swing_mvppd at every corner.
    * - F4
      - risks a row
      - f_H feedthrough with mismatch was checked at tt only, and a small RF drive fails at ff_hot.
      - Eight mismatch samples at every corner. RF drive at least 100 mV, RF gate area at least 6 um^2.
-     - The sweep with eight samples at tt, ss_cold and ff_hot (locked row fh_feedthrough). RF devices are 48/0.15 (7.2 um^2), driven at 108 to 162 mV over drive levels and corners in development runs of the mixer alone. Worst sample: -44.7, -37.1 and -38.6 dBc at tt, ss_cold and ff_hot.
+     - The sweep with eight samples at tt, ss_cold and ff_hot (locked row fh_feedthrough). RF devices are 48/0.15 (7.2 um^2), driven at 108 to 162 mV over drive levels and corners in development runs of the mixer alone. Worst sample: -35.2, -29.8 and -34.0 dBc at tt, ss_cold and ff_hot in the sign-off run with the cores and mixer extracted, and -29.8 dBc over 32 samples at ss_cold (``make mismatch``).
    * - F5
      - risks every row
      - The CI run needed at least 210 CPU-min.
      - Short sweep points from their own start state, short benches for faults.
-     - CPU per run of every bench is timed and recorded in the README. A sweep run takes 2.8 CPU-min at tt, and the whole sign-off run about 85 CPU-min.
+     - A sweep run at tt with the three cells extracted took 185 CPU-s when timed alone on an idle machine, and the README records how the CI run was timed.
    * - F6
      - risks rows
      - Start-up at one tuning point misses each VCO's slow end, and a switch under the tail source kicks the mirror gate line.
      - Start-up at vtune 0.30 and 1.50 V, the enable switch above the tail source with a grounding device, a reference branch per block.
-     - Bench ``startup`` prints vco_h_ns and vco_l_ns (worse of both ends) and tail_settle_ns, held to 5 ns at every corner by a row of the project's own. The make target ``disturb`` runs VCO_H while en_l rises and prints fh_shift_mhz and amplitude_step_pct: 0.24 MHz and 0.10 % at tt.
+     - Bench ``startup`` prints vco_h_ns and vco_l_ns (worse of both ends) and tail_settle_ns, held to 5 ns at every corner by a row of the project's own (0.82 ns worst). The make target ``disturb`` runs VCO_H while en_l rises and prints fh_shift_mhz and amplitude_step_pct: 0.24 MHz and 0.10 % at tt on the first circuit, not rerun since the tanks were repaired.
    * - F7
      - risks the stress budget
      - Swing grows with f^2 at fixed coil R, so stress measured at 0.90 V alone misses the ends.
      - Tanks sized at their top frequency, stress at all nine points.
-     - The sweep prints stress_max_v over all nine points at every corner, held to 1.95 V by a row of the project's own (1.77 V worst). The cross pairs' and the quad's bodies sit on their own sources, because drain to a grounded body reached 2.33 V at tt.
+     - The sweep prints stress_max_v over all nine points at every corner, held to 1.95 V by a row of the project's own (1.87 V worst, at ss_cold). The cross pairs' and the quad's bodies sit on their own sources, because drain to a grounded body reached 2.33 V at tt.
    * - F8
      - risks a row
      - A large-L, large-C loop break leaves the op-amp unloaded and reads the margin high.
@@ -75,11 +75,11 @@ Cases of the second reading
    * - R1
      - The drift over a 15 ns window can pass while the varactor gates are still far from their settled charge, so the IF and K_VCO rows read wrong.
      - In steady state each gate's mean voltage equals its tap. The sweep prints the largest difference between them over whole cycles, for both banks at every point.
-     - Row gate_offset (sweep.gate_offset_mv at most 2 mV, 0.03 mV worst), and the unit test ``test_unsettled_gate_is_reported``.
+     - Row gate_offset (sweep.gate_offset_mv at most 2 mV, now against the tap's operating point, 0.92 mV worst), and the unit test ``test_unsettled_gate_is_reported``.
    * - R2
      - The controller can raise ready while the varactor gates are still charging.
      - The case holds, and worse than the reading said: the taps charge about 20 pF of gate network from 2 uA replica feeds and settle in 14 to 20 us. A tenfold replica current halved that but spread the taps by 77 mV over corners, so it was not kept. The README states the minimum waits from en_bias to the VCO enables (25 us) and from en_if to ready (35 ns). The controller is not built yet, and its entry in signoff/pending carries the rule.
-     - Bench ``settle`` prints tap_settle_us, held to the stated wait by a row (19.3 us at ss_cold). The chain bench starts from the settled bias, enables the VCOs and the IF path, and the row chain_if_error holds its IF within 5 MHz of a settled reference point at 0.90 V that the same deck runs (1.3 MHz worst).
+     - Bench ``settle`` prints tap_settle_us, held to the stated wait by a row (20.4 us at ss_cold). The chain bench starts from the settled bias, enables the VCOs and the IF path, and the row chain_if_error holds its IF within 5 MHz of a settled reference point at 0.90 V that the same deck runs (2.6 MHz worst). The reference starts from the sweep's gate start charge, and row chain_tap_shift holds its taps within 1 mV.
    * - R3
      - The splitter's input resistor draws (vtune - vref)/R_in from the loop filter, which no port table or bench shows.
      - R_in is stated in the port table with the vtune current range, with the rule that the loop filter must have a low-impedance output.

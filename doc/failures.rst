@@ -73,7 +73,7 @@ Ladder poles
    A two-section RC ladder has two real poles whose ratio cannot fall to the 1.17 that both poles inside 1.2 to 1.4 GHz need, once the buffer's input capacitance loads the second section. Three ladders were run in bench poles at tt: the first circuit's (0.87 and 1.49 GHz), the ladder capacitor doubled with the second resistor halved (0.63 and 1.62 GHz), and the mixer load halved to about 100 ohm with the capacitor doubled (0.83 and 1.23 GHz, with the buffer pole at 1.36 GHz). The last comes closest but halves the mixer's conversion gain, and with it the IF swing, so the first circuit's ladder was kept. Both pole rows stand unmet in signoff/pending.
 
 Pole-zero analysis
-   ngspice's .pz returned right-half-plane and complex poles near 1 GHz on the mixer load. Bench poles fits |H(0)/H(f)|^2 - 1 as a polynomial in f^2 from .ac results, which returns the poles of an ideal ladder within 0.1 %.
+   ngspice's .pz returned right-half-plane and complex poles near 1 GHz on the mixer load. Bench poles fits ``|H(0)/H(f)|^2 - 1`` as a polynomial in f^2 from .ac results, which returns the poles of an ideal ladder within 0.1 %.
 
 Layout
 ------

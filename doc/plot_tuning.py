@@ -41,7 +41,7 @@ def main(output):
     lower.set_xlabel("vtune (V)")
     lower.set_ylim(bottom=0)
     lower.grid(True, alpha=0.4)
-    figure.suptitle("lorband IF and equivalent gain, sweep bench, cores and mixer extracted")
+    figure.suptitle("IF and K_E, sweep bench, cores and mixer extracted")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
