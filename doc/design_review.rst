@@ -39,7 +39,7 @@ Findings of the first review
      - risks every row
      - The CI run needed at least 210 CPU-min.
      - Short sweep points from their own start state, short benches for faults.
-     - A sweep run at tt with the three cells extracted took 185 CPU-s when timed alone on an idle machine, and the README records how the CI run was timed.
+     - A sweep run at tt with the three cells extracted took 185 to 276 CPU-s as this host's speed drifted (README, Benches), and the whole CI run took 29.6 minutes on 8 cores.
    * - F6
      - risks rows
      - Start-up at one tuning point misses each VCO's slow end, and a switch under the tail source kicks the mirror gate line.
@@ -106,7 +106,7 @@ Findings on the first circuit and the drawn cells
      - blocks rows
      - Extraction writes one device for every gate region, so a drawn circuit of many small units simulates tens of times slower than its schematic and the sweep times out.
      - Non-RF devices drawn as a few wide fingers. RF fingers are merged for simulation by the project's own extraction (Magic's ext2spice merge) through the ``extracted`` key.
-     - ``make layout`` writes build/layout/CELL.spice, where parallel fingers are one line: 26, 28 and 30 device lines for vco_core_h, vco_core_l and mixer. A sweep run at tt with the three cells extracted took 185 CPU-s on an idle machine (``signoff sim``, at most 240 s allowed), and the README records the CPU of each bench in the sign-off run.
+     - ``make layout`` writes build/layout/CELL.spice, where parallel fingers are one line: 26, 28 and 30 device lines for vco_core_h, vco_core_l and mixer. A sweep run at tt with the three cells extracted took 185 CPU-s on an idle machine at one time and 276 s at the end of the work, on a host whose speed drifted (the same deck side by side took 280 s), against the 240 s allowed, so the bound is not shown met and stands in signoff/pending. The whole CI run took 29.6 minutes on 8 cores.
    * - F12
      - blocks a row
      - The coupling MIMs' bottom plates add 50 to 70 fF on each varactor gate, which would pull f_H at 1.50 V below 3.05 GHz once drawn.

@@ -109,7 +109,7 @@ vtune drives the splitter's input resistor R_in (res_high_po, 100 kohm nominal) 
 | en_h and en_l to en_if | none | the VCOs reach 90 % amplitude within 7 ns at every corner (bench startup) |
 | en_if to a valid IF | 35 ns | the mixer and buffer tail mirrors charge their gate lines from 20 uA; at vtune 0.90 V the IF is within 2.6 MHz of its settled value 33 ns after en_if at every corner (bench chain) |
 
-When a VCO starts, its oscillation shifts both varactor gates of its bank by up to about 15 mV, and the shift drains through the gate resistors and the tap over about a microsecond. At vtune 0.90 V the two VCOs' shifts move the IF by only a few megahertz, as the chain bench shows, but nothing here measures the IF after enable at other tuning voltages, where one bank's shift acts alone. The loop must pull in that error after enable.
+When a VCO starts, its oscillation shifts both varactor gates of its bank by up to 10.5 mV (the sweep's trial runs at the three corners), and the shift drains through the gate resistors and the tap over about a microsecond. At vtune 0.90 V the two VCOs' shifts move the IF by only a few megahertz, as the chain bench shows, but nothing here measures the IF after enable at other tuning voltages, where one bank's shift acts alone. The loop must pull in that error after enable.
 
 ## Blocks
 
@@ -124,7 +124,7 @@ When a VCO starts, its oscillation shifts both varactor gates of its bank by up 
 
 The VCO currents are the settled tail currents of bench startup at tt. The others come from development operating-point runs of each cell at tt, and the bias cell's from bench taps. The whole macro draws 10.74 mA at tt (bench power).
 
-Each varactor gate is biased from its bank's tap through 5.2 kohm of res_high_po, so the gate network takes 4 to 9 % of the tank's parallel resistance (bench tank). The kit's res_high_po model is noiseless in ngspice, so the noise of these resistors on the gates is in no simulation here. Coils are lumped models (spice/coil.spice): two halves with series R for Q = 10 at the VCO's centre frequency and 30 fF to vss at each end. The top level spice/lorband.spice is hand-written SPICE above the xschem leaf cells in cells/, with estimated wire loads on the nets between blocks.
+Each varactor gate is biased from its bank's tap through 5.2 kohm of res_high_po, so the gate network takes 3.3 to 8.4 % of the tank's parallel resistance (bench tank, both VCOs at both ends and the three corners). The kit's res_high_po model is noiseless in ngspice, so the noise of these resistors on the gates is in no simulation here. Coils are lumped models (spice/coil.spice): two halves with series R for Q = 10 at the VCO's centre frequency and 30 fF to vss at each end. The top level spice/lorband.spice is hand-written SPICE above the xschem leaf cells in cells/, with estimated wire loads on the nets between blocks.
 
 ## Layout
 
@@ -187,7 +187,7 @@ Each sweep point starts from its operating point with a 100 ps kick across each 
 
 Frequencies are interpolated zero crossings of the differential tank voltages over whole cycles, so f_IF is f_H − f_L from the tanks. The IF, sideband, feedthrough and spur lines at the buffer output are least-squares fits at those known frequencies. The IF swing is twice the fitted IF amplitude at the divider gates. The spur is the 2·f_L − f_H line, reported at the points where the window resolves it from the other lines. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device over the record. Gate offset and tap shift are taken over whole tank cycles against the tap's operating point.
 
-CPU time of a sweep run at tt with the three cells extracted was 185 s when timed alone on an idle machine with `signoff sim` (user and system time, including signoff's own start-up of about 2 s), against the 4 CPU-min allowed. The same deck ran up to 1.7 times slower while the host was loaded, so the figures below are what was measured, not a bound. The CI run of this state (`.ci/run` on a fresh clone with an empty HOME) took 43 minutes of wall time, but it shared the machine with the 32-sample mismatch run on four cores, and it has not been timed alone.
+CPU time of a sweep run at tt with the three cells extracted (user and system time of `signoff sim`, including its start-up of about 2 s) depends on this host's load, which drifted during the work. The earlier 10 ns-settling deck took 185 s on an idle machine at one time and 308 s later. At the end, run side by side on an otherwise idle machine, that deck took 280 s and the current one 276 s, so the longer settling costs nothing measurable, but a sweep run is not shown within the 4 CPU-min that the plan allows, and signoff/pending lists it. `.ci/run` on a fresh clone with an empty HOME, alone on the 8-core machine, took 1777 s (29.6 minutes) for this state.
 
 | bench | runs in `signoff run` |
 | --- | --- |
