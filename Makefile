@@ -33,8 +33,10 @@ build/layout/vco_core_h.gds build/layout/vco_core_l.gds: build/layout/%.gds: lay
 
 build/layout/mixer.gds: layout/mixer.tcl layout/extract.tcl
 	@mkdir -p build/layout
+	@rm -f $@ build/layout/mixer.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mixer.tcl > mixer.log 2>&1
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl mixer > mixer_extract.log 2>&1
+	@test -s $@ && test -s build/layout/mixer.spice || { tail -n 20 build/layout/mixer.log build/layout/mixer_extract.log; exit 1; }
 
 # nine-point sweep at typical, with its table
 sweep: netlist layout
