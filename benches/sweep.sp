@@ -29,6 +29,8 @@ igate_hn 0 xdut.xvcoh.xcore.gate_n exp(0 {charge_h/2n} 50p 50p 100p 2n)
 igate_lp 0 xdut.xvcol.xcore.gate_p exp(0 {charge_l/2n} 50p 50p 100p 2n)
 igate_ln 0 xdut.xvcol.xcore.gate_n exp(0 {charge_l/2n} 50p 50p 100p 2n)
 
+* steps of at most 4 ps: the trapezoidal rule reads a tank's frequency low by (w h)^2 / 12,
+* 0.05 % (1.5 MHz) at 3.1 GHz, which moves the IF by under 1 MHz and halves the run's time
 .control
 set wr_singlescale
 set wr_vecnames
@@ -59,7 +61,7 @@ foreach vt 0.30 1.50 0.45 0.60 0.75 0.90 1.05 1.20 1.35
       alterparam charge_h = $charge
       alterparam charge_l = $charge
       reset
-      tran 2p 8n 0 2p
+      tran 2p 8n 0 4p
       let tap_h = v(xdut.vbias_h)[0]
       let tap_l = v(xdut.vbias_l)[0]
       let common_h = $gates_weight * (v(xdut.xvcoh.xcore.gate_p) + v(xdut.xvcoh.xcore.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.vbias_h) - tap_h
@@ -107,7 +109,7 @@ foreach vt 0.30 1.50 0.45 0.60 0.75 0.90 1.05 1.20 1.35
   alterparam charge_h = $start_h
   alterparam charge_l = $start_l
   reset
-  tran 2p 28n 13n 2p
+  tran 2p 28n 13n 4p
   wrdata point_$vt $probes
   echo "start charge at $vt V: $start_h and $start_l C for shifts of $shift_h and $shift_l V"
   destroy all

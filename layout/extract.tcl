@@ -66,6 +66,9 @@ while {[gets $input line] >= 0} {
             set scale [expr {[dict get $have $kind] > 0 ? [dict get $want $kind]/[dict get $have $kind] : 0}]
             regsub " $key=\\S+" $line [format " %s=%.6g" $key [expr {[number $value]*$scale}]] line
         }
+        # the kit scales each device's mismatch by its mult, not by M, so a merged line passes its
+        # count on as mult as well, or its fingers would share one draw of a single finger's size
+        if {[regexp { M=([0-9]+)} $line -> m]} {append line " mult=$m"}
     }
     puts $output $line
 }

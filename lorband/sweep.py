@@ -12,8 +12,8 @@ def differential(waves, positive, negative):
     return m.column(waves, f"v({positive})") - m.column(waves, f"v({negative})")
 
 
-def measure_point(waves, start, gates=GATES, devices=STRESS_DEVICES):
-    keep = m.column(waves, "time") >= SETTLE
+def measure_point(waves, start, gates=GATES, devices=STRESS_DEVICES, settle=SETTLE):
+    keep = m.column(waves, "time") >= settle
     if np.count_nonzero(keep) < 3:
         raise m.MeasurementError("no samples after the settling time")
     clipped = {key: value[keep] for key, value in waves.items()}
@@ -29,10 +29,19 @@ def measure_point(waves, start, gates=GATES, devices=STRESS_DEVICES):
         raise m.MeasurementError(f"f_H {f_h / 1e9:.4f} GHz is not above f_L {f_l / 1e9:.4f} GHz")
 
     lines = {"if": f_if, "sum": f_h + f_l, "fh": f_h, "fl": f_l}
+
+    def resolvable(frequency):
+        return all(abs(frequency - f) * (t[-1] - t[0]) >= 1.0 for f in lines.values())
+
     spur = abs(2 * f_l - f_h)
-    resolvable = all(abs(spur - f) * (t[-1] - t[0]) >= 1.0 for f in lines.values())
-    if resolvable:
+    if resolvable(spur):
         lines["spur"] = spur
+
+    # the IF's own harmonics reach -18 dBc at the buffer output, and a line left out of the fit
+    # leaks into its neighbours, so each is fitted wherever the window tells it from the rest
+    for order in range(2, 6):
+        if resolvable(order * f_if):
+            lines[f"if{order}"] = order * f_if
     amplitudes = dict(zip(lines, m.fit_lines(t, output, list(lines.values()))))
     carrier = amplitudes["if"]
 

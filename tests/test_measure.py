@@ -13,6 +13,20 @@ def tone(t, f, amplitude=1.0, phase=0.0):
     return amplitude * np.sin(2 * math.pi * f * t + phase)
 
 
+def tank_waves(t, f_h, f_l, output):
+    """Both tanks at 0.4 V differential peak and a differential output around 1 V."""
+    waves = {
+        "time": t,
+        "v(xdut.tank_h_p)": 1.8 + tone(t, f_h, 0.2),
+        "v(xdut.tank_h_n)": 1.8 - tone(t, f_h, 0.2),
+        "v(xdut.tank_l_p)": 1.8 + tone(t, f_l, 0.2, 1.0),
+        "v(xdut.tank_l_n)": 1.8 - tone(t, f_l, 0.2, 1.0),
+        "v(if_p)": 1.0 + 0.5 * output,
+    }
+    waves["v(if_n)"] = 2.0 - waves["v(if_p)"]
+    return waves
+
+
 def test_frequency_of_clean_sine():
     t = np.arange(0, 15e-9, STEP)
     assert m.frequency(t, tone(t, 0.35e9, phase=0.3)) == pytest.approx(0.35e9, abs=0.1e6)
@@ -32,17 +46,9 @@ def test_f1_case_lines_at_known_frequencies():
     t = np.arange(0, 25e-9, STEP)
     f_h, f_l = 2.44e9, 2.09e9
     carrier = 0.25
-    waves = {
-        "time": t,
-        "v(xdut.tank_h_p)": 1.8 + tone(t, f_h, 0.2),
-        "v(xdut.tank_h_n)": 1.8 - tone(t, f_h, 0.2),
-        "v(xdut.tank_l_p)": 1.8 + tone(t, f_l, 0.2, 1.0),
-        "v(xdut.tank_l_n)": 1.8 - tone(t, f_l, 0.2, 1.0),
-        "v(if_p)": 1.0 + 0.5 * (tone(t, f_h - f_l, carrier, 0.7)
-                               + tone(t, f_h + f_l, carrier * 10 ** (-12 / 20), 2.1)
-                               + tone(t, f_h, carrier * 10 ** (-20 / 20), 0.2)),
-    }
-    waves["v(if_n)"] = 2.0 - waves["v(if_p)"]
+    waves = tank_waves(t, f_h, f_l, tone(t, f_h - f_l, carrier, 0.7)
+                       + tone(t, f_h + f_l, carrier * 10 ** (-12 / 20), 2.1)
+                       + tone(t, f_h, carrier * 10 ** (-20 / 20), 0.2))
     devices = {"pair": ["xdut.tank_h_p", "xdut.tank_h_n", "0"]}
     point = sweep.measure_point(waves, {}, gates=[], devices=devices)
     assert point["f_if"] == pytest.approx(0.35e9, abs=1e6)
@@ -161,3 +167,18 @@ def test_band_entry_refuses_a_value_still_moving():
     t = np.arange(0, 10e-6, 2e-9)
     with pytest.raises(m.MeasurementError):
         m.band_entry(t, t / 10e-6, 0.0, 2e-3)
+
+
+def test_if_harmonic_beside_a_tank_line_is_not_read_as_feedthrough():
+    t = np.arange(0, 15e-9, STEP)
+    f_h, f_l = 2.85e9, 2.18e9
+    f_if = f_h - f_l
+    carrier = 0.4
+    # third harmonic of the IF 170 MHz below f_L, f_L itself at -70 dBc
+    waves = tank_waves(t, f_h, f_l, tone(t, f_if, carrier, 0.7)
+                       + tone(t, 3 * f_if, carrier * 10 ** (-27 / 20), 1.3)
+                       + tone(t, f_l, carrier * 10 ** (-70 / 20), 0.4))
+    point = sweep.measure_point(waves, {}, gates=[], devices={"pair": ["xdut.tank_h_p", "xdut.tank_h_n", "0"]}, settle=0)
+    assert point["fl_feedthrough"] == pytest.approx(-70, abs=3)
+    assert point["fh_feedthrough"] < -60
+    assert point["swing"] / 2 == pytest.approx(carrier, rel=0.01)
