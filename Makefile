@@ -7,11 +7,11 @@ CONFIG := signoff/lorband.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := vco_core_h vco_core_l mixer
 
-.PHONY: all netlist layout sweep disturb test signoff plots clean
+.PHONY: all netlist layout sweep disturb test signoff plots clean logic flow
 
 all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/waits.spice
 
 # xschem needs its user folder, and several runs in one second need the memory undo
 build/netlist/%.spice: cells/%.sch
@@ -37,6 +37,24 @@ build/layout/mixer.gds: layout/mixer.tcl layout/extract.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mixer.tcl > mixer.log 2>&1
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl mixer > mixer_extract.log 2>&1
 	@test -s $@ && test -s build/layout/mixer.spice || { tail -n 20 build/layout/mixer.log build/layout/mixer_extract.log; exit 1; }
+
+# the controller's waits as parameters for the chain bench, its Icarus bench, and its OpenROAD flow
+build/waits.spice: rtl/lorband_waits.svh lorband/logic.py
+	python3 -m lorband.logic waits $< $@
+
+logic:
+	python3 -m lorband.logic bench --out build/logic --strict
+
+flow:
+	python3 flow/run.py
+
+# verilog-a model of the macro
+.PHONY: model
+model: build/model/lorband.osdi
+
+build/model/lorband.osdi: model/lorband.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # nine-point sweep at typical, with its table
 sweep: netlist layout
@@ -67,7 +85,7 @@ build/crossed/%.log:
 	  --out build/crossed/$* > $@.part 2>&1 || { echo "exit $$?: $@.part"; exit 1; }
 	@mv $@.part $@
 
-test:
+test: model
 	python3 -m pytest -q tests
 
 signoff: netlist layout
@@ -77,7 +95,37 @@ signoff: netlist layout
 plots: layout
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	PYTHONPATH=. python3 doc/plot_tuning.py doc/tuning.png
+	PYTHONPATH=. python3 doc/plot_spectrum.py build/signoff/lorband/spec/sweep/tt doc/spectrum.png
+	PYTHONPATH=. python3 doc/plot_startup.py build/signoff/lorband/spec/startup/ss_cold doc/startup.png
 	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plot_layout.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 clean:
 	rm -rf build
+
+# loop bandwidth over a full chirp, on the model bench's tables at the three locked corners;
+# make -j3 pll runs the three benches side by side, and TABLES="a.json b.json" runs on given tables
+PLL_CORNERS := tt ss_cold ff_hot
+.PHONY: pll
+pll: model $(if $(TABLES),,$(PLL_CORNERS:%=build/pll/%.log))
+	python3 -m lorband.pll --out build/pll $(or $(TABLES),$(PLL_CORNERS:%=build/pll/%))
+
+build/pll/%.log: netlist layout model
+	@rm -rf build/pll/$* $@
+	signoff sim $(CONFIG) model --corner $* --samples 0 -j 1 --out build/pll/$* > $@.part 2>&1 \
+	  || { tail -n 20 $@.part; exit 1; }
+	@mv $@.part $@
+
+# lorband_ctrl in d_cosim driving the whole macro from reset at tt, with its settled reference
+# beside it on a second core; build/cosim/record.txt is written on a failure too
+.PHONY: cosim
+cosim: netlist layout build/cosim/lorband_ctrl_cosim.vvp
+	@rm -rf build/cosim/run build/cosim/record.txt
+	signoff sim benches/cosim.toml cosim reference --corner tt --samples 0 -j 2 --out build/cosim/run \
+	  > build/cosim/sim.log 2>&1; sim=$$?; \
+	{ cat build/cosim/sim.log; python3 -m lorband.cosim build/cosim/run/spec/cosim/tt \
+	  build/cosim/run/spec/reference/tt; } > build/cosim/record.txt; record=$$?; \
+	cat build/cosim/record.txt; test $$sim -eq 0 && test $$record -eq 0
+
+build/cosim/lorband_ctrl_cosim.vvp: benches/lorband_ctrl_cosim.sv rtl/lorband_ctrl.sv rtl/lorband_waits.svh
+	@mkdir -p build/cosim
+	iverilog -g2012 -I rtl -o $@ benches/lorband_ctrl_cosim.sv rtl/lorband_ctrl.sv

@@ -2,7 +2,9 @@ lorband whole chain at mid tuning from the enable edges
 .include spice/lorband.spice
 .include benches/fixture.spice
 
-.param t_vco=2n t_if=12n edge=100p
+* en_if follows the VCO enables by lorband_ctrl's own IF wait
+.include build/waits.spice
+.param t_vco=2n t_if={t_vco+t_if_wait} edge=100p
 * settled=1 runs the reference: every enable high from the start, as a sweep point
 .param settled=0 kick_edge=15u kick_start=4m
 .param kick={settled*kick_start+(1-settled)*kick_edge} t_kick={settled*50p+(1-settled)*t_vco}

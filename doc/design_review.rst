@@ -78,8 +78,8 @@ Cases of the second reading
      - Row gate_offset (sweep.gate_offset_mv at most 2 mV, now against the tap's operating point, 0.92 mV worst), and the unit test ``test_unsettled_gate_is_reported``.
    * - R2
      - The controller can raise ready while the varactor gates are still charging.
-     - The case holds, and worse than the reading said: the taps charge about 20 pF of gate network from 2 uA replica feeds and settle in 14 to 20 us. A tenfold replica current halved that but spread the taps by 77 mV over corners, so it was not kept. The README states the minimum waits from en_bias to the VCO enables (25 us) and from en_if to ready (35 ns). The controller is not built yet, and its entry in signoff/pending carries the rule.
-     - Bench ``settle`` prints tap_settle_us, held to the stated wait by a row (20.4 us at ss_cold). The chain bench starts from the settled bias, enables the VCOs and the IF path, and the row chain_if_error holds its IF within 5 MHz of a settled reference point at 0.90 V that the same deck runs (2.6 MHz worst). The reference starts from the sweep's gate start charge, and row chain_tap_shift holds its taps within 1 mV.
+     - The case holds, and worse than the reading said: the taps charge about 20 pF of gate network from 2 uA replica feeds and settle in 14 to 20 us. A tenfold replica current halved that but spread the taps by 77 mV over corners, so it was not kept. The README states the minimum waits from en_bias to the VCO enables (25 us) and from en_if to ready (35 ns). lorband_ctrl holds en_h and en_l low for 2560 clock cycles (25.6 us) after en_bias and raises ready 4 cycles (40 ns) after en_if, from one wait table that the chain bench reads too.
+     - Bench ``settle`` prints tap_settle_us, held to the stated wait by a row (20.4 us at ss_cold). The chain bench starts from the settled bias, enables the VCOs and the IF path, and the row chain_if_error holds its IF within 5 MHz of a settled reference point at 0.90 V that the same deck runs (2.6 MHz worst). The reference starts from the sweep's gate start charge, and row chain_tap_shift holds its taps within 1 mV. The controller's Icarus bench checks every mode, every mode change and reset inside every wait (rows logic_failures and logic_checks), and [[fault]] bias_wait_short, the bias wait counter one bit short, is caught by logic.failures.
    * - R3
      - The splitter's input resistor draws (vtune - vref)/R_in from the loop filter, which no port table or bench shows.
      - R_in is stated in the port table with the vtune current range, with the rule that the loop filter must have a low-impedance output.
@@ -121,7 +121,7 @@ Findings on the first circuit and the drawn cells
      - risks a row
      - At the nine table points any interpolation is exact, so a model with no gain between points passes a comparison there.
      - The model bench compares at the eight midpoints and prints the model's own IF ends and K_VCO ratio.
-     - Not covered yet: the model bench is not built (signoff/pending).
+     - Bench ``model`` takes the tables from runs of both VCOs into the mixer at the nine points, with VCO_L tuned to 2·vref − vtune by the bench, and runs the whole circuit at the eight midpoints 0.375 to 1.425 V, where the model must interpolate. fif_error_mhz reads 8.1, 9.4 and 7.3 MHz at tt, ss_cold and ff_hot (development runs of ``signoff sim signoff/lorband.toml model``) against the 20 MHz row model_fif. The unit tests of the interpolation include a linear table that must come back exactly at the midpoints, where a model with no gain between points would be half a step off. [[fault]] tap_divider moves the tables and is caught by row model_kvco_ratio on the model's own K_E ratio (6.7 at tt from the table runs of a development run of the patched copy).
    * - F15
      - risks a row
      - The planned layout fault was a swapped gate, which signoff already tries, and the configuration with the extracted simulation has no LVS.

@@ -95,3 +95,10 @@ Whole circuit
 
 IF path late after en_if
    The chain bench read 72 mVppd when it measured 13 ns after en_if. The mixer's and the buffer's tail mirrors charge their gate lines from 20 uA, so the IF appears 18 ns after en_if and settles by 32 ns. The chain bench measures from 33 ns after en_if, and the datasheet states 35 ns from en_if to ready.
+
+Model
+-----
+
+Model bench without the kit's start-up file
+   The model bench first wrote a start-up file of its own (one thread) into its run folder, and ngspice read it in place of the one that signoff prepares, so the kit's HSPICE compatibility mode (ngbehavior=hsa) was off in the bench's transistor runs. Frequencies agreed with the sweep within 0.3 MHz, but the IF swing at vtune 0.30 V read 1574 mVppd at tt against the sweep's 1959, and the model's swing table was low by the same share. The bench now writes no start-up file and stops when signoff's is not named. Which of the kit's models reads the mode differently was not traced.
+

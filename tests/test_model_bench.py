@@ -1,0 +1,72 @@
+import pytest
+
+from lorband import model, vamodel
+from lorband.measure import MeasurementError
+from lorband.sweep import POINTS
+
+
+def fake_points(f_h, f_l, swing):
+    return [{"f_h": h * 1e9, "f_l": l * 1e9, "swing": s} for h, l, s in zip(f_h, f_l, swing)]
+
+
+def test_vco_l_table_reads_backwards():
+    f_h = [2.40 + 0.09 * k for k in range(9)]
+    f_l = [2.20 - 0.04 * k for k in range(9)]
+    swing = [1.5 - 0.1 * k for k in range(9)]
+    tables = model.tables_from(fake_points(f_h, f_l, swing), 0.9, "tt")
+    vamodel.check_tables(tables)
+    assert tables["fl_ghz"][0] == pytest.approx(f_l[-1])
+    assert tables["fl_ghz"][-1] == pytest.approx(f_l[0])
+    assert tables["fh_ghz"] == pytest.approx(f_h)
+    assert tables["swing_v"] == pytest.approx(swing)
+    assert tables["vstart"] == pytest.approx(0.30) and tables["vstep"] == pytest.approx(0.15)
+
+
+def test_reference_off_the_table_grid_fails():
+    points = fake_points([2.5] * 9, [2.0] * 9, [1.0] * 9)
+    with pytest.raises(MeasurementError, match="grid"):
+        model.tables_from(points, 1.0, "tt")
+
+
+def charge_log(labels):
+    return "\n".join(f"start charge at {label} V: {float(label) * 1e-13:.6g} and {-float(label) * 2e-13:.6g} C for shifts of 0 and 0 V"
+                     for label in labels)
+
+
+def test_midpoint_charges_lie_between_their_neighbours():
+    charges = model.start_charges("noise line\n" + charge_log(POINTS))
+    assert sorted(charges) == sorted(model.MIDPOINTS)
+    assert charges["0.375"][0] == pytest.approx(0.375e-13)
+    assert charges["1.425"][1] == pytest.approx(-1.425 * 2e-13)
+
+
+def test_missing_start_charge_fails():
+    with pytest.raises(MeasurementError, match="start charges"):
+        model.start_charges(charge_log(POINTS[:-1]))
+
+
+def test_pair_has_no_splitter_and_a_vco_l_pin():
+    pair = model.pair_subckt(model.expand((model.ROOT / "spice" / "lorband.spice").read_text()))
+    assert ".subckt lorband_pair vdd vss vtune vtune_l vref" in pair
+    assert "xsplit" not in pair
+    assert pair.rstrip().endswith(".ends lorband_pair")
+
+
+def test_top_level_without_splitter_fails():
+    text = ".subckt lorband vdd vss vtune vref ibias\nxvcoh a b c vco_h\n.ends lorband\n"
+    with pytest.raises(MeasurementError, match="splitter"):
+        model.pair_subckt(text)
+
+
+def test_sweep_deck_gives_circuit_control_and_reference():
+    body, control, vref = model.split_sweep()
+    assert vref == pytest.approx(0.9)
+    assert control.count(model.CIRCUIT_WINDOW) == 1
+    assert "set probes" in control and "xdut vdd 0 vtune vref" in body
+
+
+def test_deck_without_control_block_fails(tmp_path):
+    deck = tmp_path / "sweep.sp"
+    deck.write_text("title\nvref vref_src 0 0.9\n.end\n")
+    with pytest.raises(MeasurementError, match="control"):
+        model.split_sweep(deck)

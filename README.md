@@ -2,6 +2,8 @@
 
 lorband is an equivalent-VCO macro in SKY130 for FMCW radar (ground-penetrating and material-thickness sensing). One tuning voltage drives two LC VCOs in opposite directions, and a Gilbert-cell mixer takes their difference, so the IF chirps continuously from below 0.35 GHz to above 1.0 GHz while the equivalent K_VCO varies less than 3:1. A single LC VCO cannot cover that relative bandwidth, and its K_VCO swings too widely for one loop setting.
 
+The datasheet for integrators is [doc/datasheet.rst](doc/datasheet.rst).
+
 The varactor banks of the two VCOs have staggered bias. VCO_H's bank is steepest near the low end of vtune, and VCO_L's bank, seen through the inverting splitter, near the high end, so their gains add to a flat sum. Each bank's tap is a diode-connected replica of its varactor unit, held at the bank's steep point by a divider on vref, so the steep points stay in place over process, supply and temperature. The architecture follows T. T. Braun et al., "Overcoming the relative bandwidth limitations of single VCO frequency synthesizers by implementing a novel PLL architecture", International Journal of Microwave and Wireless Technologies, 2024, section "Novel PLL architecture".
 
 ```
