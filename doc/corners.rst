@@ -565,11 +565,11 @@ The crossings were first run before the drawn cores were in the sign-off configu
 Mismatch at ss_cold
 -------------------
 
-The sweep's f_H feedthrough with mismatch read worst at ss_cold in the sign-off run (-29.8 dBc over eight samples, against -35.2 at tt and -34.0 at ff_hot), so the sweep is run there with 32 mismatch samples by ``make mismatch``::
+The sweep's f_H feedthrough with mismatch read worst at ss_cold in the sign-off run before the extraction's mismatch correction (-29.8 dBc over eight samples, against -35.2 at tt and -34.0 at ff_hot), so the sweep is run there with 32 mismatch samples by ``make mismatch``. After the correction the sign-off run's eight samples read -41.9, -33.3 and -32.4 dBc worst at tt, ss_cold and ff_hot, and ss_cold, where stress and start-up are worst, was kept::
 
    signoff sim signoff/lorband.toml sweep --corner ss_cold --samples 32 -j 4 --out build/mismatch
 
-signoff runs the nominal point and samples 1 to 32, and sample n sets ``.option seed=n``, so the draw is the same on every run. The run uses the sign-off configuration, in which vco_core_h, vco_core_l and mixer are simulated from their extractions and the other blocks from their schematics. Note that a merged device of the extraction (the varactor bank, the tail mirror's units) draws its mismatch once for all its fingers, as a device with m does in the schematic, which overstates the spread of those devices.
+signoff runs the nominal point and samples 1 to 32, and sample n sets ``.option seed=n``, so the draw is the same on every run. The run uses the sign-off configuration, in which vco_core_h, vco_core_l and mixer are simulated from their extractions and the other blocks from their schematics. Each merged line of the extraction carries its finger count as mult, so the kit scales its mismatch by the whole array's area (Design failures, section "Mismatch of merged devices"). The figures below are from the run after that correction, made with the sweep's former 2 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -582,44 +582,44 @@ signoff runs the nominal point and samples 1 to 32, and sample n sets ``.option 
      - sigma
    * - fh_feedthrough_dbc
      - -36.8
-     - -39.9
-     - -29.8 (7)
-     - 6.1
+     - -43.5
+     - -30.7 (19)
+     - 8.1
    * - if_swing_mvppd
      - 810
-     - 790
-     - 536 (21)
-     - 110
+     - 782
+     - 628 (21)
+     - 84
    * - if_low_ghz
      - 0.2045
-     - 0.2057
-     - 0.2359 (9)
-     - 0.0124
+     - 0.2043
+     - 0.2376 (9)
+     - 0.0093
    * - if_high_ghz
      - 1.2804
-     - 1.2810
-     - 1.2320 (9)
-     - 0.0174
+     - 1.2814
+     - 1.2353 (9)
+     - 0.0122
    * - kvco_ratio
      - 2.161
-     - 2.236
-     - 3.352 (19)
-     - 0.436
+     - 2.195
+     - 2.770 (19)
+     - 0.259
    * - sideband_dbc
      - -30.4
      - -30.3
-     - -29.7 (10)
-     - 0.35
+     - -29.6 (10)
+     - 0.32
    * - stress_max_v
      - 1.875
-     - 1.881
-     - 2.120 (9)
-     - 0.079
+     - 1.872
+     - 2.094 (9)
+     - 0.061
    * - tap_shift_mv
      - 0.53
-     - 0.53
-     - 0.80 (19)
-     - 0.12
+     - 0.51
+     - 0.69 (8)
+     - 0.10
 
 Sigma is the sample standard deviation of the 32 samples. Worst is the smallest value for the swing and the IF at 1.50 V, and the largest for the others. Every sample meets the specification's f_H feedthrough, swing, IF coverage and sideband limits.
 
@@ -633,13 +633,9 @@ signoff judges only the feedthrough row on the samples and the other rows on the
      - row
      - figure
      - where
-   * - 19
-     - kvco_ratio (specification, at most 3)
-     - 3.35
-     - VCO_H's curve is steep below 0.75 V and flat above 1.20 V: f_H at 0.90 V is 3.044 GHz against 2.979 GHz in the nominal run, and the step gains run from 1655 MHz/V (0.45 to 0.60 V) down to 494 MHz/V (1.35 to 1.50 V). The cause is not analysed yet.
-   * - 9, 6, 14, 30, 25, 5
+   * - 9, 6
      - stress (project, at most 1.95 V)
-     - 2.12, 1.99, 1.99, 1.98, 1.97, 1.96 V
-     - VCO_H's varactor at vtune 1.50 V, from a larger tank swing. The VCO tail mirror's units are one merged device against a single reference unit, so its current error in these samples is larger than a real array of units would give, and the run does not separate the mirror from the other sources.
+     - 2.094, 1.970 V
+     - VCO_H's varactor at vtune 1.50 V. Sample 9 also runs f_H 93 MHz below the nominal run at 0.90 V and 41 MHz below at 1.50 V. The run does not separate the causes. The single 1/0.25 reference unit of VCO_H's tail mirror, against 100 output units, and VCO_H's single tap replica are the candidates.
 
-Fourteen samples exceed the stretch ratio of 2.33. Both misses stand open in signoff/pending. The run's own table shows vco_l_high missed, because ``--corner`` replaced that row's corner, tt, with ss_cold. The specification holds the VCO tuning ranges at typical only.
+Every sample meets the specification's K_E ratio, the worst being 2.77 in sample 19, and seven samples exceed the stretch ratio of 2.33. Before the extraction carried each merged device's count as mult, the same samples read a worst ratio of 3.35 (sample 19) and six samples above the stress bound (worst 2.12 V). The stress miss stands open in signoff/pending. The run's own table shows vco_l_high missed, because ``--corner`` replaced that row's corner, tt, with ss_cold. The specification holds the VCO tuning ranges at typical only.

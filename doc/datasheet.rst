@@ -64,7 +64,7 @@ Ports
 
 vtune drives the splitter's input resistor R_in (res_high_po, 100 kΩ nominal) to vref. It therefore sources 5.4 to 6.5 µA into the loop filter at vtune 0.30 V and sinks the same at 1.50 V over the three locked corners (development DC sweep of the split cell). The loop filter must have a low-impedance output, or this current leaves a static phase error that changes along the chirp. vref feeds the splitter's input pair and the bank-tap dividers of the bias cell, which draw 4.5 to 5.1 µA from it (bench taps, three corners). The testbenches drive vtune through 100 Ω, vref through 1 kΩ with 10 pF, ibias from a source with 1 MΩ beside it, and each enable through a sky130_fd_sc_hd__buf_2.
 
-The IF outputs sit at a common mode of 1.00 to 1.01 V at tt over the nine tuning points (development sweep run at tt, below).
+The IF outputs sit at a common mode of 1.00 to 1.01 V at tt over the nine tuning points (sign-off run).
 
 Enable sequence and modes
 -------------------------
@@ -88,29 +88,51 @@ The blocks are enabled in order. The bank taps must settle before the VCOs start
      - 35 ns
      - The mixer and buffer tail mirrors charge their gate lines from 20 µA. At vtune 0.90 V the IF is within 2.3, 2.6 and 1.8 MHz of its settled value 33 ns after en_if at tt, ss_cold and ff_hot (bench chain, sign-off run).
 
-The controller lorband_ctrl gives these waits. It is synthesisable SystemVerilog clocked by the 100 MHz reference, and it raises ready no sooner than 35 ns after en_if. It has four modes, and a change of mode passes through the disabled state of every block that the new mode turns off.
+The controller lorband_ctrl gives these waits. It is synthesisable SystemVerilog clocked by the 100 MHz reference, with an active-low reset released through a two-stage synchroniser. It holds en_h and en_l for 2560 cycles (25.6 us) after en_bias, raises en_if one cycle after the VCO enables and ready four cycles (40 ns) after en_if. The counts come from one table, rtl/lorband_waits.svh, which the chain bench reads too. A change of mode passes through the disabled state of every block that the new mode turns off: ready falls first, then en_if, then the VCO enables, and en_bias last.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 10 10 14 30 36
 
-   * - mode
+   * - enable
+     - mode
+     - name
      - blocks enabled
-   * - normal
-     - bias and splitter, VCO_H, VCO_L, mixer and IF buffer
-   * - VCO_H alone
-     - bias and splitter, VCO_H
-   * - VCO_L alone
-     - bias and splitter, VCO_L
-   * - standby
+     - ready means
+   * - 0
+     - any
+     - off
+     - none
+     - never asserted
+   * - 1
+     - 00
+     - standby
      - bias and splitter
+     - the bank taps have settled
+   * - 1
+     - 01
+     - VCO_H alone
+     - bias and splitter, VCO_H
+     - VCO_H has run for the ready wait
+   * - 1
+     - 10
+     - VCO_L alone
+     - bias and splitter, VCO_L
+     - VCO_L has run for the ready wait
+   * - 1
+     - 11
+     - normal
+     - bias and splitter, VCO_H, VCO_L, mixer and IF buffer
+     - the IF has had the ready wait after en_if
 
-When a VCO starts, its oscillation shifts both varactor gates of its bank together by about 11 mV (10.7 mV at most in the trial runs of the development sweep run at tt). The shift drains through the gate resistors and the tap over about a microsecond. At vtune 0.90 V the shifts of the two banks move the IF by only the few megahertz given above. No run measures the IF after enable at other tuning voltages, where one bank's shift acts alone, so the loop must pull in that error after enable.
+The controller's Icarus testbench checks every mode, every mode change and reset inside every wait against a model of the macro's enables (5054 checks, no failure), and it passes the stock OpenROAD flow on sky130hd with 3.52 ns of setup slack and 0.12 ns of hold slack at the slow and fast corners with a 5 % derate, and no violation. In a co-simulation of the controller with the whole macro from reset at tt (``make cosim``), ready rose 40 ns after en_if with the IF 1.6 MHz from its settled value at vtune 0.90 V. The controller notes hold its ports and these runs.
+
+When a VCO starts, its oscillation shifts both varactor gates of its bank together by up to 8.6 mV (the charge-weighted mean of a bank's gates and tap in the sweep's trial runs without start charge, sign-off run at the three corners). The shift drains through the gate resistors and the tap over about a microsecond. At vtune 0.90 V the shifts of the two banks move the IF by only the few megahertz given above. No run measures the IF after enable at other tuning voltages, where one bank's shift acts alone, so the loop must pull in that error after enable.
 
 Electrical characteristics
 --------------------------
 
-Every figure in the tables of this section is from the sign-off run, ``signoff run signoff/lorband.toml`` as CI runs it on the last landing, at the three locked corners:
+Every figure in the tables of this section is from the sign-off run, ``signoff run signoff/lorband.toml`` as CI runs it, at the three locked corners:
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +182,8 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
      - extracted
      - sign-off
    * - IF at vtune 1.50 V
-     - 1.197
-     - 1.238
+     - 1.196
+     - 1.237
      - 1.280
      - GHz
      - at least 1.0
@@ -185,16 +207,16 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
      - sign-off
    * - IF swing at the divider gates, smallest of the nine points
      - 753
-     - 805
-     - 810
+     - 806
+     - 811
      - mVppd
      - at least 300
      - extracted
      - sign-off
    * - IF swing at vtune 0.90 V, 33 to 48 ns after en_if
      - 1245
-     - 1286
-     - 1290
+     - 1287
+     - 1289
      - mVppd
      - at least 300
      - extracted
@@ -202,31 +224,31 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
    * - f_H + f_L sideband at the buffer output, largest of the nine points
      - -30.4
      - -28.8
-     - -26.8
+     - -26.9
      - dBc
      - at most -12
      - extracted
      - sign-off
    * - f_H feedthrough at the buffer output, worst of eight mismatch samples
-     - -35.2
-     - -35.2
-     - -29.8
+     - -41.9
+     - -41.9
+     - -32.4
      - dBc
      - at most -20
      - extracted
      - sign-off
    * - f_H at vtune 0.30 V
-     - 2.356
-     - 2.408
-     - 2.453
+     - 2.355
+     - 2.407
+     - 2.452
      - GHz
      - at most 2.45 at tt
      - extracted
      - sign-off
    * - f_H at vtune 1.50 V
-     - 3.093
-     - 3.100
-     - 3.106
+     - 3.092
+     - 3.099
+     - 3.104
      - GHz
      - at least 3.05 at tt
      - extracted
@@ -241,7 +263,7 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
      - sign-off
    * - f_L at vtune 0.30 V
      - 2.151
-     - 2.195
+     - 2.194
      - 2.238
      - GHz
      - at least 2.15 at tt
@@ -287,6 +309,14 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
      - at most 1.95, project bound
      - extracted
      - sign-off
+   * - model f_IF against the whole circuit, worst of the eight midpoints
+     - 7.2
+     - 7.9
+     - 9.4
+     - MHz
+     - at most 20
+     - model against extracted
+     - sign-off
 
 The specification states start-up and power on the schematic. Both are given here on the same view as every other row, with the two cores and the mixer extracted. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device. No phase-noise figure is given, because ngspice has no periodic noise analysis and no run here estimates it. The kit's res_high_po model is also noiseless in ngspice, so the noise of the varactor gate resistors is in no simulation.
 
@@ -311,84 +341,84 @@ The sweep bench runs the whole circuit at the nine tuning points 0.30 to 1.50 V,
      - swing (mVppd)
      - sideband (dBc)
    * - 0.30
-     - 2.4077
-     - 2.1945
-     - 0.2132
-     - 789
-     - 1959
-     - -38.3
+     - 2.4072
+     - 2.1941
+     - 0.2131
+     - 788
+     - 1953
+     - -38.0
    * - 0.45
-     - 2.5249
-     - 2.1933
-     - 0.3315
-     - 1145
+     - 2.5242
+     - 2.1929
+     - 0.3313
+     - 1143
      - 1891
      - -38.5
    * - 0.60
-     - 2.6923
-     - 2.1890
-     - 0.5033
-     - 1132
-     - 1763
-     - -37.7
+     - 2.6914
+     - 2.1886
+     - 0.5028
+     - 1130
+     - 1764
+     - -38.0
    * - 0.75
-     - 2.8484
-     - 2.1753
-     - 0.6731
+     - 2.8471
+     - 2.1749
+     - 0.6723
      - 991
-     - 1606
+     - 1607
      - -36.7
    * - 0.90
-     - 2.9668
-     - 2.1451
-     - 0.8217
+     - 2.9656
+     - 2.1447
+     - 0.8210
      - 841
-     - 1439
+     - 1440
      - -35.6
    * - 1.05
-     - 3.0430
-     - 2.0951
-     - 0.9479
+     - 3.0418
+     - 2.0947
+     - 0.9472
      - 725
-     - 1266
-     - -34.0
+     - 1267
+     - -34.1
    * - 1.20
-     - 3.0822
-     - 2.0255
-     - 1.0567
+     - 3.0810
+     - 2.0251
+     - 1.0559
      - 643
-     - 1093
+     - 1094
      - -32.2
    * - 1.35
-     - 3.0962
-     - 1.9431
-     - 1.1532
+     - 3.0950
+     - 1.9427
+     - 1.1523
      - 563
-     - 933
-     - -30.3
+     - 934
+     - -30.4
    * - 1.50
-     - 3.1001
-     - 1.8624
-     - 1.2377
+     - 3.0989
+     - 1.8621
+     - 1.2368
      -
-     - 805
+     - 806
      - -28.8
 
-K_E runs from 563 to 1145 MHz/V at tt. The development sweep run at tt below reproduced the IF ends, the step gains, the smallest swing and the largest sideband of this table to the digits shown. Interpolated linearly in this table, the IF crosses 0.35 GHz near vtune 0.47 V and 1.0 GHz near 1.12 V at tt, so the chirp uses about 0.65 V of the tuning range and leaves margin at both ends for the corners.
+K_E runs from 563 to 1143 MHz/V at tt. Interpolated linearly in this table, the IF crosses 0.35 GHz near vtune 0.47 V and 1.0 GHz near 1.12 V at tt, so the chirp uses about 0.65 V of the tuning range and leaves margin at both ends for the corners. The sweep's steps of at most 4 ps read each tank's frequency 0.05 % low at 3.1 GHz by the trapezoidal rule's own error, which moves the IF by under 1 MHz.
 
 IF swing and spectrum
 ---------------------
 
-The swing falls from about 2 Vppd at the bottom of the band to 805 mVppd at the top at tt, because the mixer's two-section RC ladder and the buffer's output pole put three real poles between 0.95 and 1.35 GHz (bench poles, tt). The same poles hold the f_H + f_L line (4.6 to 5.1 GHz at tt) at -26.8 dBc or below at the three locked corners.
+The swing falls from about 2 Vppd at the bottom of the band to 806 mVppd at the top at tt, because the mixer's two-section RC ladder and the buffer's output pole put three real poles between 0.95 and 1.35 GHz (bench poles, tt). The same poles hold the f_H + f_L line (4.6 to 5.1 GHz at tt) at -26.9 dBc or below at the three locked corners.
 
 .. figure:: spectrum.png
    :width: 80 %
 
-   Spectrum of v(if_p) − v(if_n) at the divider-input gates at vtune 0.90 V, tt, extracted view. It is a Hann-windowed FFT over the sweep point's measured window (13 to 28 ns of the point's run, 15 ns), drawn by doc/plot_spectrum.py from the waveform file point_0.90 of the development sweep run at tt below. The dotted lines mark the IF, f_L, f_H and f_H + f_L at the frequencies measured from the tanks, labelled with the sweep's fitted swing and levels, and the third harmonic of the IF.
+   Spectrum of v(if_p) − v(if_n) at the divider-input gates at vtune 0.90 V, tt, extracted view. It is a Hann-windowed FFT over the sweep point's measured window (13 to 28 ns of the point's run, 15 ns), drawn by doc/plot_spectrum.py from the waveform file point_0.90 of the sign-off run at tt. The dotted lines mark the IF, f_L, f_H and f_H + f_L at the frequencies measured from the tanks, labelled with the sweep's fitted swing and levels, and the third harmonic of the IF.
 
-The strongest unwanted line at the divider gates is the IF's own third harmonic, at -26.9 dBc at this point in the refit below. At that level its slope stays well below the IF's, so it adds no zero crossings. The sweep counts the zero crossings at the divider gates at every point, and finds none that the IF does not account for at any corner (extra_edges 0, sign-off run).
+The strongest unwanted line at the divider gates is the IF's own third harmonic, at -26.9 dBc at this point and -18.3 dBc at vtune 0.30 V (least-squares fits of the sign-off run's waveforms with lorband.measure.fit_lines). At that level its slope stays well below the IF's, so it adds no zero crossings. The sweep counts the zero crossings at the divider gates at every point, and finds none that the IF does not account for at any corner (extra_edges 0, sign-off run).
 
-Note that the sweep's least-squares fit has terms for the IF, f_H, f_L and f_H + f_L, but none for the IF's harmonics. Over a 15 ns window the third harmonic is only a few resolution widths from f_L and f_H, and part of it is read as feedthrough. A development refit of the waveform above with terms for the third and fifth harmonics added (lorband.measure.fit_lines) gives -68.5 dBc for f_H and -73.9 dBc for f_L, against the sweep's -52.4 and -54.5 dBc. At vtune 0.75 V the sweep's f_L figure of -42.4 dBc refits to -72.9 dBc, and at 1.05 V its f_H figure of -87.4 dBc refits to -75.4 dBc, so the error can go either way. The feedthrough figures in this datasheet are the sweep's, as signed off.
+The sweep's least-squares fit has terms for the IF's second to fifth harmonics wherever the 15 ns window tells them from the IF, f_H, f_L and f_H + f_L lines, because a harmonic left out of the fit leaks into the lines beside it. Where a harmonic falls within one resolution width of f_L or f_H, the window cannot tell them apart, and the feedthrough figure there carries the harmonic. At ss_cold and vtune 0.75 V the third harmonic (2.13 GHz) sits on f_L (2.14 GHz), and f_L feedthrough reads -24.3 dBc for that reason. f_H feedthrough, the specification's row, is read the same way, so where a harmonic falls on f_H its figure carries the harmonic too.
 
 Start-up
 --------
@@ -396,9 +426,9 @@ Start-up
 .. figure:: startup.png
    :width: 80 %
 
-   Tank envelopes of VCO_H and VCO_L from the enable edge at ss_cold (1.7 V, -40 C), vtune 0.30 and 1.50 V, with en_h and en_l together and a 1 mV imbalance on each tank at the edge. The envelope is the peak of each half cycle of the differential tank voltage. Dots mark 90 % of the settled envelope, which is the start-up figure. Drawn by doc/plot_startup.py from the files startup_0.30 and startup_1.50 of the development startup run at ss_cold below, extracted view.
+   Tank envelopes of VCO_H and VCO_L from the enable edge at ss_cold (1.7 V, -40 C), vtune 0.30 and 1.50 V, with en_h and en_l together and a 1 mV imbalance on each tank at the edge. The envelope is the peak of each half cycle of the differential tank voltage. Dots mark 90 % of the settled envelope, which is the start-up figure. Drawn by doc/plot_startup.py from the files startup_0.30 and startup_1.50 of the sign-off run at ss_cold, extracted view.
 
-In that run VCO_H reaches 90 % in 5.22 ns at vtune 0.30 V and 3.37 ns at 1.50 V, and VCO_L in 4.72 and 6.64 ns. The settled envelopes are 0.73 and 1.25 V for VCO_H and 1.28 and 0.94 V for VCO_L. Each VCO is slowest at the end where its tank frequency is lowest. The tail currents come within 10 % of their final values in 0.47 to 0.57 ns. These figures agree with the sign-off run at ss_cold (5.2 and 6.6 ns).
+In the sign-off run VCO_H reaches 90 % in 5.22 ns at vtune 0.30 V and 3.37 ns at 1.50 V, and VCO_L in 4.72 and 6.64 ns. The settled envelopes are 0.73 and 1.25 V for VCO_H and 1.28 and 0.94 V for VCO_L. Each VCO is slowest at the end where its tank frequency is lowest. The tail currents come within 10 % of their final values in 0.47 to 0.57 ns.
 
 Power
 -----
@@ -461,7 +491,7 @@ Figures are from the sign-off run, extracted view, with the splitter itself from
 Mismatch
 --------
 
-The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at each corner. ``make mismatch`` runs the sweep at ss_cold, where those samples read worst, with 32 fixed-seed samples (extracted view)::
+The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at each corner. ``make mismatch`` runs the sweep at ss_cold, where stress and start-up are worst, with 32 fixed-seed samples (extracted view, each merged device's mismatch scaled by its finger count, the sweep's former 2 ps steps)::
 
    signoff sim signoff/lorband.toml sweep --corner ss_cold --samples 32 -j 4 --out build/mismatch
 
@@ -476,41 +506,41 @@ The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at e
      - limit
    * - f_H feedthrough (dBc)
      - -36.8
-     - -39.9
-     - -29.8 (7)
+     - -43.5
+     - -30.7 (19)
      - at most -20
    * - IF swing (mVppd)
      - 810
-     - 790
-     - 536 (21)
+     - 782
+     - 628 (21)
      - at least 300
    * - IF at vtune 0.30 V (GHz)
      - 0.2045
-     - 0.2057
-     - 0.2359 (9)
+     - 0.2043
+     - 0.2376 (9)
      - at most 0.35
    * - IF at vtune 1.50 V (GHz)
      - 1.2804
-     - 1.2810
-     - 1.2320 (9)
+     - 1.2814
+     - 1.2353 (9)
      - at least 1.0
    * - K_E ratio
      - 2.16
-     - 2.24
-     - 3.35 (19)
+     - 2.19
+     - 2.77 (19)
      - at most 3
    * - f_H + f_L sideband (dBc)
      - -30.4
      - -30.3
-     - -29.7 (10)
+     - -29.6 (10)
      - at most -12
    * - stress (V)
      - 1.875
-     - 1.881
-     - 2.120 (9)
+     - 1.872
+     - 2.094 (9)
      - at most 1.95, project bound
 
-Two results miss. Sample 19 reads a K_E ratio of 3.35, with VCO_H steep below 0.75 V and flat above 1.20 V, and its cause is not analysed. Six samples exceed the stress bound, worst 2.12 V on VCO_H's varactor at vtune 1.50 V. The extraction merges the tail mirror's 100 or 118 units into one device with one mismatch draw against a single reference unit, which overstates the current error, and the run does not separate that from other causes. signoff judges only the feedthrough row on samples, and both misses stand in the open items below. The run's figures and their sigmas are in Corners and mismatch, section "Mismatch at ss_cold".
+Every sample meets the specification's rows. Two samples exceed the project's stress bound, 2.094 V in sample 9 and 1.970 V in sample 6, both on VCO_H's varactor at vtune 1.50 V, and the run does not separate the cause. signoff judges only the feedthrough row on samples, and the stress miss stands in the open items below. The run's figures and their sigmas are in Corners and mismatch, section "Mismatch at ss_cold".
 
 Crossed corners
 ---------------
@@ -605,6 +635,38 @@ f_H and f_L are monotone cubic interpolations of nine-point tables. The model be
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure (view: model against extracted)
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - f_IF error at the midpoints (MHz)
+     - 7.9
+     - 9.4
+     - 7.2
+     - at most 20
+   * - f_H and f_L errors (MHz)
+     - 5.5, 8.0
+     - 9.5, 9.2
+     - 3.2, 7.4
+     -
+   * - IF swing error (mVppd)
+     - 16
+     - 19
+     - 11
+     -
+   * - model's K_E ratio
+     - 1.99
+     - 2.11
+     - 1.92
+     - 1 to 3
+
+The f_L error grows towards the top of vtune because the real splitter departs from its ideal equation by its untrimmed offset and finite gain, about 15 mV there. The figures are from the model bench runs of ``make -j3 pll``.
+
+.. list-table::
+   :header-rows: 1
    :widths: 15 15 25 45
 
    * - port
@@ -648,11 +710,63 @@ The loop is designed once for K_E = 1.0 GHz/V and is the same for both VCOs and 
    * - crossover and phase margin at K_E = 1.0 GHz/V
      - 2.0 MHz, 60 degrees
    * - loop filter
-     - 540 Ω in series with 550 pF, 42 pF in parallel, from vtune to ground
+     - 540 Ω in series with 550 pF, 42 pF in parallel, behind a unity buffer with 100 Ω of output resistance
    * - load on vtune
      - R_in, 100 kΩ to vref
 
-The loop filter drives vtune directly. R_in's current at the ends of the tuning range then costs at most 11 degrees of static phase error. The bench, its limits and the loop's design are in Phase-domain PLL chirp record.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 16 16 16
+
+   * - corner
+     - VCO
+     - loop bandwidth (MHz)
+     - max/min
+     - worst phase margin (deg)
+     - largest phase error (deg)
+   * - tt
+     - equivalent
+     - 1.51 to 2.36
+     - 1.56
+     - 59.2
+     - 19.2
+   * - tt
+     - VCO_H alone
+     - 0.68 to 2.32
+     - 3.43
+     - 46.5
+     - 39.6
+   * - ss_cold
+     - equivalent
+     - 1.41 to 2.71
+     - 1.93
+     - 58.6
+     - 20.5
+   * - ss_cold
+     - VCO_H alone
+     - 0.68 to 2.69
+     - 3.94
+     - 46.7
+     - 43.3
+   * - ff_hot
+     - equivalent
+     - 1.43 to 2.14
+     - 1.50
+     - 58.7
+     - 20.1
+   * - ff_hot
+     - VCO_H alone
+     - 0.59 to 2.03
+     - 3.45
+     - 43.2
+     - 43.0
+
+The loop holds lock over the chirp at every corner with both VCOs. The loop bandwidth is the open-loop unity-gain frequency at 21 points along the chirp, from the model's own K_E. Without the buffer, the charge pump would carry R_in's current as a static phase error of up to 11 degrees that changes along the chirp. The figures are from ``make -j3 pll``, and the bench and the loop's design are in Phase-domain PLL chirp record.
+
+.. figure:: pll.png
+   :width: 80 %
+
+   Loop bandwidth along the chirp for the equivalent VCO and for VCO_H alone at the three locked corners, from the same run.
 
 Layout
 ------
@@ -710,23 +824,23 @@ Runs
      - command
      - figures
    * - sign-off
-     - ``signoff run signoff/lorband.toml``, as CI runs it on the last landing
-     - electrical characteristics, tuning table and plot, enable waits, power, stability
+     - ``signoff run signoff/lorband.toml``, as CI runs it on this state of the project
+     - electrical characteristics, tuning table and plot, spectrum and start-up plots, enable waits, power, stability, model against transistors, controller bench and flow
    * - cell sign-off
      - ``signoff run`` on signoff/vco_core_h.toml, vco_core_l.toml and mixer.toml in the same CI run, and ``make layout``
      - layout table
    * - crossed
-     - ``make -j3 crossed``
+     - ``make -j3 crossed``, before the sweep's steps went to 4 ps
      - crossed corners
    * - mismatch
-     - ``make mismatch``
+     - ``make mismatch``, with the sweep's former 2 ps steps
      - mismatch table
-   * - development sweep run at tt
-     - ``signoff sim signoff/lorband.toml sweep --corner tt --samples 0 --out build/sheet/sweep``
-     - spectrum plot, IF common mode, the refit of the feedthrough lines
-   * - development startup run at ss_cold
-     - ``signoff sim signoff/lorband.toml startup --corner ss_cold --samples 0 --out build/sheet/startup``
-     - start-up plot and its figures
+   * - PLL record
+     - ``make -j3 pll``
+     - PLL chirp record and its plot
+   * - co-simulation
+     - ``make cosim``
+     - controller with the macro from reset
    * - development cell runs
      - a DC sweep of the split cell and operating points of the split, mixer and ifbuf cells, at the corners named
      - vtune load current, block currents
@@ -736,7 +850,7 @@ Runs
 Open items
 ----------
 
-The project's pending list (signoff/pending) holds these rows with measured figures. Each figure is the best reached.
+The project's pending list (signoff/pending) holds these items with measured figures. Each figure is the best reached.
 
 .. list-table::
    :header-rows: 1
@@ -750,17 +864,7 @@ The project's pending list (signoff/pending) holds these rows with measured figu
      - 0.95 GHz at tt
      - 1.2 to 1.4 GHz
      - A two-section passive ladder loaded by the buffer cannot put both real poles in the window. Three ladders were run, and the sideband and swing rows are met.
-   * - K_E ratio with mismatch
-     - 3.35, sample 19 of 32 at ss_cold
-     - at most 3
-     - The locked row is judged on the nominal run (2.16 at ss_cold). The cause is not analysed.
    * - stress with mismatch
-     - 2.12 V, sample 9 of 32 at ss_cold
+     - 2.094 V, sample 9 of 32 at ss_cold
      - at most 1.95 V, project bound
-     - Six samples exceed the bound. The merged tail mirror overstates the spread.
-   * - CPU time of a sweep run
-     - 276 CPU-s at tt
-     - 4 CPU-min
-     - The host's speed drifted, and the bound is not shown met. The development sweep run at tt took 341 CPU-s with other jobs on the host.
-
-When the sign-off run that these figures come from was made, the pending list also held the parts that had not landed: the model bench and its row model_fif, the controller lorband_ctrl with its logic bench and flow rows, the PLL chirp record, and the planted faults in the model and in the logic.
+     - Two samples exceed the bound. The cause is not separated, and the single reference units of VCO_H's tail mirror and tap replica are the candidates.

@@ -34,12 +34,12 @@ Findings of the first review
      - risks a row
      - f_H feedthrough with mismatch was checked at tt only, and a small RF drive fails at ff_hot.
      - Eight mismatch samples at every corner. RF drive at least 100 mV, RF gate area at least 6 um^2.
-     - The sweep with eight samples at tt, ss_cold and ff_hot (locked row fh_feedthrough). RF devices are 48/0.15 (7.2 um^2), driven at 108 to 162 mV over drive levels and corners in development runs of the mixer alone. Worst sample: -35.2, -29.8 and -34.0 dBc at tt, ss_cold and ff_hot in the sign-off run with the cores and mixer extracted, and -29.8 dBc over 32 samples at ss_cold (``make mismatch``).
+     - The sweep with eight samples at tt, ss_cold and ff_hot (locked row fh_feedthrough). RF devices are 48/0.15 (7.2 um^2), driven at 108 to 162 mV over drive levels and corners in development runs of the mixer alone. The sign-off run judges the worst of the eight samples at each corner with the cores and mixer extracted, and ``make mismatch`` reads -30.7 dBc worst over 32 samples at ss_cold.
    * - F5
      - risks every row
      - The CI run needed at least 210 CPU-min.
      - Short sweep points from their own start state, short benches for faults.
-     - A sweep run at tt with the three cells extracted took 185 to 276 CPU-s as this host's speed drifted (README, Benches), and the whole CI run took 29.6 minutes on 8 cores.
+     - A sweep run at tt with the three cells extracted takes 192 CPU-s with steps of at most 4 ps (F11), and the whole CI run, with the model bench and the four planted faults, took 29.2 minutes on 8 cores.
    * - F6
      - risks rows
      - Start-up at one tuning point misses each VCO's slow end, and a switch under the tail source kicks the mirror gate line.
@@ -83,7 +83,7 @@ Cases of the second reading
    * - R3
      - The splitter's input resistor draws (vtune - vref)/R_in from the loop filter, which no port table or bench shows.
      - R_in is stated in the port table with the vtune current range, with the rule that the loop filter must have a low-impedance output.
-     - The PLL bench is not built yet. Its entry in signoff/pending carries the rule that R_in to vref is one of its loads.
+     - ``make pll`` loads vtune with R_in to vref behind a buffered loop filter and holds lock over the full chirp at the three corners (PLL chirp record). Without the buffer the charge pump would carry R_in's current as up to 11 degrees of static phase error.
 
 Findings on the first circuit and the drawn cells
 -------------------------------------------------
@@ -106,7 +106,7 @@ Findings on the first circuit and the drawn cells
      - blocks rows
      - Extraction writes one device for every gate region, so a drawn circuit of many small units simulates tens of times slower than its schematic and the sweep times out.
      - Non-RF devices drawn as a few wide fingers. RF fingers are merged for simulation by the project's own extraction (Magic's ext2spice merge) through the ``extracted`` key.
-     - ``make layout`` writes build/layout/CELL.spice, where parallel fingers are one line: 26, 28 and 30 device lines for vco_core_h, vco_core_l and mixer. A sweep run at tt with the three cells extracted took 185 CPU-s on an idle machine at one time and 276 s at the end of the work, on a host whose speed drifted (the same deck side by side took 280 s), against the 240 s allowed, so the bound is not shown met and stands in signoff/pending. The whole CI run took 29.6 minutes on 8 cores.
+     - ``make layout`` writes build/layout/CELL.spice, where parallel fingers are one line: 26, 28 and 30 device lines for vco_core_h, vco_core_l and mixer. With steps of at most 4 ps, a sweep run at tt with the three cells extracted took 192 CPU-s, against the 240 s allowed, run beside the former 2 ps deck, which took 386 s on the same loaded machine. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and the IF ends moved by 0.1 and 0.9 MHz.
    * - F12
      - blocks a row
      - The coupling MIMs' bottom plates add 50 to 70 fF on each varactor gate, which would pull f_H at 1.50 V below 3.05 GHz once drawn.
@@ -126,7 +126,7 @@ Findings on the first circuit and the drawn cells
      - risks a row
      - The planned layout fault was a swapped gate, which signoff already tries, and the configuration with the extracted simulation has no LVS.
      - The circuit fault is the splitter's Miller capacitor at a tenth of its value. The layout fault is an LVS-clean parasitic slip.
-     - [[fault]] miller_tenth, caught by row splitter_pm (phase margin -4.5 degrees at tt in a development run with the patch applied). [[fault]] tank_strap_m1 continues the VCO tank straps on metal 1 under the coupling MIM arrays: DRC and LVS of vco_core_h still pass with it, each tank gains about 96 fF to the substrate, and row vco_h_high reads 3.023 GHz at tt (development run of the patched copy). The sign-off run plants both.
+     - [[fault]] miller_tenth, caught by row splitter_pm (phase margin -4.5 degrees at tt in a development run with the patch applied). [[fault]] tank_strap_m1 continues the VCO tank straps on metal 1 under the coupling MIM arrays: DRC and LVS of vco_core_h still pass with it, each tank gains about 96 fF to the substrate, and row vco_h_high reads 3.023 GHz at tt (development run of the patched copy). The sign-off run plants these and the two of the later work, tap_divider (model) and bias_wait_short (logic).
    * - F16
      - costs margin
      - No model here includes poly gate resistance, so wide RF fingers contacted at one end would wreck the tank's Q unseen.
@@ -137,3 +137,27 @@ Findings on the first circuit and the drawn cells
      - A two-section RC ladder's two real poles cannot both sit inside 1.2 to 1.4 GHz once the buffer's input loads the second section.
      - The sideband and the swing are the budgets that matter. The two ladder-pole rows stay unmet with their attempts.
      - Bench ``poles`` at tt, and the sweep's sideband_dbc and if_swing_mvppd at every corner. Three ladders were run (Design failures, section "Ladder poles"), and the rows stand in signoff/pending with the best figures.
+
+Findings of later work
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - F18
+     - risks rows
+     - The kit scales a device's mismatch by its mult, and the merged extraction writes parallel fingers as one line with M only, so a whole varactor bank or tail array drew the mismatch of a single finger. The 32-sample mismatch run read a K_E ratio of 3.35 and six stress misses from that.
+     - layout/extract.tcl writes each merged line's count as mult as well.
+     - ``make mismatch`` at ss_cold after the fix: worst K_E ratio 2.77 and two samples over the stress bound, which stand in signoff/pending. The nominal extracted netlists are unchanged apart from the added parameter, and the drawn cells' configurations still end SIGNOFF PASS.
+   * - F19
+     - risks a row
+     - The IF's third harmonic reaches -18 dBc at the buffer output and sits a few resolution widths from f_L or f_H over a 15 ns window, so a fit without it reads part of it as feedthrough, in either direction (f_H read -87.4 dBc against -75.4 refitted at 1.05 V, tt).
+     - The sweep fits the IF's second to fifth harmonics wherever the window resolves them from the other lines.
+     - Unit test ``test_if_harmonic_beside_a_tank_line_is_not_read_as_feedthrough`` (a -27 dBc third harmonic 170 MHz from f_L leaves a -70 dBc f_L line read within 3 dB).
+

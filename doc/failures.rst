@@ -90,6 +90,9 @@ Via on a MIM top plate
 Fixed capacitor below 8 um
    Cutting VCO_H's fixed tank capacitor below about 8 um moved the coupling MIM arrays, placed above it, down onto the enable route, and LVS found sd shorted to en. The capacitor now sits in a slot at least 9 um tall, so the arrays keep their place whatever its size.
 
+Mismatch of merged devices
+   The kit's models scale a device's mismatch by its instance parameter mult, and Magic's merged extraction writes a group of parallel fingers as one line with M only. Every merged device then drew one mismatch for all of its fingers, at the size of a single finger, so a VCO bank of 113 varactor units shifted as if it were one unit. In ``make mismatch`` (32 samples at ss_cold) that put sample 19's K_E ratio at 3.35 and six samples above the 1.95 V stress bound. layout/extract.tcl now writes each merged line's count as mult too, which changes no nominal figure, and the same 32 samples read a worst K_E ratio of 2.77 and two samples above the stress bound.
+
 Whole circuit
 -------------
 

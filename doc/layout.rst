@@ -134,7 +134,7 @@ Every port and the inner nets below carry a label on metal in the top cell, so t
    * - inner nets
      - gate_p, gate_n, src, sd, tail, en_b
 
-``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. Dummies with all four terminals on one net carry no charge, so the extraction leaves them out, which took 25 s off a sweep run. vco_core_h extracts as 26 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and the dummies of the varactor rows and of the switch, whose bodies lie on vss. There is one substrate net, vss. A sweep run at tt with both cores and the mixer extracted took 185 CPU-s (3.1 CPU-min) on an idle machine at one time, timed with ``signoff sim``, and up to 1.5 times that later as the host's speed drifted.
+``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. The kit scales each device's mismatch by its mult parameter, not by the multiplier, so the extraction writes each merged line's count as mult too, and a merged array draws the mismatch of its whole area (Design failures, section "Mismatch of merged devices"). Dummies with all four terminals on one net carry no charge, so the extraction leaves them out, which took 25 s off a sweep run. vco_core_h extracts as 26 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and the dummies of the varactor rows and of the switch, whose bodies lie on vss. There is one substrate net, vss. A sweep run at tt with both cores and the mixer extracted takes 192 CPU-s with steps of at most 4 ps, timed with ``signoff sim`` on a loaded machine.
 
 The extracted wiring capacitance of each side's nets is listed below against the schematic's estimates. The gate's capacitance to vss is mostly the coupling capacitor's bottom plate. The gate's capacitance to sd and the tank's to the other tank and to src are mostly fringe capacitance between the fingers' gates and their diffusion contacts, which the estimates left out. Magic also counts metal 4 over metal 3 inside every MIM, although the MIM's own top plate lies between them, which adds about 335 fF (380 fF in vco_core_l) between each tank and its gate net, 5 % of C1. Setting those two capacitors to 50 fF moved f_H by less than 0.3 % in the cell testbench below.
 

@@ -106,6 +106,71 @@ Tables
 
 The tables are produced by the model bench and kept as a JSON file with these keys: corner, source, vref, vstart, vstep, fh_ghz, fl_ghz and swing_v, the last three holding nine numbers each. lorband.vamodel reads, checks and writes this file, and refuses a table with a missing key, a list that is not nine finite numbers, a frequency or swing that is not above zero, a vstep that is not above zero, or an f\ :sub:`H` or f\ :sub:`L` table whose last entry is not above its first (a table in reverse order). Small dips at a saturating end are accepted.
 
+Model bench
+-----------
+
+The command bench ``model`` in signoff/lorband.toml makes the tables and checks the model against the transistors at each corner, through signoff's header and netlist, so the cores and the mixer run extracted as in every other bench. It runs three simulations in one run folder:
+
+1. The table runs. The whole circuit with the splitter taken out runs at the nine points 0.30 to 1.50 V, with both VCOs loaded by the mixer and VCO_L tuned by a bench source to 2·vref − vtune, the equation that the model takes for the splitter. Each point starts from the sweep's gate start charge, found by the same trial runs, and is measured from 6 to 16 ns. The splitter's recovery, which sets the sweep's 13 ns of settling, does not arise here. The tables are written to tables.json in the run folder, which ``make pll`` reads.
+2. The whole circuit at the eight midpoints 0.375 to 1.425 V, where the model must interpolate. Each point starts from the start charge interpolated between its two table points and is measured from 13 to 28 ns, as in the sweep.
+3. The model, at the nine table points and the eight midpoints. It must give back its own tables at the nine points, or the bench stops.
+
+The bench prints fif_error_mhz, the largest difference of the model's f_IF from the whole circuit's over the midpoints, and the same for f_H, f_L and the IF swing. It also prints the model's own if_low_ghz, if_high_ghz and kvco_ratio from its tables at the nine points, which rows of the project's own hold to the specification's limits, and the largest tap shift over every window. A failed simulation or measurement stops the bench with a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - f_IF error at the midpoints (MHz)
+     - 7.9
+     - 9.4
+     - 7.2
+     - at most 20
+   * - f_H error (MHz)
+     - 5.5
+     - 9.5
+     - 3.2
+     -
+   * - f_L error (MHz)
+     - 8.0
+     - 9.2
+     - 7.4
+     -
+   * - IF swing error (mVppd)
+     - 16
+     - 19
+     - 11
+     -
+   * - model's IF at 0.30 V (GHz)
+     - 0.213
+     - 0.204
+     - 0.214
+     - at most 0.35
+   * - model's IF at 1.50 V (GHz)
+     - 1.231
+     - 1.274
+     - 1.191
+     - at least 1.0
+   * - model's K_E ratio
+     - 1.99
+     - 2.11
+     - 1.92
+     - 1 to 3
+   * - tap shift (mV)
+     - 0.50
+     - 0.72
+     - 0.50
+     - at most 1
+
+The figures are from the model bench runs of ``make -j3 pll`` at the end of the work. Two errors dominate. f_L's error grows towards the top of vtune to about 8 MHz, because the real splitter's output departs from 2·vref − vtune by its untrimmed offset and finite gain, about 15 mV there, which the table runs leave out by design. f_H's error is largest at 0.375 V (3 to 10 MHz), where VCO_H's curve bends most sharply between two table points. The table runs' drift across their 10 ns windows reaches 3.9 MHz at ss_cold (0.60 V), and half of it enters the table.
+
+The planted fault tap_divider enters the tap divider's bottom resistor at a tenth of its length. Both bank taps fall, the banks' steep regions leave their places, and the model's K_E ratio, from its tables at tt, rises to 6.7 (table runs of a development run with the patch applied), so row model_kvco_ratio catches it. Two milder slips of the same divider were tried first and stayed inside the limit at tt: the middle resistor at a tenth of its length, which cuts the taps' spacing from about 107 to 12 mV, gave 2.18, and the two lower resistors' lengths swapped, which drops VCO_L's tap by about a third of vref, gave 2.99 with the IF at 1.50 V falling to 1.06 GHz.
+
 Use
 ---
 
