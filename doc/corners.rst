@@ -636,6 +636,6 @@ signoff judges only the feedthrough row on the samples and the other rows on the
    * - 9, 6
      - stress (project, at most 1.95 V)
      - 2.094, 1.970 V
-     - VCO_H's varactor at vtune 1.50 V. Sample 9 also runs f_H 93 MHz below the nominal run at 0.90 V and 41 MHz below at 1.50 V. The run does not separate the causes. The single 1/0.25 reference unit of VCO_H's tail mirror, against 100 output units, and VCO_H's single tap replica are the candidates.
+     - VCO_H's varactor at vtune 1.50 V. Sample 9 also runs f_H 93 MHz below the nominal run at 0.90 V and 41 MHz below at 1.50 V. A development operating-point run of the whole circuit with the same 32 draws (VCO_H's supply current with en_h high and low) puts VCO_H's DC tail current at 1.80 mA mean with a 12 % sigma, at 2.66 mA in sample 9 and 2.17 mA in sample 6, the two largest, with the reference diode's gate 46 mV above the mean in sample 9. The single 1/0.25 reference unit against 100 output units sets that spread. A reference of several units, with the reference current raised in proportion, would cut it, and changes the drawn cores.
 
 Every sample meets the specification's K_E ratio, the worst being 2.77 in sample 19, and seven samples exceed the stretch ratio of 2.33. Before the extraction carried each merged device's count as mult, the same samples read a worst ratio of 3.35 (sample 19) and six samples above the stress bound (worst 2.12 V). The stress miss stands open in signoff/pending. The run's own table shows vco_l_high missed, because ``--corner`` replaced that row's corner, tt, with ss_cold. The specification holds the VCO tuning ranges at typical only.

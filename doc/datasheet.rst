@@ -540,7 +540,7 @@ The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at e
      - 2.094 (9)
      - at most 1.95, project bound
 
-Every sample meets the specification's rows. Two samples exceed the project's stress bound, 2.094 V in sample 9 and 1.970 V in sample 6, both on VCO_H's varactor at vtune 1.50 V, and the run does not separate the cause. signoff judges only the feedthrough row on samples, and the stress miss stands in the open items below. The run's figures and their sigmas are in Corners and mismatch, section "Mismatch at ss_cold".
+Every sample meets the specification's rows. Two samples exceed the project's stress bound, 2.094 V in sample 9 and 1.970 V in sample 6, both on VCO_H's varactor at vtune 1.50 V. Both carry the largest VCO_H tail currents of the 32 draws (2.66 and 2.17 mA against a 1.80 mA mean with a 12 % sigma, development operating-point run), set by the tail mirror's single 1/0.25 reference unit against its 100 output units. signoff judges only the feedthrough row on samples, and the stress miss stands in the open items below. The run's figures and their sigmas are in Corners and mismatch, section "Mismatch at ss_cold".
 
 Crossed corners
 ---------------
@@ -867,4 +867,4 @@ The project's pending list (signoff/pending) holds these items with measured fig
    * - stress with mismatch
      - 2.094 V, sample 9 of 32 at ss_cold
      - at most 1.95 V, project bound
-     - Two samples exceed the bound. The cause is not separated, and the single reference units of VCO_H's tail mirror and tap replica are the candidates.
+     - Two samples exceed the bound. VCO_H's tail mirror has a single reference unit against 100 output units, which gives its current a 12 % sigma. A reference of several units would cut it and changes the drawn cores.
