@@ -39,7 +39,7 @@ Findings of the first review
      - risks every row
      - The CI run needed at least 210 CPU-min.
      - Short sweep points from their own start state, short benches for faults.
-     - A sweep run at tt with the three cells extracted takes 192 CPU-s with steps of at most 4 ps (F11), and the whole CI run, with the model bench and the four planted faults, took 29.2 minutes on 8 cores.
+     - A sweep run at tt with the three cells extracted takes 192 CPU-s with steps of at most 4 ps (F11), and the whole CI run, with the model bench and the four planted faults, took 23.0 minutes alone on 8 cores.
    * - F6
      - risks rows
      - Start-up at one tuning point misses each VCO's slow end, and a switch under the tail source kicks the mirror gate line.

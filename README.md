@@ -227,7 +227,7 @@ Each sweep point starts from its operating point with a 100 ps kick across each 
 
 Frequencies are interpolated zero crossings of the differential tank voltages over whole cycles, so f_IF is f_H − f_L from the tanks. The IF, sideband, feedthrough and spur lines at the buffer output are least-squares fits at those known frequencies, together with the IF's second to fifth harmonics wherever the window resolves them, because a harmonic left out of the fit leaks into its neighbours. The IF swing is twice the fitted IF amplitude at the divider gates. The spur is the 2·f_L − f_H line, reported at the points where the window resolves it from the other lines. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device over the record. Gate offset and tap shift are taken over whole tank cycles against the tap's operating point.
 
-Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt with the three cells extracted took 192 CPU-s (user and system time of `signoff sim`), run beside the 2 ps deck, which took 386 s on the same loaded machine, against the 4 CPU-min that the plan allows. `.ci/run` on a fresh clone with an empty HOME took 1751 s (29.2 minutes) on the 8-core machine for this state, of which the sign-off run's benches took 1137 s and its four planted faults 462 s.
+Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt with the three cells extracted took 192 CPU-s (user and system time of `signoff sim`), run beside the 2 ps deck, which took 386 s on the same loaded machine, against the 4 CPU-min that the plan allows. `.ci/run` on a fresh clone with an empty HOME took 1377 s (23.0 minutes) alone on the 8-core machine for this state, of which the sign-off run's benches took 859 s and its four planted faults 399 s. An earlier run of the same benches, which started beside the last minutes of a mismatch run, took 1751 s.
 
 | bench | runs in `signoff run` |
 | --- | --- |
