@@ -56,6 +56,10 @@ module lorband_macro_model (
     wanted = {on && select == 2'b11, on && select[1], on && select[0], on};
   endfunction
 
+  function automatic string name(input int index);
+    name = index == VCO_H ? "en_h" : "en_l";
+  endfunction
+
   always @(negedge rst_n) reset_seen = 1'b1;
 
   // unknown outputs between samples
@@ -113,18 +117,14 @@ module lorband_macro_model (
       check(request[BIAS], "en_bias rose without a request");
       bias_rise = time_ns;
     end
-    if (rose[VCO_H]) begin
-      check(request[VCO_H], "en_h rose but the mode does not use VCO_H");
-      check(last[BIAS] && time_ns - bias_rise >= TAP_SETTLE_NS - SLACK_NS,
-            $sformatf("en_h rose %0.3f us after en_bias, before the taps settle", (time_ns - bias_rise) / 1000.0));
-      vco_h_rise = time_ns;
-    end
-    if (rose[VCO_L]) begin
-      check(request[VCO_L], "en_l rose but the mode does not use VCO_L");
-      check(last[BIAS] && time_ns - bias_rise >= TAP_SETTLE_NS - SLACK_NS,
-            $sformatf("en_l rose %0.3f us after en_bias, before the taps settle", (time_ns - bias_rise) / 1000.0));
-      vco_l_rise = time_ns;
-    end
+    for (int vco = VCO_H; vco <= VCO_L; vco++)
+      if (rose[vco]) begin
+        check(request[vco], $sformatf("%s rose but the mode does not use its VCO", name(vco)));
+        check(last[BIAS] && time_ns - bias_rise >= TAP_SETTLE_NS - SLACK_NS,
+              $sformatf("%s rose %0.3f us after en_bias, before the taps settle", name(vco), (time_ns - bias_rise) / 1000.0));
+        if (vco == VCO_H) vco_h_rise = time_ns;
+        else vco_l_rise = time_ns;
+      end
     if (rose[IF]) begin
       check(request[IF], "en_if rose but the mode is not normal");
       check(last[VCO_H] && last[VCO_L] && time_ns - vco_h_rise >= IF_DELAY_NS - SLACK_NS
@@ -145,14 +145,11 @@ module lorband_macro_model (
       check(!request[IF], "en_if fell though the mode keeps it");
       check(!last[READY], "en_if fell while ready was high");
     end
-    if (fell[VCO_H]) begin
-      check(!request[VCO_H], "en_h fell though the mode keeps VCO_H");
-      check(!last[READY] && !last[IF], "en_h fell while ready or en_if was high");
-    end
-    if (fell[VCO_L]) begin
-      check(!request[VCO_L], "en_l fell though the mode keeps VCO_L");
-      check(!last[READY] && !last[IF], "en_l fell while ready or en_if was high");
-    end
+    for (int vco = VCO_H; vco <= VCO_L; vco++)
+      if (fell[vco]) begin
+        check(!request[vco], $sformatf("%s fell though the mode keeps its VCO", name(vco)));
+        check(!last[READY] && !last[IF], $sformatf("%s fell while ready or en_if was high", name(vco)));
+      end
     if (fell[BIAS]) begin
       check(!request[BIAS], "en_bias fell though the mode keeps the bias");
       check(last[4:1] == '0, $sformatf("en_bias fell while outputs %b were high", last[4:1]));
