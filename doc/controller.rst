@@ -258,7 +258,7 @@ In benches/cosim.sp a 100 MHz clock with 100 ps edges and rst_n reach the contro
 
 The run lasts 25.72 µs with a maximum step of 1 ns. While the VCOs are off, the clock's edges set the steps, about 30 a clock, so the bias wait takes about 76,600 steps. Once the VCOs run, the truncation error sets them. ngspice lowers trtol to 1 when a deck holds XSPICE devices, and in a 25 ns test at vtune 0.90 V that gave 5 ps steps and an IF 1.4 MHz below the IF with fixed 2 ps steps. The default of 7 gave 10 ps steps and 6.6 MHz. The deck therefore sets trtol to 0.1, which in the same test gave steps near 2.3 ps and an IF within 0.13 MHz of the fixed steps, and the 70 ns after en_h take about 30,000 steps.
 
-The settled IF comes from a second deck, benches/cosim_reference.sp, which runs beside the first on its own core. It follows the chain bench's reference: every enable is high from the start, the tanks get the sweep's kick, the gates get the start charge found by two 8 ns trial runs, and the IF is measured from 13 to 25 ns in 2 ps steps. The reference needs a deck of its own because libvvp runs only once in a process, so the co-simulation deck can't be reset for the trial runs.
+The settled IF comes from the chain bench's own settled reference point, run as a second bench beside the first on its own core: every enable is high from the start, the tanks get the sweep's kick, the gates get the start charge found by two 8 ns trial runs, and the IF is measured from 13 to 25 ns in 2 ps steps. The chain's own enable run comes with it and is not read here. The reference runs in a process of its own because libvvp runs only once in a process, so the co-simulation deck can't be reset for the trial runs.
 
 ``python3 -m lorband.cosim`` reads both runs and prints the record. Each edge is the crossing of half of vdd at the controller's bridge outputs, and each must rise exactly once from low. The bank taps at en_h are compared with their operating point in the reference, and the IF is f_H − f_L from the interpolated zero crossings of the tank differentials over the 15 ns after ready. The record passes when both of these hold:
 
@@ -286,7 +286,7 @@ A failed simulation, a missing or garbled file and a failed record all make the 
    * - en_h to en_if
      - 9.981 ns
    * - en_if to ready
-     - 40.000 ns
+     - 39.999 ns
    * - VCO_H tap at en_h against its operating point
      - −0.041 mV
    * - VCO_L tap at en_h against its operating point
@@ -300,10 +300,10 @@ A failed simulation, a missing or garbled file and a failed record all make the 
    * - settled IF
      - 0.82182 GHz
    * - IF error
-     - +1.641 MHz
+     - +1.642 MHz
    * - largest step in the window
      - 4.29 ps
    * - verdict
      - pass
 
-Both taps were within the settle bench's 2 mV band at en_h. Two runs gave these same figures and took 286 and 310 s of CPU time for both decks together, about 5 CPU-min, in 4 min 18 s and 5 min 19 s of wall time on a shared machine. Only a single turn-on from reset in the mode normal was co-simulated, at tt alone. Mode changes, the other modes, reset during a wait and the other corners were not, and the Icarus testbench covers those sequences against its model of the macro.
+Both taps were within the settle bench's 2 mV band at en_h. The figures are from the last ``make cosim``, with the chain bench as the reference. Two earlier runs with a reference deck of its own, the same as the chain's reference point, gave the IF error as +1.641 MHz and en_if to ready as 40.000 ns, and took 286 and 310 s of CPU time for both decks together in 4 min 18 s and 5 min 19 s of wall time on a shared machine. Only a single turn-on from reset in the mode normal was co-simulated, at tt alone. Mode changes, the other modes, reset during a wait and the other corners were not, and the Icarus testbench covers those sequences against its model of the macro.

@@ -116,7 +116,7 @@ Findings on the first circuit and the drawn cells
      - costs margin
      - The oscillation shifts both gates of a bank together, and the shift drains through the tap's 45 kohm over about a microsecond, so the tap sits millivolts off its operating point through every point while gate minus tap reads near zero.
      - Gate offset measured against the tap's operating point, tap_shift_mv added, and every frequency bench starts from a gate charge that cancels the shift.
-     - Rows gate_offset, tap_shift (sweep) and chain_tap_shift (the chain's settled reference), each at 1 or 2 mV. Unit test ``test_gate_and_tap_off_together_are_reported`` (gate and tap both 3 mV below the operating point read 3 mV of tap shift, where the old measure read zero).
+     - Rows gate_offset, tap_shift (sweep), chain_tap_shift (the chain's settled reference) and model_tap_shift (the model bench's table and midpoint runs, whose midpoints start from the start charge interpolated between table points), each at 1 or 2 mV. Unit test ``test_gate_and_tap_off_together_are_reported`` (gate and tap both 3 mV below the operating point read 3 mV of tap shift, where the old measure read zero).
    * - F14
      - risks a row
      - At the nine table points any interpolation is exact, so a model with no gain between points passes a comparison there.

@@ -96,6 +96,12 @@ Mismatch of merged devices
 Whole circuit
 -------------
 
+IF harmonics read as feedthrough
+   The sweep's least-squares fit at the buffer output had terms for the IF, f_H, f_L and f_H + f_L only. The IF's third harmonic reaches -18 dBc and lies a few resolution widths of the 15 ns window from f_L or f_H, so part of it was read as feedthrough, in either direction (f_L at -42.4 dBc against -72.9 dBc refitted at tt, 0.75 V). The fit now takes the IF's second to fifth harmonics wherever the window resolves them from the other lines.
+
+PLL bench without a buffered filter
+   The first PLL chirp bench drove vtune straight from the loop filter, so the charge pump carried R_in's current as up to 11 degrees of static phase error that changed along the chirp. The port description asks for a low-impedance filter output, and the bench now has a unity buffer with 100 ohm of output resistance.
+
 IF path late after en_if
    The chain bench read 72 mVppd when it measured 13 ns after en_if. The mixer's and the buffer's tail mirrors charge their gate lines from 20 uA, so the IF appears 18 ns after en_if and settles by 32 ns. The chain bench measures from 33 ns after en_if, and the datasheet states 35 ns from en_if to ready.
 

@@ -20,6 +20,9 @@ TABLE_SETTLE = 6e-9
 TABLE_WINDOW = "tran 2p 16n 6n 4p"
 CIRCUIT_WINDOW = "tran 2p 28n 13n 4p"
 
+# ngspice lines that void a run, though it may still exit 0
+FAILED = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|interrupted", re.IGNORECASE)
+
 
 def expand(text):
     """Inline the project's own includes, as signoff does for a deck."""
@@ -132,7 +135,7 @@ def simulate(text, folder, name):
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text()
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    errors = [line for line in text.splitlines() if FAILED.search(line)]
     if status != 0 or errors:
         raise m.MeasurementError(f"{log}: ngspice ended with status {status}: {'; '.join(errors[:3])}")
     return text

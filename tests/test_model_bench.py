@@ -70,3 +70,10 @@ def test_deck_without_control_block_fails(tmp_path):
     deck.write_text("title\nvref vref_src 0 0.9\n.end\n")
     with pytest.raises(MeasurementError, match="control"):
         model.split_sweep(deck)
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: x1", "doAnalyses: TRAN:  Timestep too small",
+                                  "simulation(s) aborted"])
+def test_ngspice_failure_lines_are_caught(line):
+    assert model.FAILED.search(line)
+    assert not model.FAILED.search("Note: no compatibility mode selected!")

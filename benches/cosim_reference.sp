@@ -1,77 +1,0 @@
-lorband settled reference at mid tuning for the d_cosim sequence
-.include spice/lorband.spice
-.include benches/fixture.spice
-
-vsupply vdd 0 {vdd}
-vtune vtune_src 0 0.9
-vref vref_src 0 0.9
-ven_bias en_bias_in 0 {vdd}
-ven_h en_h_in 0 {vdd}
-ven_l en_l_in 0 {vdd}
-ven_if en_if_in 0 {vdd}
-
-xfixture vdd vtune_src vref_src en_bias_in en_h_in en_l_in en_if_in
-+ vtune vref ibias en_bias en_h en_l en_if if_p if_n fixture
-xdut vdd 0 vtune vref ibias en_bias en_h en_l en_if if_p if_n lorband
-
-* the sweep's start kick across each tank
-ikick_h xdut.tank_h_n xdut.tank_h_p pulse(0 4m 50p 20p 20p 80p 1)
-ikick_l xdut.tank_l_n xdut.tank_l_p pulse(0 4m 50p 20p 20p 80p 1)
-
-* start charge on the varactor gates, as in the sweep
-.param charge_h=0 charge_l=0
-igate_hp 0 xdut.xvcoh.xcore.gate_p exp(0 {charge_h/2n} 50p 50p 100p 2n)
-igate_hn 0 xdut.xvcoh.xcore.gate_n exp(0 {charge_h/2n} 50p 50p 100p 2n)
-igate_lp 0 xdut.xvcol.xcore.gate_p exp(0 {charge_l/2n} 50p 50p 100p 2n)
-igate_ln 0 xdut.xvcol.xcore.gate_n exp(0 {charge_l/2n} 50p 50p 100p 2n)
-
-.control
-set wr_singlescale
-set wr_vecnames
-set probes = ( v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n)
-+ v(xdut.vbias_h) v(xdut.vbias_l) )
-save $probes v(xdut.xvcoh.xcore.gate_p) v(xdut.xvcoh.xcore.gate_n)
-+ v(xdut.xvcol.xcore.gate_p) v(xdut.xvcol.xcore.gate_n)
-
-* bank networks' shift with no start charge and with a trial charge, then the charge that
-* cancels it; the gates hold about 82 % of each network's capacitance
-set gates_weight = 0.82
-foreach charge 0 0.1p
-  alterparam charge_h = $charge
-  alterparam charge_l = $charge
-  reset
-  tran 2p 8n 0 2p
-  let tap_h = v(xdut.vbias_h)[0]
-  let tap_l = v(xdut.vbias_l)[0]
-  let common_h = $gates_weight * (v(xdut.xvcoh.xcore.gate_p) + v(xdut.xvcoh.xcore.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.vbias_h) - tap_h
-  let common_l = $gates_weight * (v(xdut.xvcol.xcore.gate_p) + v(xdut.xvcol.xcore.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.vbias_l) - tap_l
-  let tank_h = v(xdut.tank_h_p) - v(xdut.tank_h_n)
-  let tank_l = v(xdut.tank_l_p) - v(xdut.tank_l_n)
-  meas tran first_h when tank_h = 0 rise = 1 from = 6n
-  meas tran last_h when tank_h = 0 rise = last to = 8n
-  meas tran first_l when tank_l = 0 rise = 1 from = 6n
-  meas tran last_l when tank_l = 0 rise = last to = 8n
-  meas tran shift_h avg common_h from = $&first_h to = $&last_h
-  meas tran shift_l avg common_l from = $&first_l to = $&last_l
-  if $charge = 0
-    set shift_h = "$&shift_h"
-    set shift_l = "$&shift_l"
-    echo "v(xdut.vbias_h) $&tap_h" > start
-    echo "v(xdut.vbias_l) $&tap_l" >> start
-  else
-    let start_h = -0.1p * $shift_h / ($&shift_h - $shift_h)
-    let start_l = -0.1p * $shift_l / ($&shift_l - $shift_l)
-    set start_h = "$&start_h"
-    set start_l = "$&start_l"
-  end
-  destroy all
-end
-
-alterparam charge_h = $start_h
-alterparam charge_l = $start_l
-reset
-tran 2p 25n 10n 2p
-wrdata reference $probes
-echo "start charge: $start_h and $start_l C for shifts of $shift_h and $shift_l V"
-.endc
-.end
