@@ -25,7 +25,7 @@ iprobe_l 0 xdut.xvcol.xcore.gate_p dc 100n
 
 .control
 set worst = 0
-foreach vt 0.30 1.50
+foreach vt 0.30 0.90 1.50
   alterparam vt = $vt
   reset
   op

@@ -8,7 +8,7 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -17,8 +17,8 @@ def read_wrdata(path):
     if not lines:
         raise MeasurementError(f"{path}: empty waveform file")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasurementError(f"{path}: first line is not a header starting with 'time'")
+    if not names or names[0] != scale:
+        raise MeasurementError(f"{path}: first line is not a header starting with '{scale}'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -36,7 +36,7 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite sample")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+        raise MeasurementError(f"{path}: {scale} does not increase")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 

@@ -1,0 +1,174 @@
+"""Phase-noise estimates for the datasheet, from the noise, sweep and tank benches of one sign-off run.
+
+usage: python3 -m lorband.phasenoise [RUN] > build/phasenoise.rst
+RUN is the spec folder of a sign-off run (default build/signoff/lorband/spec).
+"""
+
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import measure as m
+
+BOLTZMANN = 1.380649e-23
+CORNERS = ("tt", "ss_cold", "ff_hot")
+POINTS = ("0.30", "0.90", "1.50")
+OFFSETS = (("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7))
+
+# the active devices' noise factor in Leeson's formula, an assumption
+NOISE_FACTOR = 3.0
+
+# vref may take this share of the tuning paths' budget at 1 MHz
+BUDGET_DBC = -100.0
+VREF_SHARE_DB = -10.0
+
+
+def fm_dbc(frequency_noise, offset):
+    """Single-sideband phase noise in dBc/Hz of a frequency-noise density (Hz/sqrt(Hz)) at an offset."""
+    return 10 * math.log10(frequency_noise**2 / (2 * offset**2))
+
+
+def frequency_noise_for(dbc, offset):
+    """Frequency-noise density (Hz/sqrt(Hz)) that gives dbc at the offset."""
+    return offset * math.sqrt(2 * 10 ** (dbc / 10))
+
+
+def leeson(f0, q, swing, rp, offset, temperature, factor=NOISE_FACTOR):
+    """Leeson's phase noise in dBc/Hz of a tank with loaded Q, differential peak swing and parallel resistance."""
+    power = swing**2 / (2 * rp)
+    return 10 * math.log10(2 * factor * BOLTZMANN * temperature / power
+                           * (1 + (f0 / (2 * q * offset)) ** 2))
+
+
+def point_gains(tuning, f_h, f_l):
+    """|df/dvtune| of each VCO at the bottom, middle and top of the sweep, in Hz/V."""
+    tuning, f_h, f_l = (np.asarray(values, dtype=float) for values in (tuning, f_h, f_l))
+    middle = int(np.argmin(abs(tuning - 0.90)))
+    gains = {}
+    for label, index in (("0.30", (0, 1)), ("0.90", (middle - 1, middle + 1)), ("1.50", (-2, -1))):
+        low, high = index
+        step = tuning[high] - tuning[low]
+        gains[label] = (abs(f_h[high] - f_h[low]) / step, abs(f_l[high] - f_l[low]) / step)
+    return gains
+
+
+def read_figures(path):
+    if not path.is_file():
+        raise m.MeasurementError(f"{path}: no log")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(\w+) = (\S+)\s*$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_sweep(path):
+    if not path.is_file():
+        raise m.MeasurementError(f"{path}: no log")
+    found = re.findall(r"^point (\S+) V: f_H (\S+) GHz, f_L (\S+) GHz", path.read_text(), re.MULTILINE)
+    if len(found) != 9:
+        raise m.MeasurementError(f"{path}: {len(found)} sweep points, expected 9")
+    return {label: (float(f_h) * 1e9, float(f_l) * 1e9) for label, f_h, f_l in found}
+
+
+def read_tanks(path):
+    if not path.is_file():
+        raise m.MeasurementError(f"{path}: no log")
+    found = re.findall(r"^tank (\d) .* at vtune (\S+): resonance (\S+) Hz, Rp (\S+) ohm", path.read_text(),
+                       re.MULTILINE)
+    tanks = {("h" if vco == "1" else "l", label): (float(resonance), float(rp))
+             for vco, label, resonance, rp in found}
+    missing = [(vco, label) for vco in "hl" for label in POINTS if (vco, label) not in tanks]
+    if missing:
+        raise m.MeasurementError(f"{path}: no tank result for {missing}")
+    return tanks
+
+
+def tank_swing(path, vco):
+    waves = m.read_wrdata(path)
+    tank = m.column(waves, f"v(xdut.tank_{vco}_p)") - m.column(waves, f"v(xdut.tank_{vco}_n)")
+    return (np.max(tank) - np.min(tank)) / 2
+
+
+def coil_inductance(path):
+    match = re.search(r"\bl=([0-9.]+)n\b", Path(path).read_text())
+    if not match:
+        raise m.MeasurementError(f"{path}: no coil inductance")
+    return float(match.group(1)) * 1e-9
+
+
+def corner_temperatures(path=Path("signoff/lorband.limits.toml")):
+    corners = tomllib.loads(path.read_text())["corner"]
+    return {corner["name"]: corner["temp"] + 273.15 for corner in corners}
+
+
+def tables(run):
+    temperatures = corner_temperatures()
+    inductance = {"h": coil_inductance("spice/vco_h.spice"), "l": coil_inductance("spice/vco_l.spice")}
+    tuning_rows, tank_rows, vref_rows = [], [], []
+    for corner in CORNERS:
+        noise = read_figures(run / "noise" / corner / "post.log")
+        sweep = read_sweep(run / "sweep" / corner / "post.log")
+        tanks = read_tanks(run / "tank" / corner / "run.log")
+        labels = sorted(sweep, key=float)
+        gains = point_gains([float(label) for label in labels], [sweep[label][0] for label in labels],
+                            [sweep[label][1] for label in labels])
+        worst_vref = math.inf
+        for label in POINTS:
+            name = label.replace(".", "v")
+            k_h, k_l = gains[label]
+            levels = []
+            for offset_name, offset in OFFSETS:
+                density_h = noise[f"vco_h_noise_{name}_{offset_name}_nv"] * 1e-9
+                density_l = noise[f"vco_l_noise_{name}_{offset_name}_nv"] * 1e-9
+                # amplitudes add, a bound whatever the correlation through vref
+                levels.append(fm_dbc(k_h * density_h + k_l * density_l, offset))
+            tuning_rows.append([corner, label, f"{k_h / 1e6:.0f}", f"{k_l / 1e6:.0f}",
+                                f"{noise[f'vco_h_noise_{name}_1mhz_nv']:.1f}",
+                                f"{noise[f'vco_l_noise_{name}_1mhz_nv']:.1f}"]
+                               + [f"{level:.1f}" for level in levels])
+            vref_gain = k_h * noise[f"vco_h_vref_gain_{name}"] + k_l * noise[f"vco_l_vref_gain_{name}"]
+            worst_vref = min(worst_vref, frequency_noise_for(BUDGET_DBC + VREF_SHARE_DB, 1e6) / vref_gain)
+            for vco in "hl":
+                resonance, rp = tanks[(vco, label)]
+                q = rp / (2 * math.pi * resonance * inductance[vco])
+                f0 = sweep[label][0 if vco == "h" else 1]
+                swing = tank_swing(run / "sweep" / corner / f"point_{label}", vco)
+                tank_rows.append([corner, f"VCO_{vco.upper()}", label, f"{f0 / 1e9:.3f}", f"{rp:.0f}", f"{q:.1f}",
+                                  f"{swing:.2f}"]
+                                 + [f"{leeson(f0, q, swing, rp, offset, temperatures[corner]):.1f}"
+                                    for _, offset in OFFSETS])
+        vref_rows.append([corner, f"{worst_vref * 1e9:.1f}"])
+    return tuning_rows, tank_rows, vref_rows
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/lorband/spec")
+    try:
+        tuning_rows, tank_rows, vref_rows = tables(run)
+    except m.MeasurementError as error:
+        sys.exit(f"phase-noise tables: {error}")
+    offsets = ["100 kHz", "1 MHz", "10 MHz"]
+    print(list_table(["corner", "vtune (V)", "K_H (MHz/V)", "K_L (MHz/V)", "VCO_H control at 1 MHz (nV/√Hz)",
+                      "VCO_L control at 1 MHz (nV/√Hz)"] + [f"IF at {offset} (dBc/Hz)" for offset in offsets],
+                     tuning_rows))
+    print(list_table(["corner", "VCO", "vtune (V)", "f0 (GHz)", "Rp (ohm)", "Q", "swing (V peak)"]
+                     + [f"Leeson at {offset} (dBc/Hz)" for offset in offsets], tank_rows))
+    print(list_table(["corner", "vref noise at 1 MHz, at most (nV/√Hz)"], vref_rows))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
