@@ -20,6 +20,12 @@ TABLE_SETTLE = 6e-9
 TABLE_WINDOW = "tran 2p 16n 6n 4p"
 CIRCUIT_WINDOW = "tran 2p 28n 13n 4p"
 
+# the model is evaluated at the pins as measured, because the fixture's source resistances
+# move them by millivolts with the splitter's input current and the taps' draw on vref
+PINS = ("v(vtune)", "v(vref)")
+PIN_GRID_TOLERANCE = 0.5e-3
+VREF_SPREAD_TOLERANCE = 2e-3
+
 # ngspice lines that void a run, though it may still exit 0
 FAILED = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|interrupted", re.IGNORECASE)
 
@@ -83,15 +89,20 @@ def deck(title, circuit, control):
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
-def table_deck(body, control, vref):
+def with_pins(control):
+    """The sweep's control block with the pins added to its probes."""
+    return replace_once(control, "set probes = ( ", "set probes = ( " + " ".join(PINS) + " ", "probe list")
+
+
+def table_deck(body, control):
     circuit = expand(body)
     circuit += "\n" + pair_subckt(expand((ROOT / "spice" / "lorband.spice").read_text()))
-    # VCO_L is tuned by the splitter's ideal equation, which the model takes as its own
+    # VCO_L is tuned by the splitter's ideal equation on the pins, which the model takes as its own
     circuit = re.sub(
         r"^xdut vdd 0 vtune vref (.*) lorband\s*$",
-        rf"xdut vdd 0 vtune vtune_l vref \1 lorband_pair\nvsplit vtune_l 0 {{2*{vref}-vt}}",
+        r"xdut vdd 0 vtune vtune_l vref \1 lorband_pair\nesplit vtune_l 0 vol='2*v(vref)-v(vtune)'",
         circuit, count=1, flags=re.MULTILINE)
-    if "lorband_pair\nvsplit" not in circuit:
+    if "lorband_pair\nesplit" not in circuit:
         raise m.MeasurementError("no xdut line to replace in the sweep deck")
     control = replace_once(control, CIRCUIT_WINDOW, TABLE_WINDOW, "main transient")
     return deck("lorband model tables, both VCOs into the mixer without the splitter", circuit, control)
@@ -157,25 +168,41 @@ def start_charges(log):
             for label in MIDPOINTS}
 
 
+def pin_means(waves, settle):
+    """Mean of each pin over the measured window."""
+    t = m.column(waves, "time")
+    kept = t >= settle
+    if np.count_nonzero(kept) < 3:
+        raise m.MeasurementError(f"no samples after {settle * 1e9:g} ns")
+    return {pin: float(np.mean(m.column(waves, pin)[kept])) for pin in PINS}
+
+
 def measure_points(folder, labels, settle):
     points = []
     for label in labels:
         waves = m.read_wrdata(folder / f"point_{label}")
         start = m.read_values(folder / f"start_{label}")
-        points.append(measure_point(waves, start, settle=settle))
+        point = measure_point(waves, start, settle=settle)
+        point.update(pin_means(waves, settle))
+        points.append(point)
     return points
 
 
-def tables_from(points, vref, corner):
+def tables_from(points, corner):
     tuning = [float(label) for label in POINTS]
     vstart, vstep = tuning[0], tuning[1] - tuning[0]
+    off_grid = max(abs(p["v(vtune)"] - v) for p, v in zip(points, tuning))
+    if off_grid > PIN_GRID_TOLERANCE:
+        raise m.MeasurementError(f"vtune sits {off_grid * 1e3:.2f} mV off a table point")
+    references = [p["v(vref)"] for p in points]
+    spread = max(references) - min(references)
+    if spread > VREF_SPREAD_TOLERANCE:
+        raise m.MeasurementError(f"vref moves by {spread * 1e3:.2f} mV across the table runs")
     # point k tunes VCO_L to 2 vref - vtune, so its table reads backwards
-    if abs(2 * vref - tuning[-1] - vstart) > 1e-9:
-        raise m.MeasurementError(f"VCO_L's tuning points miss the table grid with vref {vref} V")
     return {
         "corner": corner,
-        "source": "model bench: both VCOs into the mixer, VCO_L tuned to 2 vref - vtune",
-        "vref": vref,
+        "source": "model bench: both VCOs into the mixer, VCO_L tuned to 2 v(vref) - v(vtune) at the pins",
+        "vref": float(np.mean(references)),
         "vstart": vstart,
         "vstep": vstep,
         "fh_ghz": [p["f_h"] / 1e9 for p in points],
@@ -185,14 +212,15 @@ def tables_from(points, vref, corner):
 
 
 def measure_run(folder):
-    body, control, vref = split_sweep()
+    body, control, _ = split_sweep()
+    control = with_pins(control)
     if not OSDI.is_file():
         raise m.MeasurementError(f"{OSDI}: the compiled model is missing (make model)")
 
     # tables
-    table_log = simulate(table_deck(body, control, vref), folder / "tables", "tables")
+    table_log = simulate(table_deck(body, control), folder / "tables", "tables")
     table_points = measure_points(folder / "tables", POINTS, TABLE_SETTLE)
-    tables = tables_from(table_points, vref, os.environ.get("SIGNOFF_CORNER", "unknown"))
+    tables = tables_from(table_points, os.environ.get("SIGNOFF_CORNER", "unknown"))
     vamodel.write_tables(folder / "tables.json", tables)
 
     # whole circuit between the table points
@@ -200,12 +228,11 @@ def measure_run(folder):
     simulate(circuit_deck(body, control, charges), folder / "circuit", "circuit")
     circuit_points = measure_points(folder / "circuit", MIDPOINTS, SETTLE)
 
-    # model at both sets of points
+    # model at the table points with the tables' own vref, and at the circuit's pins between them
     tuning = [float(label) for label in POINTS]
-    between = [float(label) for label in MIDPOINTS]
-    model = vamodel.simulate(OSDI, tables, tuning + between, folder / "model")
-    at_table = {key: np.asarray(value)[:len(tuning)] for key, value in model.items()}
-    at_middle = {key: np.asarray(value)[len(tuning):] for key, value in model.items()}
+    at_table = vamodel.simulate(OSDI, tables, tuning, folder / "model")
+    at_middle = vamodel.simulate(OSDI, tables, [p["v(vtune)"] for p in circuit_points], folder / "model_pins",
+                                 vref=[p["v(vref)"] for p in circuit_points])
 
     # the model must give its own tables back at the table points
     residual = np.max(np.abs(at_table["fif"] - (np.array(tables["fh_ghz"]) - np.array(tables["fl_ghz"])[::-1])))
@@ -214,7 +241,7 @@ def measure_run(folder):
 
     for label, point in zip(POINTS, table_points):
         print(f"table {label} V: f_H {point['f_h'] / 1e9:.4f} GHz, f_L {point['f_l'] / 1e9:.4f} GHz "
-              f"at {2 * vref - float(label):.2f} V, swing {point['swing'] * 1e3:.0f} mVppd, "
+              f"at {2 * point['v(vref)'] - point['v(vtune)']:.4f} V, swing {point['swing'] * 1e3:.0f} mVppd, "
               f"tap {point['tap_shift'] * 1e3:.2f} mV, drift {point['drift'] / 1e6:.2f} MHz")
     errors = {"fif": [], "fh": [], "fl": [], "swing": []}
     for index, (label, point) in enumerate(zip(MIDPOINTS, circuit_points)):
@@ -226,7 +253,8 @@ def measure_run(folder):
         }
         for key, value in difference.items():
             errors[key].append(abs(value))
-        print(f"middle {label} V: circuit IF {point['f_if'] / 1e9:.4f} GHz, model {at_middle['fif'][index]:.4f} GHz, "
+        print(f"middle {label} V: pins {point['v(vtune)']:.4f} and {point['v(vref)']:.4f} V, "
+              f"circuit IF {point['f_if'] / 1e9:.4f} GHz, model {at_middle['fif'][index]:.4f} GHz, "
               f"error {difference['fif']:+.1f} MHz (f_H {difference['fh']:+.1f}, f_L {difference['fl']:+.1f}), "
               f"swing {difference['swing']:+.0f} mVppd, tap {point['tap_shift'] * 1e3:.2f} mV, "
               f"drift {point['drift'] / 1e6:.2f} MHz")

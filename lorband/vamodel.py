@@ -90,7 +90,8 @@ def write_tables(path, tables):
 def card(tables, name="lorband"):
     """ngspice .model card of the compiled model for these tables."""
     check_tables(tables)
-    lines = [f".model {name} {MODULE} vstart={float(tables['vstart']):.10g} vstep={float(tables['vstep']):.10g}"]
+    lines = [f".model {name} {MODULE} vstart={float(tables['vstart']):.10g} vstep={float(tables['vstep']):.10g} "
+             f"vref_table={float(tables['vref']):.10g}"]
     for key, prefix in TABLES:
         entries = " ".join(f"{prefix}{index}={float(value):.10g}" for index, value in enumerate(tables[key]))
         lines.append(f"+ {entries}")
@@ -138,25 +139,32 @@ def read_sweep(path, vtune_values):
 
 
 def run_card(osdi, model_card, vref, vtune_values, folder):
-    """Sweep vtune through the compiled model described by model_card, in one ngspice run."""
+    """Sweep vtune through the compiled model described by model_card, in one ngspice run.
+
+    vref is one value for every point or a list of one value a point.
+    """
     osdi = Path(osdi).resolve()
     if not osdi.is_file():
         raise MeasurementError(f"{osdi}: no compiled model")
     values = [float(value) for value in vtune_values]
     if not values or not all(math.isfinite(value) for value in values):
         raise MeasurementError("the model sweep needs one or more finite tuning values")
-    if not _number(vref):
-        raise MeasurementError(f"vref is {vref!r}, not a finite number")
+    references = list(vref) if isinstance(vref, (list, tuple, np.ndarray)) else [vref] * len(values)
+    if len(references) != len(values):
+        raise MeasurementError(f"{len(references)} values of vref for {len(values)} tuning values")
+    for reference in references:
+        if not _number(reference):
+            raise MeasurementError(f"vref is {reference!r}, not a finite number")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "model.dat"
     output.unlink(missing_ok=True)
 
-    # alter and op in a loop, because .dc takes no list of values
+    # alter and op for each point, because .dc takes no list of values
     deck = [
         "lorband model sweep",
         f"vsweep vtune 0 {values[0]:.12g}",
-        f"vreference vref 0 {float(vref):.12g}",
+        f"vreference vref 0 {float(references[0]):.12g}",
         "nmodel vtune vref fh fl fif ke amp lorband",
         model_card.rstrip("\n"),
         ".control",
@@ -165,15 +173,15 @@ def run_card(osdi, model_card, vref, vtune_values, folder):
         "set wr_singlescale",
         "set wr_vecnames",
         "set appendwrite",
-        "foreach value " + " ".join(f"{value:.12g}" for value in values),
-        "  alter vsweep dc = $value",
-        "  op",
-        f"  wrdata {output} v(vtune) " + " ".join(f"v({name})" for name in OUTPUTS),
-        "end",
-        "quit",
-        ".endc",
-        ".end",
     ]
+    for value, reference in zip(values, references):
+        deck += [
+            f"alter vsweep dc = {value:.12g}",
+            f"alter vreference dc = {float(reference):.12g}",
+            "op",
+            f"wrdata {output} v(vtune) " + " ".join(f"v({name})" for name in OUTPUTS),
+        ]
+    deck += ["quit", ".endc", ".end"]
     netlist = folder / "model.cir"
     netlist.write_text("\n".join(deck) + "\n")
 
@@ -190,6 +198,9 @@ def run_card(osdi, model_card, vref, vtune_values, folder):
     return read_sweep(output, values)
 
 
-def simulate(osdi, tables, vtune_values, folder):
-    """Outputs of the model at each tuning value: fh, fl, fif in GHz, ke in GHz/V, amp in Vppd."""
-    return run_card(osdi, card(tables), tables["vref"], vtune_values, folder)
+def simulate(osdi, tables, vtune_values, folder, vref=None):
+    """Outputs of the model at each tuning value: fh, fl, fif in GHz, ke in GHz/V, amp in Vppd.
+
+    vref is the tables' own unless given, as one value or one a point.
+    """
+    return run_card(osdi, card(tables), tables["vref"] if vref is None else vref, vtune_values, folder)

@@ -9,7 +9,10 @@ module lorband_model(vtune, vref, fh, fl, fif, ke, amp);
   parameter real vstart = 0.30;
   parameter real vstep = 0.15 from (0:inf);
 
-  // tables at vstart + k * vstep
+  // vref at the table runs, which tuned VCO_L to 2 vref_table - vtune
+  parameter real vref_table = 0.90;
+
+  // f_H and swing tables at vstart + k * vstep, f_L's at 2 vref_table - vstart - (8 - k) * vstep
   // a default of 0 inside the range lets a missing entry reach the $fatal below, which names
   // its table, rather than the simulator's bounds message.
   parameter real fh0 = 0 from [0:inf);
@@ -150,7 +153,7 @@ module lorband_model(vtune, vref, fh, fl, fif, ke, amp);
     vtune_l = 2 * V(vref) - V(vtune);
 
     f_h = pchip(V(vtune), vstart, vstep, fh0, fh1, fh2, fh3, fh4, fh5, fh6, fh7, fh8, k_h);
-    f_l = pchip(vtune_l, vstart, vstep, fl0, fl1, fl2, fl3, fl4, fl5, fl6, fl7, fl8, k_l);
+    f_l = pchip(vtune_l, 2 * vref_table - vstart - 8 * vstep, vstep, fl0, fl1, fl2, fl3, fl4, fl5, fl6, fl7, fl8, k_l);
     swing = pchip(V(vtune), vstart, vstep, amp0, amp1, amp2, amp3, amp4, amp5, amp6, amp7, amp8, unused);
 
     // vtune_l falls as vtune rises, so VCO_L's gain adds to K_E

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from lorband import model, vamodel
@@ -5,27 +6,59 @@ from lorband.measure import MeasurementError
 from lorband.sweep import POINTS
 
 
-def fake_points(f_h, f_l, swing):
-    return [{"f_h": h * 1e9, "f_l": l * 1e9, "swing": s} for h, l, s in zip(f_h, f_l, swing)]
+def fake_points(f_h, f_l, swing, vref=0.8952, vtune_offset=0.0):
+    return [{"f_h": h * 1e9, "f_l": l * 1e9, "swing": s, "v(vtune)": float(label) + vtune_offset,
+             "v(vref)": vref} for h, l, s, label in zip(f_h, f_l, swing, POINTS)]
 
 
 def test_vco_l_table_reads_backwards():
     f_h = [2.40 + 0.09 * k for k in range(9)]
     f_l = [2.20 - 0.04 * k for k in range(9)]
     swing = [1.5 - 0.1 * k for k in range(9)]
-    tables = model.tables_from(fake_points(f_h, f_l, swing), 0.9, "tt")
+    tables = model.tables_from(fake_points(f_h, f_l, swing), "tt")
     vamodel.check_tables(tables)
     assert tables["fl_ghz"][0] == pytest.approx(f_l[-1])
     assert tables["fl_ghz"][-1] == pytest.approx(f_l[0])
     assert tables["fh_ghz"] == pytest.approx(f_h)
     assert tables["swing_v"] == pytest.approx(swing)
     assert tables["vstart"] == pytest.approx(0.30) and tables["vstep"] == pytest.approx(0.15)
+    assert tables["vref"] == pytest.approx(0.8952)
 
 
-def test_reference_off_the_table_grid_fails():
+def test_vtune_off_the_table_grid_fails():
+    points = fake_points([2.5] * 9, [2.0] * 9, [1.0] * 9, vtune_offset=1e-3)
+    with pytest.raises(MeasurementError, match="off a table point"):
+        model.tables_from(points, "tt")
+
+
+@pytest.mark.parametrize("where", [0, 8])
+def test_vref_moving_across_the_table_runs_fails(where):
     points = fake_points([2.5] * 9, [2.0] * 9, [1.0] * 9)
-    with pytest.raises(MeasurementError, match="grid"):
-        model.tables_from(points, 1.0, "tt")
+    points[where]["v(vref)"] += 3e-3
+    with pytest.raises(MeasurementError, match="vref moves"):
+        model.tables_from(points, "tt")
+
+
+def test_pins_are_averaged_over_the_window():
+    waves = {"time": [0.0, 1e-9, 2e-9, 3e-9, 4e-9], "v(vtune)": [0.0, 0.0, 0.3, 0.4, 0.5],
+             "v(vref)": [0.9, 0.9, 0.89, 0.88, 0.87]}
+    waves = {name: np.array(values) for name, values in waves.items()}
+    pins = model.pin_means(waves, 2e-9)
+    assert pins["v(vtune)"] == pytest.approx(0.4)
+    assert pins["v(vref)"] == pytest.approx(0.88)
+    with pytest.raises(MeasurementError):
+        model.pin_means(waves, 3.5e-9)
+
+
+def test_table_deck_drives_vco_l_from_the_pins(monkeypatch):
+    body, control, _ = model.split_sweep()
+    control = model.with_pins(control)
+    assert "set probes = ( v(vtune) v(vref) " in control
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = model.table_deck(body, control)
+    assert "esplit vtune_l 0 vol='2*v(vref)-v(vtune)'" in text
+    assert "lorband_pair" in text
 
 
 def charge_log(labels):

@@ -151,7 +151,7 @@ def test_vref_shift_moves_fl_argument_by_twice(osdi, tmp_path):
     shift = 0.05
     tuning = MIDPOINTS[1:-1]
     base = vamodel.simulate(osdi, smooth_tables(), np.concatenate([tuning, tuning - 2 * shift]), tmp_path / "base")
-    moved = vamodel.simulate(osdi, smooth_tables(VREF + shift), tuning, tmp_path / "moved")
+    moved = vamodel.simulate(osdi, smooth_tables(), tuning, tmp_path / "moved", vref=VREF + shift)
 
     count = len(tuning)
     assert moved["fl"] == pytest.approx(base["fl"][count:], abs=1e-6)
@@ -160,6 +160,31 @@ def test_vref_shift_moves_fl_argument_by_twice(osdi, tmp_path):
 
     expected, _ = reference_pchip(2 * (VREF + shift) - tuning, VSTART, VSTEP, smooth_tables()["fl_ghz"])
     assert moved["fl"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_tables_taken_off_the_nominal_vref_give_their_entries_back(osdi, tmp_path):
+    vref = VREF - 0.0096
+    tables = smooth_tables(vref)
+    result = vamodel.simulate(osdi, tables, GRID, tmp_path)
+    assert result["fl"] == pytest.approx(tables["fl_ghz"][::-1], abs=1e-6)
+    assert result["fh"] == pytest.approx(tables["fh_ghz"], abs=1e-6)
+
+    # evaluated at the nominal vref, f_L's argument sits 2 * 9.6 mV above the table's grid
+    nominal = vamodel.simulate(osdi, tables, GRID, tmp_path / "nominal", vref=VREF)
+    assert nominal["fl"] == pytest.approx(
+        reference_pchip(2 * VREF - GRID, 2 * vref - VSTART - 8 * VSTEP, VSTEP, tables["fl_ghz"])[0], abs=1e-6)
+    assert np.all(nominal["fl"] > result["fl"])
+
+
+def test_vref_for_each_point(osdi, tmp_path):
+    references = [VREF - 0.01, VREF, VREF + 0.02]
+    tuning = [0.6, 0.9, 1.2]
+    each = vamodel.simulate(osdi, smooth_tables(), tuning, tmp_path / "each", vref=references)
+    for index, (value, reference) in enumerate(zip(tuning, references)):
+        alone = vamodel.simulate(osdi, smooth_tables(), [value], tmp_path / f"alone{index}", vref=reference)
+        assert each["fl"][index] == pytest.approx(alone["fl"][0], abs=1e-9)
+    with pytest.raises(MeasurementError, match="values of vref"):
+        vamodel.simulate(osdi, smooth_tables(), tuning, tmp_path / "short", vref=references[:2])
 
 
 # table order
@@ -189,8 +214,9 @@ def test_card_holds_every_parameter_once():
     assert text.startswith(".model vco_eq lorband_model ")
     pairs = [field.split("=") for field in text.replace("\n+", " ").split()[3:]]
     values = {name: float(value) for name, value in pairs}
-    assert len(values) == len(pairs) == 29
+    assert len(values) == len(pairs) == 30
     assert values["vstart"] == VSTART and values["vstep"] == VSTEP
+    assert values["vref_table"] == VREF
     for index in range(9):
         assert values[f"fh{index}"] == pytest.approx(tables["fh_ghz"][index], rel=1e-9)
         assert values[f"fl{index}"] == pytest.approx(tables["fl_ghz"][index], rel=1e-9)
