@@ -35,7 +35,7 @@ vprobe vfb vout dc 0 ac 0
 iinj 0 vout dc 0 ac 0
 
 .control
-save v(vout) v(vfb) v(vin) vprobe#branch
+save v(vout) v(vfb) v(vin) v(vref) vprobe#branch
 let end = 0
 let failed = 0
 dowhile end < 2
@@ -47,6 +47,18 @@ dowhile end < 2
     alterparam vstep_size = -5m
   end
   reset
+
+  * output device headroom and dc error at this end
+  op
+  let headroom = 1e3*(abs(@m.xsplit.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsplit.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
+  let error = 1e3*(v(vfb) - 2*v(vref) + v(vin))
+  if end = 0
+    set headroom_low = $&headroom
+    set error_low = $&error
+  else
+    set headroom_high = $&headroom
+    set error_high = $&error
+  end
 
   * voltage injection
   alter @vprobe[acmag] = 1
@@ -152,6 +164,15 @@ if $overshoot_high > $overshoot_low
   let step_overshoot = 100*$overshoot_high
 end
 
+let output_margin = $headroom_low
+if $headroom_high < $headroom_low
+  let output_margin = $headroom_high
+end
+let vtune_l_error = $error_low
+if abs($error_high) > abs($error_low)
+  let vtune_l_error = $error_high
+end
+
 if failed = 0
   echo "phase_margin_deg = $&phase_margin"
   echo "ugf_mhz = $&ugf"
@@ -161,6 +182,12 @@ if failed = 0
   echo "pm_difference_deg = $&pm_difference"
   echo "phase_margin_030_deg = $&pm_030"
   echo "phase_margin_150_deg = $&pm_150"
+  echo "output_margin_mv = $&output_margin"
+  echo "output_margin_030_mv = $headroom_low"
+  echo "output_margin_150_mv = $headroom_high"
+  echo "vtune_l_error_mv = $&vtune_l_error"
+  echo "vtune_l_error_030_mv = $error_low"
+  echo "vtune_l_error_150_mv = $error_high"
 else
   echo "stability: a measurement failed, no figures printed"
 end

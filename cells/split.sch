@@ -35,34 +35,34 @@ C {lab_pin.sym} 570 80 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 570 50 0 1 {name=l20 lab=vss}
 T {reference diode of two 10 uA units, long L for output resistance} 610 40 0 0 0.2 0.2 {}
 T {first stage} 0 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 550 0 0 {name=M2 L=1 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 550 0 0 {name=M2 L=1 W=4 nf=1 mult=70 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 520 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 230 550 0 0 {name=l22 lab=nbias}
 C {lab_pin.sym} 270 580 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 270 550 0 1 {name=l24 lab=vss}
-T {tail of 50 uA, five reference units} 310 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 420 0 0 {name=M3 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {tail of 700 uA, seventy reference units. The pair's current sets the input noise, 3.5 nV/rtHz at 1 MHz at tt} 310 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 420 0 0 {name=M3 L=0.35 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 390 0 1 {name=l25 lab=mirror}
 C {lab_pin.sym} 80 420 0 0 {name=l26 lab=vminus}
 C {lab_pin.sym} 120 450 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 120 420 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 420 0 0 {name=M4 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 420 0 0 {name=M4 L=0.35 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 390 0 1 {name=l29 lab=stage1}
 C {lab_pin.sym} 380 420 0 0 {name=l30 lab=vref}
 C {lab_pin.sym} 420 450 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 420 420 0 1 {name=l32 lab=vss}
-T {lvt pair in moderate inversion leaves the tail 0.23 V at ss_cold} 460 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 300 0 0 {name=M5 L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt pair near gm/Id 19, 6.4 mS a side at tt. The short gate keeps 0.26 pF on vminus, and the pair leaves the tail 0.22 V at ss_cold} 460 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 300 0 0 {name=M5 L=0.35 W=12 nf=1 mult=31 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 80 300 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 120 330 0 1 {name=l35 lab=mirror}
 C {lab_pin.sym} 120 300 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M6 L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M6 L=0.35 W=12 nf=1 mult=31 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=mirror}
 C {lab_pin.sym} 420 330 0 1 {name=l39 lab=stage1}
 C {lab_pin.sym} 420 300 0 1 {name=l40 lab=vdd}
-T {load of 25 uA, same unit as M7 for no systematic offset. Regular pfet because the lvt pfet's low threshold at ff_hot put M6 in triode} 460 290 0 0 0.2 0.2 {}
+T {load of 31 units of M7's own unit at M7's density at mid tuning, so stage1 rests where M7 carries the sink and the offset is not systematic} 460 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 680 300 0 0 {name=l42 lab=en}
@@ -70,37 +70,41 @@ C {lab_pin.sym} 720 330 0 1 {name=l43 lab=stage1}
 C {lab_pin.sym} 720 300 0 1 {name=l44 lab=vdd}
 T {turns M7 off while disabled} 760 290 0 0 0.2 0.2 {}
 T {second stage and compensation} 1000 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M7 L=0.5 W=12 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=M7 L=0.35 W=12 nf=1 mult=52 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1080 300 0 0 {name=l46 lab=stage1}
 C {lab_pin.sym} 1120 330 0 1 {name=l47 lab=vout}
 C {lab_pin.sym} 1120 300 0 1 {name=l48 lab=vdd}
-T {twelve load units at 300 uA give 3.1 mS into the bank and still reach 1.50 V at 1.7 V} 1160 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 550 0 0 {name=M8 L=1 W=4 nf=1 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {52 units of 12/0.35 keep 80 mV over vdsat at 1.7 V, slow and hot, with vtune_l at 1.50 V and r_fb's 80 uA on top of the sink. The short gate keeps stage1 near 1.1 pF} 1160 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 550 0 0 {name=M8 L=1 W=4 nf=1 mult=60 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 520 0 1 {name=l49 lab=vout}
 C {lab_pin.sym} 1080 550 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 1120 580 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1120 550 0 1 {name=l52 lab=vss}
-T {sink of 300 uA, thirty reference units with 0.13 V vdsat for 0.30 V out} 1160 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 850 420 0 0 {name=R1 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+T {sink of 600 uA, sixty reference units, so M7 keeps 5 mS or more at either tuning end and the output pole stays well above the crossover into the bank (2.2 to 5.7 pF). 0.16 V vdsat at most for 0.30 V out} 1160 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 850 420 0 0 {name=R1 W=2.85 L=0.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 850 390 0 1 {name=l53 lab=stage1}
 C {lab_pin.sym} 850 450 0 1 {name=l54 lab=comp}
 C {lab_pin.sym} 830 420 0 0 {name=l55 lab=vss}
-T {nulling resistor of about 3 kohm puts the zero in the left half plane} 890 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 550 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {nulling resistor of about 180 ohm, just above 1/gm of M7 at ff_hot, so its zero stays far above the crossover at every corner} 890 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 550 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 850 520 0 1 {name=l56 lab=comp}
 C {lab_pin.sym} 850 580 0 1 {name=l57 lab=vout}
-T {miller capacitor of 0.98 pF sets a 28 MHz crossover into the bank} 890 540 0 0 0.2 0.2 {}
+T {miller capacitor of 11 pF sets a 36 MHz crossover with the 6.4 mS pair into the bank} 890 540 0 0 0.2 0.2 {}
 T {inverting stage} 1500 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1550 350 0 0 {name=R2 W=0.69 L=216 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1550 350 0 0 {name=R2 W=2.85 L=69 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1550 320 0 1 {name=l58 lab=vin}
 C {lab_pin.sym} 1550 380 0 1 {name=l59 lab=vminus}
 C {lab_pin.sym} 1530 350 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1550 500 0 0 {name=R3 W=0.69 L=216 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1550 500 0 0 {name=R3 W=2.85 L=69 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1550 470 0 1 {name=l61 lab=vfb}
 C {lab_pin.sym} 1550 530 0 1 {name=l62 lab=vminus}
 C {lab_pin.sym} 1530 500 0 0 {name=l63 lab=vss}
-T {r_in = r_fb = 100 kohm keeps the vtune load within 6.5 uA. Both resistors end at vminus to match their heads} 1590 420 0 0 0.2 0.2 {}
+T {r_in = r_fb = 8.0 kohm put 16.3 nV/rtHz on vtune_l at tt and 17.2 at ff_hot, inside the splitter's 23 nV/rtHz at 1 MHz. vtune then carries up to 83 uA at the tuning ends. Both end at vminus to match their heads, and the width is for ratio matching} 1590 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 500 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 470 0 1 {name=l71 lab=vminus}
+C {lab_pin.sym} 1700 530 0 1 {name=l72 lab=vss}
+T {0.21 pF with r_in and r_fb puts a feedback pole near 85 MHz on the zero of the bank's series resistance, which would otherwise lift the loop's phase at crossover without damping its step} 1590 560 0 0 0.2 0.2 {}
 C {capa.sym} 1800 350 0 0 {name=Cw1 m=1 value=20f}
 C {lab_pin.sym} 1800 320 0 1 {name=l64 lab=vout}
 C {lab_pin.sym} 1800 380 0 1 {name=l65 lab=vss}

@@ -20,7 +20,7 @@ PUMP_A = 200e-6
 ZERO_OHM = 540.0
 ZERO_F = 550e-12
 RIPPLE_F = 42e-12
-SPLITTER_OHM = 100e3
+SPLITTER_OHM = 8.0e3
 BUFFER_OHM = 100.0
 
 # chirp in IF, held at its start to lock and at its top to settle
