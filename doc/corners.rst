@@ -58,7 +58,7 @@ Note that ``--corner`` replaces each row's own corners, so the start-up rows, wh
 Results
 -------
 
-Every one of the 30 runs completed, and every row that judges them is met at every crossing. The tables below are printed by doc/corner_tables.py from the logs of that ``make -j3 crossed`` run. Figures are as the bench printed them, in the unit that their name ends in, and a verdict follows each figure that a row judges. The decks' intermediate measures, which a loop prints once per pass (the stability bench's crossover and phase, the tank bench's resonance and loss, the sweep's start-charge measures), are in each log and are left out here.
+Every one of the 30 runs completed, and every row that judges them is met at every crossing. These runs were made with the former tail mirrors (a single reference unit in each core, 100 tail units in vco_core_h) and have not been repeated since the change described under "Tail references and mismatch". The tables below are printed by doc/corner_tables.py from the logs of that ``make -j3 crossed`` run. Figures are as the bench printed them, in the unit that their name ends in, and a verdict follows each figure that a row judges. The decks' intermediate measures, which a loop prints once per pass (the stability bench's crossover and phase, the tank bench's resonance and loss, the sweep's start-charge measures), are in each log and are left out here.
 
 .. list-table:: taps
    :header-rows: 1
@@ -562,14 +562,266 @@ The crossings were first run before the drawn cores were in the sign-off configu
      - 9.08, 7.51 ns
      - The figure read the ripple of VCO_L's tail current (vtune 1.50 V) rather than its settling, because its 1 ns moving mean held 1.85 tank cycles. The startup post script now averages the tail current over whole tank cycles, and the unit test ``test_tail_ripple_does_not_read_as_unsettled`` holds a waveform of that shape.
 
-Mismatch at ss_cold
--------------------
+Crossings of process, supply and temperature
+--------------------------------------------
 
-The sweep's f_H feedthrough with mismatch read worst at ss_cold in the sign-off run before the extraction's mismatch correction (-29.8 dBc over eight samples, against -35.2 at tt and -34.0 at ff_hot), so the sweep is run there with 32 mismatch samples by ``make mismatch``. After the correction the sign-off run's eight samples read -41.9, -33.3 and -32.4 dBc worst at tt, ss_cold and ff_hot, and ss_cold, where stress and start-up are worst, was kept::
+corners/crossings.toml holds every crossing of the five process corners with the supply ends (1.7 and 1.9 V) and the temperature ends (-40 and 105 C), 20 in all, with typical passives. Each is named after its process, supply and temperature (fs_1v9_cold is fs at 1.9 V and -40 C). The configuration holds the sweep, settle, stability, startup, taps, poles and tank benches with the same decks, cells and SPICE settings as the sign-off configuration. Its stress row holds the nominal stress to 1.90 V, which leaves 50 mV under the project's 1.95 V bound for mismatch. ``make crossings`` builds the netlists and layouts and runs the sweep at every crossing, three runs at a time, with::
+
+   signoff sim corners/crossings.toml sweep --corner CROSSING --samples 0 -j 1
+
+into build/crossings/CROSSING, with its log in build/crossings/CROSSING.log. A run that fails leaves its log as CROSSING.log.part and is listed as failed, and the other runs go on. When the last run ends, ``python3 doc/corner_tables.py crossings`` prints the table below from the logs (with ``--rst`` in this form). With ``--samples 0`` the f_H feedthrough row, which is judged on mismatch samples, is left out. The last column is the device and tuning point of the largest stress, from the sweep's report of each point.
+
+All 20 runs of the ``make crossings`` run on the present design completed, and every row is met at every crossing except the stretch K_E ratio, noted below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - run
+     - stress_max_v
+     - if_swing_mvppd
+     - if_low_ghz
+     - if_high_ghz
+     - kvco_ratio
+     - largest stress
+   * - tt_1v7_cold
+     - complete
+     - 1.8059 met
+     - 840.43 met
+     - 0.1779 met
+     - 1.2744 met
+     - 2.352 met
+     - vco_h varactor n at 1.35 V
+   * - tt_1v7_hot
+     - complete
+     - 1.6881 met
+     - 632.66 met
+     - 0.23112 met
+     - 1.2301 met
+     - 2.1441 met
+     - vco_h varactor n at 1.50 V
+   * - tt_1v9_cold
+     - complete
+     - 1.8506 met
+     - 975.78 met
+     - 0.18429 met
+     - 1.2677 met
+     - 2.3442 met
+     - vco_h varactor n at 1.35 V
+   * - tt_1v9_hot
+     - complete
+     - 1.7255 met
+     - 705.68 met
+     - 0.23397 met
+     - 1.2265 met
+     - 2.1682 met
+     - vco_h varactor n at 1.50 V
+   * - ss_1v7_cold
+     - complete
+     - 1.8279 met
+     - 843.71 met
+     - 0.17121 met
+     - 1.2888 met
+     - 2.3539 met
+     - vco_h varactor n at 1.35 V
+   * - ss_1v7_hot
+     - complete
+     - 1.7101 met
+     - 632.44 met
+     - 0.22705 met
+     - 1.2451 met
+     - 2.1467 met
+     - vco_h varactor n at 1.50 V
+   * - ss_1v9_cold
+     - complete
+     - 1.8708 met
+     - 975.14 met
+     - 0.1775 met
+     - 1.2827 met
+     - 2.3576 met
+     - vco_h varactor n at 1.35 V
+   * - ss_1v9_hot
+     - complete
+     - 1.7467 met
+     - 703.63 met
+     - 0.23023 met
+     - 1.2418 met
+     - 2.1684 met
+     - vco_h varactor n at 1.50 V
+   * - ff_1v7_cold
+     - complete
+     - 1.783 met
+     - 875.26 met
+     - 0.18659 met
+     - 1.2612 met
+     - 2.332 met
+     - vco_h varactor n at 1.35 V
+   * - ff_1v7_hot
+     - complete
+     - 1.6623 met
+     - 616.36 met
+     - 0.23259 met
+     - 1.2168 met
+     - 2.1347 met
+     - vco_h varactor n at 1.50 V
+   * - ff_1v9_cold
+     - complete
+     - 1.8309 met
+     - 1022.7 met
+     - 0.19272 met
+     - 1.2534 met
+     - 2.326 met
+     - vco_h varactor n at 1.35 V
+   * - ff_1v9_hot
+     - complete
+     - 1.7019 met
+     - 699.1 met
+     - 0.23529 met
+     - 1.2127 met
+     - 2.1639 met
+     - vco_l varactor n at 0.30 V
+   * - sf_1v7_cold
+     - complete
+     - 1.7705 met
+     - 778.28 met
+     - 0.18208 met
+     - 1.2743 met
+     - 2.3318 met
+     - vco_h varactor n at 1.35 V
+   * - sf_1v7_hot
+     - complete
+     - 1.655 met
+     - 617.33 met
+     - 0.23381 met
+     - 1.2302 met
+     - 2.1423 met
+     - vco_h varactor n at 1.50 V
+   * - sf_1v9_cold
+     - complete
+     - 1.8169 met
+     - 914.52 met
+     - 0.18802 met
+     - 1.2672 met
+     - 2.3256 met
+     - vco_h varactor n at 1.35 V
+   * - sf_1v9_hot
+     - complete
+     - 1.6965 met
+     - 694.2 met
+     - 0.23572 met
+     - 1.2264 met
+     - 2.1661 met
+     - vco_l varactor n at 0.30 V
+   * - fs_1v7_cold
+     - complete
+     - 1.8405 met
+     - 892.67 met
+     - 0.17339 met
+     - 1.2747 met
+     - 2.3565 met
+     - vco_h varactor n at 1.35 V
+   * - fs_1v7_hot
+     - complete
+     - 1.7205 met
+     - 641.76 met
+     - 0.22757 met
+     - 1.2299 met
+     - 2.145 met
+     - vco_h varactor n at 1.50 V
+   * - fs_1v9_cold
+     - complete
+     - 1.8838 met
+     - 1025 met
+     - 0.18004 met
+     - 1.2681 met
+     - 2.3734 met
+     - vco_h varactor n at 1.35 V
+   * - fs_1v9_hot
+     - complete
+     - 1.7572 met
+     - 710.37 met
+     - 0.23122 met
+     - 1.2265 met
+     - 2.1675 met
+     - vco_h varactor n at 1.50 V
+
+Stress is highest at 1.9 V and -40 C, where the tanks swing most, and fast NMOS with slow PMOS is the worst process corner by a small step. The largest stress is 1.884 V at fs_1v9_cold, on VCO_H's varactor at vtune 1.35 V, so that crossing carries the mismatch run below. VCO_L's own largest stress, read from the same runs' waveforms, is 1.849 V at fs_1v9_cold on its varactor at vtune 0.30 V. The lowest swing at the divider gates is 616 mVppd (ff_1v7_hot), and the largest K_E ratio is 2.37 (fs_1v9_cold), above the 2.33 stretch ratio at eight cold crossings and within the specification's 3.
+
+Before the change, development runs of the same configuration put fs_1v9_cold at 1.943 V, tt_1v9_cold at 1.911 V and ff_1v9_cold at 1.891 V. A 16-unit reference with 100 tail units left fs_1v9_cold at 1.942 V, and 90 and 88 tail units brought it to 1.894 and 1.884 V, about 5 mV for each tail unit.
+
+Tail references and mismatch
+----------------------------
+
+Each VCO's tail mirror copies a reference of 16 units of 1/0.25 µm, fed 320 µA by its own branch of the bias cell (160 units of the PMOS mirror's 1/1 µm unit against the 10-unit pgate diode), into 88 units (vco_core_h) or 118 units (vco_core_l). Reference and tail run at the same 20 µA a unit. The reference units fill a row of their own at the centre of the tail's rows, with dummies on both sides, so reference and tail share one centroid. The stress across the varactors follows the tank swing and so the tail current, and a reference of a single unit passed its threshold mismatch to the tail current as a 12 % sigma. With 16 units that share falls to 12 %/√16, 3 %. VCO_H's tail was cut from 100 to 88 units so that the nominal stress stays at or under 1.90 V at every crossing (previous section), which leaves 50 mV for mismatch.
+
+``make mismatch`` runs the sweep with 32 fixed-seed samples at fs_1v9_cold, the crossing of highest nominal stress, on at most four cores::
+
+   signoff sim corners/crossings.toml sweep --corner fs_1v9_cold --samples 32 -j 4 --out build/mismatch
+
+signoff runs the nominal point and samples 1 to 32, and sample n sets ``.option seed=n``, so the draw is the same on every run. vco_core_h, vco_core_l and mixer are simulated from their extractions and the other blocks from their schematics, and each merged line of the extraction carries its finger count as mult, so the kit scales its mismatch by the whole array's area. The run below was made with ``make mismatch MISMATCH_JOBS=3`` on the present design, and the table is printed by ``python3 doc/corner_tables.py mismatch fs_1v9_cold``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 26 20
+
+   * - figure
+     - nominal
+     - mean
+     - worst (sample)
+     - sigma
+   * - fh_feedthrough_dbc
+     - -60.92
+     - -50.98
+     - -43.12 (5)
+     - 5.6
+   * - if_swing_mvppd
+     - 1025
+     - 1004
+     - 861.4 (22)
+     - 84
+   * - if_low_ghz
+     - 0.18
+     - 0.181
+     - 0.1923 (16)
+     - 0.0058
+   * - if_high_ghz
+     - 1.268
+     - 1.267
+     - 1.25 (20)
+     - 0.0082
+   * - kvco_ratio
+     - 2.373
+     - 2.375
+     - 2.597 (2)
+     - 0.09
+   * - sideband_dbc
+     - -28.57
+     - -28.58
+     - -28.05 (22)
+     - 0.24
+   * - stress_max_v
+     - 1.884
+     - 1.884
+     - 1.938 (11)
+     - 0.023
+   * - tap_shift_mv
+     - 0.4393
+     - 0.4635
+     - 0.8235 (14)
+     - 0.1
+
+Sigma is the sample standard deviation of the 32 samples. Worst is the smallest value for the swing and the IF at 1.50 V, and the largest for the others. Every sample holds the stress within 1.95 V, the worst being 1.938 V in samples 11 and 7, both on VCO_H's varactor at vtune 1.35 V. Every sample meets the specification's f_H feedthrough, swing, IF coverage, K_E ratio and sideband limits. The K_E ratio exceeds the stretch ratio of 2.33 in the nominal run and in 21 samples.
+
+The remaining spread of VCO_H's varactor stress (23 mV sigma) comes from its tap voltage (11 mV sigma) and its gate swing (19 mV sigma, the tank amplitude varying by 3.2 %). The tank amplitudes of the two cores correlate (0.52 over the 32 samples), so about half of their spread is shared, which points at the bias cell's pgate diode and ibias mirror (10 units each) that feed both references. VCO_L's varactor stress reaches 1.912 V in its worst sample.
+
+Earlier run at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~
+
+Before the tail references were widened, ``make mismatch`` ran the sweep at ss_cold, with a single reference unit in each core and 100 tail units in vco_core_h. The sweep's f_H feedthrough with mismatch read worst at ss_cold in the sign-off run before the extraction's mismatch correction (-29.8 dBc over eight samples, against -35.2 at tt and -34.0 at ff_hot), so the sweep was run there with 32 mismatch samples. After the correction the sign-off run's eight samples read -41.9, -33.3 and -32.4 dBc worst at tt, ss_cold and ff_hot, and ss_cold, where stress and start-up are worst, was kept::
 
    signoff sim signoff/lorband.toml sweep --corner ss_cold --samples 32 -j 4 --out build/mismatch
 
-signoff runs the nominal point and samples 1 to 32, and sample n sets ``.option seed=n``, so the draw is the same on every run. The run uses the sign-off configuration, in which vco_core_h, vco_core_l and mixer are simulated from their extractions and the other blocks from their schematics. Each merged line of the extraction carries its finger count as mult, so the kit scales its mismatch by the whole array's area (Design failures, section "Mismatch of merged devices"). The figures below are from the run after that correction, made with the sweep's former 2 ps steps.
+The run used the sign-off configuration, in which vco_core_h, vco_core_l and mixer were simulated from their extractions and the other blocks from their schematics. Each merged line of the extraction carried its finger count as mult, so the kit scales its mismatch by the whole array's area (Design failures, section "Mismatch of merged devices"). The figures below are from the run after that correction, made with the sweep's former 2 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -636,6 +888,6 @@ signoff judges only the feedthrough row on the samples and the other rows on the
    * - 9, 6
      - stress (project, at most 1.95 V)
      - 2.094, 1.970 V
-     - VCO_H's varactor at vtune 1.50 V. Sample 9 also runs f_H 93 MHz below the nominal run at 0.90 V and 41 MHz below at 1.50 V. A development operating-point run of the whole circuit with the same 32 draws (VCO_H's supply current with en_h high and low) puts VCO_H's DC tail current at 1.80 mA mean with a 12 % sigma, at 2.66 mA in sample 9 and 2.17 mA in sample 6, the two largest, with the reference diode's gate 46 mV above the mean in sample 9. The single 1/0.25 reference unit against 100 output units sets that spread. A reference of several units, with the reference current raised in proportion, would cut it, and changes the drawn cores.
+     - VCO_H's varactor at vtune 1.50 V. Sample 9 also runs f_H 93 MHz below the nominal run at 0.90 V and 41 MHz below at 1.50 V. A development operating-point run of the whole circuit with the same 32 draws (VCO_H's supply current with en_h high and low) puts VCO_H's DC tail current at 1.80 mA mean with a 12 % sigma, at 2.66 mA in sample 9 and 2.17 mA in sample 6, the two largest, with the reference diode's gate 46 mV above the mean in sample 9. The single 1/0.25 reference unit against 100 output units set that spread, which led to the 16-unit references above.
 
-Every sample meets the specification's K_E ratio, the worst being 2.77 in sample 19, and seven samples exceed the stretch ratio of 2.33. Before the extraction carried each merged device's count as mult, the same samples read a worst ratio of 3.35 (sample 19) and six samples above the stress bound (worst 2.12 V). The stress miss stands open in signoff/pending. The run's own table shows vco_l_high missed, because ``--corner`` replaced that row's corner, tt, with ss_cold. The specification holds the VCO tuning ranges at typical only.
+Every sample meets the specification's K_E ratio, the worst being 2.77 in sample 19, and seven samples exceed the stretch ratio of 2.33. Before the extraction carried each merged device's count as mult, the same samples read a worst ratio of 3.35 (sample 19) and six samples above the stress bound (worst 2.12 V). The run's own table shows vco_l_high missed, because ``--corner`` replaced that row's corner, tt, with ss_cold. The specification holds the VCO tuning ranges at typical only.

@@ -2,12 +2,12 @@
 
 # sizes from cells/CELL.sch: widths and lengths in um, totals over fingers
 array set sizes {
-    vco_core_h {pair_w 48 pair_nf 8 var_m 113 couple_w 29 couple_n 4 couple_cols 2 fixed_w 6.7 tail_m 100}
-    vco_core_l {pair_w 40 pair_nf 8 var_m 112 couple_w 27.5 couple_n 5 couple_cols 3 fixed_w 12.8 tail_m 118}
+    vco_core_h {pair_w 48 pair_nf 8 var_m 113 couple_w 29 couple_n 4 couple_cols 2 fixed_w 6.7 tail_m 88 ref_m 16}
+    vco_core_l {pair_w 40 pair_nf 8 var_m 112 couple_w 27.5 couple_n 5 couple_cols 3 fixed_w 12.8 tail_m 118 ref_m 16}
 }
 array set common {
     pair_l 0.15 var_w 5 var_l 0.35 var_rows 4
-    switch_w 24 switch_nf 4 switch_l 0.15 tail_l 0.25 tail_rows 4 ref_w 1 ref_l 0.25
+    switch_w 24 switch_nf 4 switch_l 0.15 mirror_w 1 mirror_l 0.25 tail_rows 4
     ground_w 1 ground_l 0.15 inv_p_w 1 inv_n_w 0.5 inv_l 0.15
     bias_w 0.69 bias_l 10 filter_w 1.41 filter_l 1 decouple_w 20 line_w 40
 }
@@ -21,6 +21,7 @@ foreach key [array names size *_\[wl\]] {set size($key) [expr double($size($key)
 
 # the tail rows alternate drain and source columns, and an odd count would leave a finger on vss alone
 if {$size(tail_m) % 2} {puts stderr "tail_m must be even"; quit -noprompt}
+if {$size(ref_m) % 2} {puts stderr "ref_m must be even"; quit -noprompt}
 
 # drawing helpers, all coordinates in um
 
@@ -173,15 +174,28 @@ proc gate_row {name k0 k1 y straps} {
     rect m2 [expr [finger $name $k0]-0.18] [expr $y-0.2] [expr [finger $name $k1]+0.18] [expr $y+0.2]
 }
 
-proc finger_rows {name count s netof bands straps} {
+# active fingers of each row, filled from the s side, with the last row's spare units as dummies
+proc spans {name count s rows} {
     set nf [dev $name nf]
-    set rows [dev $name rows]
     set per_row [expr $nf-2]
     set spare [expr $per_row*$rows - $count]
-    set previous {}
+    set out {}
     for {set r 0} {$r < $rows} {incr r} {
         set n [expr {$r == $rows-1 ? $per_row-$spare : $per_row}]
         if {$s > 0} {set k0 1; set k1 $n} else {set k1 [expr $nf-2]; set k0 [expr $k1-$n+1]}
+        lappend out [list $k0 $k1]
+    }
+    return $out
+}
+
+# rows of fingers contacted at both ends, each row {k0 k1 netof bands} from the bottom; fingers
+# outside k0..k1 are dummies, and netof names a diffusion column from its index and the active fingers
+proc finger_rows {name rows straps} {
+    set nf [dev $name nf]
+    set previous {}
+    set r 0
+    foreach row $rows {
+        lassign $row k0 k1 netof bands
         set cols {}
         for {set j 0} {$j <= $nf} {incr j} {lappend cols [$netof $j $k0 $k1]}
         dict set ::fets($name) cols $cols
@@ -207,6 +221,7 @@ proc finger_rows {name count s netof bands straps} {
             }
         }
         set previous [list $k0 $k1]
+        incr r
     }
     return $previous
 }
@@ -214,6 +229,9 @@ proc finger_rows {name count s netof bands straps} {
 proc bank_column {j k0 k1} {return sd}
 proc tail_column {j k0 k1} {
     expr {$j < $k0 || $j > $k1 || ($j-$k0) % 2 == 0 ? "vss" : "tail"}
+}
+proc ref_column {j k0 k1} {
+    expr {$j < $k0 || $j > $k1 || ($j-$k0) % 2 == 0 ? "vss" : "ib"}
 }
 
 # a device of several rows, drawn by the generator with its own contacts on every row
@@ -338,7 +356,10 @@ foreach s {1 -1} net {gate_n gate_p} {
     fet_rows $name nfet_01v8 [expr $s*$var_x] $var_y $vw $size(var_l) $vnf $rows
     set straps {}
     for {set k 2} {$k < $vnf-2} {incr k 4} {lappend straps [expr $s > 0 ? $k : $vnf-1-$k]}
-    finger_rows $name $size(var_m) $s bank_column [list [list sd -0.2 0.2 [expr $s*$trunk_x]]] $straps
+    set bands [list [list sd -0.2 0.2 [expr $s*$trunk_x]]]
+    set spans {}
+    foreach span [spans $name $size(var_m) $s $rows] {lappend spans [concat $span bank_column [list $bands]]}
+    finger_rows $name $spans $straps
     foreach k $straps {
         set x [finger $name $k]
         rect m3 [expr $x-0.25] [expr [contact_row $name -1 0]-0.2] [expr $x+0.25] [expr $mim_y+1]
@@ -391,52 +412,58 @@ set sw_stubs {}
 for {set j 2} {$j < $sw_nf} {incr j 2} {lappend sw_stubs [col switch $j]}
 gate_stubs switch en 1 $en_y $sw_stubs
 
-# tail mirror on the axis as rows of the schematic's 1 um units, reference diode beside it;
-# wide fingers would not mirror the 1 um diode (their narrow-width threshold differs)
+# tail mirror on the axis as rows of the schematic's 1 um units, with the reference's units in a row
+# of their own at the centre, so both share one centroid; wide fingers would not mirror the 1 um
+# units (their narrow-width threshold differs)
 set ib_y [expr $sw_y - $sw_w/2 - 0.87 - 0.75]
-set tw $size(ref_w)
+set tw $size(mirror_w)
 set trows $size(tail_rows)
+set mrows [expr $trows + 1]
 set tdy [expr $tw + 1.09]
-set tail_h [expr ($trows-1)/2.0*$tdy + $tw/2 + 0.87]
+set tail_h [expr ($mrows-1)/2.0*$tdy + $tw/2 + 0.87]
 set tail_y [expr $ib_y - 0.75 - $tail_h]
 set tguard [expr $tnf/2.0*0.64 + 0.57]
 set vss_x [expr -$tguard - 0.6]
-set ref_x [expr -$tguard - 1.5]
-set ref_y [expr $ib_y - 0.75 - $size(ref_w)/2 - 0.87]
 set ground_x [expr $tguard + 2.3]
-fet_rows tail nfet_01v8 0 $tail_y $tw $size(tail_l) $tnf $trows viagl 100
-set top_run [finger_rows tail $size(tail_m) 1 tail_column \
-    [list [list tail 0.12 0.38 [expr $tail_x+0.3]] [list vss -0.38 -0.12 [expr $vss_x-0.3]]] none]
-for {set r 0} {$r < $trows} {incr r} {
-    set rc [expr $tail_y + ($r - ($trows-1)/2.0)*$tdy]
+fet_rows tail nfet_01v8 0 $tail_y $tw $size(mirror_l) $tnf $mrows viagl 100
+set tail_bands [list [list tail 0.12 0.38 [expr $tail_x+0.3]] [list vss -0.38 -0.12 [expr $vss_x-0.3]]]
+set rows {}
+foreach span [spans tail $size(tail_m) 1 $trows] {lappend rows [concat $span tail_column [list $tail_bands]]}
+if {$size(ref_m) > $tnf-2} {puts stderr "ref_m must fit in a tail row"; quit -noprompt}
+set ref_row [expr $trows/2]
+set ref_k0 [expr ($tnf - $size(ref_m))/2]
+set ref_k1 [expr $ref_k0 + $size(ref_m) - 1]
+set rows [linsert $rows $ref_row [list $ref_k0 $ref_k1 ref_column [list [list vss -0.38 -0.12 [expr $vss_x-0.3]]]]]
+set top_run [finger_rows tail $rows none]
+for {set r 0} {$r < $mrows} {incr r} {
+    set rc [expr $tail_y + ($r - ($mrows-1)/2.0)*$tdy]
     via 1 -$tguard [expr $rc-0.25] 0.26 0.26
     via 2 $vss_x [expr $rc-0.25] 0.3 0.28
-    via 2 $tail_x [expr $rc+0.25] 0.3 0.28
+    if {$r != $ref_row} {via 2 $tail_x [expr $rc+0.25] 0.3 0.28}
 }
+
+# reference drains on the gate bars at both ends of their row
+for {set j [expr $ref_k0+1]} {$j <= $ref_k1} {incr j 2} {
+    set x [col tail $j]
+    rect m1 [expr $x-0.115] [expr [contact_row tail -1 $ref_row]-0.13] [expr $x+0.115] [expr [contact_row tail 1 $ref_row]+0.13]
+}
+
 set tail_bottom [expr $tail_y - $tail_h]
 set vss_y [expr $tail_bottom - 1.0]
 rect m3 [expr $tail_x-0.2] [expr $sw_y-0.325*$sw_w] [expr $tail_x+0.2] [expr $tail_y-$tail_h+0.87]
-rect m2 [expr $ref_x-0.6] [expr $vss_y-0.25] [expr $ground_x+2.6] [expr $vss_y+0.25]
+set line_x [expr -$tguard - 3.9]
+rect m2 [expr $line_x+1.8] [expr $vss_y-0.25] [expr $ground_x+2.6] [expr $vss_y+0.25]
 via 2 $vss_x $vss_y 0.3 0.4
 set stubs {}
 for {set k [lindex $top_run 0]} {$k <= [lindex $top_run 1]} {incr k 4} {lappend stubs [finger tail $k]}
 foreach x $stubs {
-    rect m1 [expr $x-0.15] [contact_row tail 1 [expr $trows-1]] [expr $x+0.15] $ib_y
+    rect m1 [expr $x-0.15] [contact_row tail 1 [expr $mrows-1]] [expr $x+0.15] $ib_y
     via 1 $x $ib_y 0.3 0.3
 }
-
-fet ref nfet_01v8 $ref_x $ref_y $size(ref_w) $size(ref_l) {ib} {vss ib} guard 1
-tie ref 0 0 1 [contact_row ref 1]
-gate_bar ref 0 0 [expr [contact_row ref -1]-0.1] 0.43
-rect m1 [expr $ref_x-0.15] [contact_row ref 1] [expr [col ref 1]+0.115] $ib_y
-via 1 $ref_x $ib_y 0.3 0.3
-columns ref vss [expr $ref_y-0.13] [expr $ref_y+0.13]
-rect m2 [expr [col ref 0]-0.18] [expr $ref_y] [expr [col ref 0]+0.18] $vss_y
-set line_x [expr $ref_x - 2.4]
 rect m2 $line_x [expr $ib_y-0.25] [expr [lindex $stubs end]+0.15] [expr $ib_y+0.25]
 
 # grounding device and enable inverter on the right of the tail
-set ground_y $ref_y
+set ground_y [expr $ib_y - 2.12]
 fet ground nfet_01v8 $ground_x $ground_y $size(ground_w) $size(ground_l) {en_b} {tail vss} guard 1
 set x [side_via ground 0 $ground_y]
 rect m2 $tail_x [expr $ground_y-0.2] $x [expr $ground_y+0.2]
