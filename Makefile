@@ -64,10 +64,14 @@ sweep: netlist layout
 disturb: netlist layout
 	signoff sim $(CONFIG) disturb --corner tt
 
-# 32 fixed-seed mismatch samples of the sweep at ss_cold, on at most four cores
+# 32 fixed-seed mismatch samples of the sweep at the crossing of highest nominal stress in
+# make crossings, on at most four cores
+MISMATCH_CORNER := fs_1v9_cold
+MISMATCH_JOBS ?= 4
 .PHONY: mismatch
 mismatch: netlist layout
-	signoff sim $(CONFIG) sweep --corner ss_cold --samples 32 -j 4 --out build/mismatch
+	signoff sim corners/crossings.toml sweep --corner $(MISMATCH_CORNER) --samples 32 -j $(MISMATCH_JOBS) \
+	  --out build/mismatch
 
 # every bench at the crossed corners, outside CI; make -j3 crossed runs three at a time,
 # and a failed run is listed while the rest still run
@@ -83,6 +87,34 @@ build/crossed/%.log:
 	@mkdir -p $(@D)
 	signoff sim corners/crossed.toml $(notdir $(*D)) --corner $(notdir $*) --samples 0 -j 1 \
 	  --out build/crossed/$* > $@.part 2>&1 || { echo "exit $$?: $@.part"; exit 1; }
+	@mv $@.part $@
+
+# 4 us of the whole circuit with no start charge at three tuning points, against the sweep at tt
+# of the same run, outside CI; the sweep runs first, then the three long runs side by side
+.PHONY: longrun
+longrun: netlist layout
+	@rm -rf build/longrun && mkdir -p build/longrun
+	signoff sim benches/longrun.toml sweep --corner tt --samples 0 -j 1 --out build/longrun/sweep \
+	  > build/longrun/sweep.log 2>&1 || { tail -n 20 build/longrun/sweep.log; exit 1; }
+	signoff sim benches/longrun.toml longrun --corner tt --at vt=0.30,0.90,1.50 --samples 0 -j 3 \
+	  --out build/longrun/runs > build/longrun/runs.log 2>&1 || { tail -n 20 build/longrun/runs.log; exit 1; }
+	python3 -m lorband.longrun build/longrun/runs build/longrun/sweep > build/longrun/record.txt; \
+	  status=$$?; cat build/longrun/record.txt; exit $$status
+
+# the sweep at every crossing of process, supply and temperature, three runs at a time, outside CI;
+# a failed run is listed in the closing table while the rest still run
+CROSSINGS := $(shell sed -n 's/^name = "\(.*_1v[79]_.*\)"$$/\1/p' corners/crossings.toml)
+CROSSINGS_LOGS := $(CROSSINGS:%=build/crossings/%.log)
+.PHONY: crossings
+crossings: netlist layout
+	@rm -f $(CROSSINGS_LOGS) $(CROSSINGS_LOGS:%=%.part)
+	@$(MAKE) --no-print-directory -k -j3 $(CROSSINGS_LOGS); status=$$?; \
+	  python3 doc/corner_tables.py crossings; exit $$status
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	signoff sim corners/crossings.toml sweep --corner $* --samples 0 -j 1 \
+	  --out build/crossings/$* > $@.part 2>&1 || { echo "exit $$?: $@.part"; exit 1; }
 	@mv $@.part $@
 
 test: model
@@ -111,6 +143,7 @@ pll: model $(if $(TABLES),,$(PLL_CORNERS:%=build/pll/%.log))
 
 build/pll/%.log: netlist layout model
 	@rm -rf build/pll/$* $@
+	@mkdir -p build/pll
 	signoff sim $(CONFIG) model --corner $* --samples 0 -j 1 --out build/pll/$* > $@.part 2>&1 \
 	  || { tail -n 20 $@.part; exit 1; }
 	@mv $@.part $@

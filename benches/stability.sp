@@ -35,7 +35,7 @@ vprobe vfb vout dc 0 ac 0
 iinj 0 vout dc 0 ac 0
 
 .control
-save v(vout) v(vfb) v(vin) v(vref) vprobe#branch
+save v(vout) v(vfb) v(vin) v(vref) v(tune_src) vprobe#branch
 let end = 0
 let failed = 0
 dowhile end < 2
@@ -52,12 +52,15 @@ dowhile end < 2
   op
   let headroom = 1e3*(abs(@m.xsplit.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsplit.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
   let error = 1e3*(v(vfb) - 2*v(vref) + v(vin))
+  let pin_current = 1e6*(v(tune_src) - v(vin))/100
   if end = 0
     set headroom_low = $&headroom
     set error_low = $&error
+    set pin_low = $&pin_current
   else
     set headroom_high = $&headroom
     set error_high = $&error
+    set pin_high = $&pin_current
   end
 
   * voltage injection
@@ -188,6 +191,8 @@ if failed = 0
   echo "vtune_l_error_mv = $&vtune_l_error"
   echo "vtune_l_error_030_mv = $error_low"
   echo "vtune_l_error_150_mv = $error_high"
+  echo "vtune_current_030_ua = $pin_low"
+  echo "vtune_current_150_ua = $pin_high"
 else
   echo "stability: a measurement failed, no figures printed"
 end

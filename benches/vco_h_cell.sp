@@ -8,8 +8,8 @@ vctl vctl 0 {vt}
 ven en 0 {vdd}
 
 * tap and reference current at their operating point at tt (bench taps)
-vbias vbias 0 1.2127
-iref vdd ib 20.66u
+vbias vbias 0 1.2122
+iref vdd ib 330u
 
 xvco vdd 0 ib en vctl vbias tank_p tank_n vco_h
 
