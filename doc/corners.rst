@@ -586,166 +586,166 @@ All 20 runs of the ``make crossings`` run on the present design completed, and e
      - largest stress
    * - tt_1v7_cold
      - complete
-     - 1.8059 met
-     - 840.43 met
-     - 0.1779 met
-     - 1.2744 met
-     - 2.352 met
+     - 1.8048 met
+     - 847.02 met
+     - 0.18092 met
+     - 1.2697 met
+     - 2.3308 met
      - vco_h varactor n at 1.35 V
    * - tt_1v7_hot
      - complete
-     - 1.6881 met
-     - 632.66 met
-     - 0.23112 met
-     - 1.2301 met
-     - 2.1441 met
+     - 1.6874 met
+     - 637.35 met
+     - 0.23478 met
+     - 1.2262 met
+     - 2.1125 met
      - vco_h varactor n at 1.50 V
    * - tt_1v9_cold
      - complete
      - 1.8506 met
-     - 975.78 met
-     - 0.18429 met
-     - 1.2677 met
-     - 2.3442 met
+     - 982.85 met
+     - 0.1872 met
+     - 1.2634 met
+     - 2.3316 met
      - vco_h varactor n at 1.35 V
    * - tt_1v9_hot
      - complete
-     - 1.7255 met
-     - 705.68 met
-     - 0.23397 met
-     - 1.2265 met
-     - 2.1682 met
+     - 1.7253 met
+     - 710.25 met
+     - 0.23731 met
+     - 1.2228 met
+     - 2.1401 met
      - vco_h varactor n at 1.50 V
    * - ss_1v7_cold
      - complete
-     - 1.8279 met
-     - 843.71 met
-     - 0.17121 met
-     - 1.2888 met
-     - 2.3539 met
+     - 1.8271 met
+     - 851.03 met
+     - 0.17436 met
+     - 1.2839 met
+     - 2.3338 met
      - vco_h varactor n at 1.35 V
    * - ss_1v7_hot
      - complete
-     - 1.7101 met
-     - 632.44 met
-     - 0.22705 met
-     - 1.2451 met
-     - 2.1467 met
+     - 1.7095 met
+     - 637.34 met
+     - 0.23085 met
+     - 1.241 met
+     - 2.1131 met
      - vco_h varactor n at 1.50 V
    * - ss_1v9_cold
      - complete
-     - 1.8708 met
-     - 975.14 met
-     - 0.1775 met
-     - 1.2827 met
-     - 2.3576 met
+     - 1.8707 met
+     - 982.21 met
+     - 0.18047 met
+     - 1.2782 met
+     - 2.3427 met
      - vco_h varactor n at 1.35 V
    * - ss_1v9_hot
      - complete
-     - 1.7467 met
-     - 703.63 met
-     - 0.23023 met
-     - 1.2418 met
-     - 2.1684 met
+     - 1.7466 met
+     - 708.38 met
+     - 0.2337 met
+     - 1.238 met
+     - 2.1389 met
      - vco_h varactor n at 1.50 V
    * - ff_1v7_cold
      - complete
-     - 1.783 met
-     - 875.26 met
-     - 0.18659 met
-     - 1.2612 met
-     - 2.332 met
+     - 1.7824 met
+     - 881.5 met
+     - 0.1895 met
+     - 1.2567 met
+     - 2.3148 met
      - vco_h varactor n at 1.35 V
    * - ff_1v7_hot
      - complete
-     - 1.6623 met
-     - 616.36 met
-     - 0.23259 met
-     - 1.2168 met
-     - 2.1347 met
+     - 1.6616 met
+     - 620.81 met
+     - 0.23605 met
+     - 1.213 met
+     - 2.1061 met
      - vco_h varactor n at 1.50 V
    * - ff_1v9_cold
      - complete
-     - 1.8309 met
-     - 1022.7 met
-     - 0.19272 met
-     - 1.2534 met
-     - 2.326 met
+     - 1.8308 met
+     - 1028.9 met
+     - 0.19555 met
+     - 1.2492 met
+     - 2.3096 met
      - vco_h varactor n at 1.35 V
    * - ff_1v9_hot
      - complete
-     - 1.7019 met
-     - 699.1 met
-     - 0.23529 met
-     - 1.2127 met
-     - 2.1639 met
+     - 1.7021 met
+     - 703.56 met
+     - 0.23845 met
+     - 1.2091 met
+     - 2.1352 met
      - vco_l varactor n at 0.30 V
    * - sf_1v7_cold
      - complete
-     - 1.7705 met
-     - 778.28 met
-     - 0.18208 met
-     - 1.2743 met
-     - 2.3318 met
+     - 1.7691 met
+     - 784.25 met
+     - 0.1854 met
+     - 1.2694 met
+     - 2.3183 met
      - vco_h varactor n at 1.35 V
    * - sf_1v7_hot
      - complete
-     - 1.655 met
-     - 617.33 met
-     - 0.23381 met
-     - 1.2302 met
-     - 2.1423 met
+     - 1.6543 met
+     - 622.02 met
+     - 0.23744 met
+     - 1.2262 met
+     - 2.1107 met
      - vco_h varactor n at 1.50 V
    * - sf_1v9_cold
      - complete
-     - 1.8169 met
-     - 914.52 met
-     - 0.18802 met
-     - 1.2672 met
-     - 2.3256 met
+     - 1.8167 met
+     - 921.25 met
+     - 0.19102 met
+     - 1.2628 met
+     - 2.3139 met
      - vco_h varactor n at 1.35 V
    * - sf_1v9_hot
      - complete
-     - 1.6965 met
-     - 694.2 met
-     - 0.23572 met
-     - 1.2264 met
-     - 2.1661 met
+     - 1.6964 met
+     - 698.86 met
+     - 0.23907 met
+     - 1.2227 met
+     - 2.1352 met
      - vco_l varactor n at 0.30 V
    * - fs_1v7_cold
      - complete
-     - 1.8405 met
-     - 892.67 met
-     - 0.17339 met
-     - 1.2747 met
-     - 2.3565 met
+     - 1.8392 met
+     - 900.12 met
+     - 0.17641 met
+     - 1.27 met
+     - 2.3428 met
      - vco_h varactor n at 1.35 V
    * - fs_1v7_hot
      - complete
-     - 1.7205 met
-     - 641.76 met
-     - 0.22757 met
-     - 1.2299 met
-     - 2.145 met
+     - 1.7197 met
+     - 646.48 met
+     - 0.23129 met
+     - 1.226 met
+     - 2.1117 met
      - vco_h varactor n at 1.50 V
    * - fs_1v9_cold
      - complete
-     - 1.8838 met
-     - 1025 met
-     - 0.18004 met
-     - 1.2681 met
-     - 2.3734 met
+     - 1.8841 met
+     - 1032.4 met
+     - 0.18285 met
+     - 1.2638 met
+     - 2.353 met
      - vco_h varactor n at 1.35 V
    * - fs_1v9_hot
      - complete
-     - 1.7572 met
-     - 710.37 met
-     - 0.23122 met
-     - 1.2265 met
-     - 2.1675 met
+     - 1.7574 met
+     - 714.86 met
+     - 0.2345 met
+     - 1.2228 met
+     - 2.1373 met
      - vco_h varactor n at 1.50 V
 
-Stress is highest at 1.9 V and -40 C, where the tanks swing most, and fast NMOS with slow PMOS is the worst process corner by a small step. The largest stress is 1.884 V at fs_1v9_cold, on VCO_H's varactor at vtune 1.35 V, so that crossing carries the mismatch run below. VCO_L's own largest stress, read from the same runs' waveforms, is 1.849 V at fs_1v9_cold on its varactor at vtune 0.30 V. The lowest swing at the divider gates is 616 mVppd (ff_1v7_hot), and the largest K_E ratio is 2.37 (fs_1v9_cold), above the 2.33 stretch ratio at eight cold crossings and within the specification's 3.
+Stress is highest at 1.9 V and -40 C, where the tanks swing most, and fast NMOS with slow PMOS is the worst process corner by a small step. The largest stress is 1.884 V at fs_1v9_cold, on VCO_H's varactor at vtune 1.35 V, so that crossing carries the mismatch run below. VCO_L's own largest stress, read from the waveforms of an earlier run of the same crossing before the taps were buffered, was 1.849 V on its varactor at vtune 0.30 V. The lowest swing at the divider gates is 621 mVppd (ff_1v7_hot), and the largest K_E ratio is 2.35 (fs_1v9_cold), above the 2.33 stretch ratio at six cold crossings and within the specification's 3.
 
 Before the change, development runs of the same configuration put fs_1v9_cold at 1.943 V, tt_1v9_cold at 1.911 V and ff_1v9_cold at 1.891 V. A 16-unit reference with 100 tail units left fs_1v9_cold at 1.942 V, and 90 and 88 tail units brought it to 1.894 and 1.884 V, about 5 mV for each tail unit.
 
@@ -758,7 +758,7 @@ Each VCO's tail mirror copies a reference of 16 units of 1/0.25 µm, fed 320 µA
 
    signoff sim corners/crossings.toml sweep --corner fs_1v9_cold --samples 32 -j 4 --out build/mismatch
 
-signoff runs the nominal point and samples 1 to 32, and sample n sets ``.option seed=n``, so the draw is the same on every run. vco_core_h, vco_core_l and mixer are simulated from their extractions and the other blocks from their schematics, and each merged line of the extraction carries its finger count as mult, so the kit scales its mismatch by the whole array's area. The run below was made with ``make mismatch MISMATCH_JOBS=3`` on the present design, and the table is printed by ``python3 doc/corner_tables.py mismatch fs_1v9_cold``.
+signoff runs the nominal point and samples 1 to 32, and sample n sets ``.option seed=n``, so the draw is the same on every run. vco_core_h, vco_core_l and mixer are simulated from their extractions and the other blocks from their schematics, and each merged line of the extraction carries its finger count as mult, so the kit scales its mismatch by the whole array's area. The run below was made with ``make mismatch`` on the present design, and the table is printed by ``python3 doc/corner_tables.py mismatch fs_1v9_cold``.
 
 .. list-table::
    :header-rows: 1
@@ -770,49 +770,49 @@ signoff runs the nominal point and samples 1 to 32, and sample n sets ``.option 
      - worst (sample)
      - sigma
    * - fh_feedthrough_dbc
-     - -60.92
-     - -50.98
-     - -43.12 (5)
-     - 5.6
+     - -62.59
+     - -52.83
+     - -41.42 (5)
+     - 5.7
    * - if_swing_mvppd
-     - 1025
-     - 1004
-     - 861.4 (22)
-     - 84
+     - 1032
+     - 1012
+     - 840.8 (16)
+     - 87
    * - if_low_ghz
-     - 0.18
-     - 0.181
-     - 0.1923 (16)
-     - 0.0058
+     - 0.1829
+     - 0.1839
+     - 0.1974 (4)
+     - 0.0061
    * - if_high_ghz
-     - 1.268
-     - 1.267
-     - 1.25 (20)
-     - 0.0082
+     - 1.264
+     - 1.263
+     - 1.239 (4)
+     - 0.0085
    * - kvco_ratio
-     - 2.373
-     - 2.375
-     - 2.597 (2)
-     - 0.09
+     - 2.353
+     - 2.366
+     - 2.557 (30)
+     - 0.093
    * - sideband_dbc
-     - -28.57
-     - -28.58
-     - -28.05 (22)
-     - 0.24
+     - -28.65
+     - -28.63
+     - -28.07 (16)
+     - 0.22
    * - stress_max_v
      - 1.884
      - 1.884
      - 1.938 (11)
-     - 0.023
+     - 0.024
    * - tap_shift_mv
-     - 0.4393
-     - 0.4635
-     - 0.8235 (14)
-     - 0.1
+     - 0.1302
+     - 0.132
+     - 0.1549 (4)
+     - 0.015
 
-Sigma is the sample standard deviation of the 32 samples. Worst is the smallest value for the swing and the IF at 1.50 V, and the largest for the others. Every sample holds the stress within 1.95 V, the worst being 1.938 V in samples 11 and 7, both on VCO_H's varactor at vtune 1.35 V. Every sample meets the specification's f_H feedthrough, swing, IF coverage, K_E ratio and sideband limits. The K_E ratio exceeds the stretch ratio of 2.33 in the nominal run and in 21 samples.
+Sigma is the sample standard deviation of the 32 samples. Worst is the smallest value for the swing and the IF at 1.50 V, and the largest for the others. Every sample holds the stress within 1.95 V, the worst being 1.938 V in sample 11, on VCO_H's varactor. Every sample meets the specification's f_H feedthrough, swing, IF coverage, K_E ratio and sideband limits. The K_E ratio exceeds the stretch ratio of 2.33 in the nominal run and in 21 samples.
 
-The remaining spread of VCO_H's varactor stress (23 mV sigma) comes from its tap voltage (11 mV sigma) and its gate swing (19 mV sigma, the tank amplitude varying by 3.2 %). The tank amplitudes of the two cores correlate (0.52 over the 32 samples), so about half of their spread is shared, which points at the bias cell's pgate diode and ibias mirror (10 units each) that feed both references. VCO_L's varactor stress reaches 1.912 V in its worst sample.
+In a run of the same samples before the bank taps were buffered, with the same stress spread, the spread of VCO_H's varactor stress (23 mV sigma) came from its tap voltage (11 mV sigma) and its gate swing (19 mV sigma, the tank amplitude varying by 3.2 %). The tank amplitudes of the two cores correlate (0.52 over the 32 samples), so about half of their spread is shared, which points at the bias cell's pgate diode and ibias mirror (10 units each) that feed both references. VCO_L's varactor stress reaches 1.912 V in its worst sample.
 
 Earlier run at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -161,3 +161,63 @@ Findings of later work
      - The sweep fits the IF's second to fifth harmonics wherever the window resolves them from the other lines.
      - Unit test ``test_if_harmonic_beside_a_tank_line_is_not_read_as_feedthrough`` (a -27 dBc third harmonic 170 MHz from f_L leaves a -70 dBc f_L line read within 3 dB).
 
+
+Findings on the finished specification
+--------------------------------------
+
+The built specification was reviewed in the same way, with runs outside the project (a .noise run of the splitter, sweeps at more crossings, mismatch with another seed and 4 us runs with no start charge), and the plan was fixed for each finding. Figures below are from the sign-off run named in the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - F20
+     - costs margin
+     - No run reported phase noise. The splitter with 100 kohm R_in and R_fb put about 65 nV/rtHz on vtune_l at 1 MHz, about -90 dBc/Hz on the IF where K_L is largest, 30 dB above each tank's own noise.
+     - R_in = R_fb = 8.0 kohm and a quieter first stage (Design failures, section "Splitter noise"), buffered bank taps, a noise bench and a phase-noise estimate in the datasheet. The kit's res_high_po makes its own thermal noise in the corner models that signoff loads, so no stand-in is added (Design failures, section "Noise of the kit's poly resistors").
+     - Bench ``noise`` (.noise at vtune 0.30, 0.90 and 1.50 V, KLU off) with rows noise_vco_l (26 nV/rtHz), noise_vco_h (13), noise_split (23), noise_poly (a lone kit resistor against 4kTR) and noise_resistors (every poly resistor of the splitter, the bias cell and both banks makes noise at its output). The datasheet's phase-noise table is printed by ``python3 -m lorband.phasenoise`` from the noise, sweep and tank benches of the same run.
+   * - F21
+     - risks reliability
+     - Each tail mirror copied one reference unit, a 12 % sigma of tail current, so 2 of 32 mismatch samples at ss_cold and half of 16 at fs, 1.9 V, -40 C exceeded 1.95 V of stress.
+     - Each reference is 16 units at the tail's current density (3 % sigma), fed by 160 units of the bias cell's mirror, and VCO_H's tail was cut from 100 to 88 units for a 1.90 V nominal ceiling.
+     - ``make crossings`` (the sweep at all 20 crossings) and ``make mismatch`` (32 samples at fs_1v9_cold, the crossing of highest nominal stress), recorded in Corners and mismatch, sections "Crossings of process, supply and temperature" and "Tail references and mismatch".
+   * - F22
+     - plan error
+     - Separate node densities of vtune_l and the gates miss their correlation through vref and the taps.
+     - Each VCO's control is one two-node output, its bank's sd node against its gates' common mode.
+     - Bench ``noise`` takes v(sd, gate common mode) for VCO_L and v(gate common mode, sd) for VCO_H as single outputs, with the gates' common mode from a noiseless sum. sd is the bank's end of the 0.5 kohm control filter, so the filter resistor counts too.
+   * - F23
+     - risks a row
+     - With 8.6 kohm resistors the splitter's output device sources R_fb's current at vtune 0.30 V and falls into triode at 1.7 V, slow and hot.
+     - 52 output units of 12/0.35 on a 600 uA sink.
+     - Bench ``stability`` prints output_margin_mv and vtune_l_error_mv at both tuning ends, with row split_headroom (50 mV) and row split_bandwidth (40 MHz). At ss_1v7_hot the margin is 79.7 mV (stability bench at that crossing of corners/crossings.toml, development run).
+   * - F24
+     - costs margin
+     - The model bench's table runs tuned VCO_L to the ideal 2·vref − vtune while the circuit's pins sat millivolts away behind the fixture's 100 ohm and 1 kohm.
+     - The table runs tune VCO_L to 2·v(vref) − v(vtune) as measured, the tables carry the measured vref, and the model is evaluated at each run's measured pins.
+     - Bench ``model``. Unit tests ``test_tables_taken_off_the_nominal_vref_give_their_entries_back`` and ``test_vref_for_each_point``.
+   * - F25
+     - blocks a row
+     - Splitting the top level into lorband_core and lorband would leave the model bench's table netlist and the probe paths without their instances.
+     - The split, the table netlist and the probes move in one change when the macro is drawn.
+     - Not covered yet. The top level has not been split.
+   * - F26
+     - costs margin (records)
+     - The notes beside the VCO cores' tail, pair and switch gave sizes from before the tank repair.
+     - Each note gives the reason for the size as built.
+     - The cores' notes were rewritten with the 16-unit references and read against the netlists.
+   * - F27
+     - costs margin
+     - Taps settled in 23.3 us at a slow, hot crossing against the controller's 25.6 us wait, a tail in 4.7 ns against 5 ns at a fast, cold one, and the loop-gain and step margins parted by 3.2 degrees at a cold fs crossing. The reference current's tolerance was stated nowhere.
+     - The buffered taps settle in a few microseconds, so the wait keeps about ten times the slowest settling. The parting came from the splitter's nulling zero and the bank's series-resistance zero near its crossover (Design failures, section "Margin parting at fs and cold").
+     - Bench ``settle`` at all 20 crossings of corners/crossings.toml, held to 21.3 us (20 % under the wait) by a row there: slowest 2.59 us at sf_1v9_hot, and under 4.4 us at the two slowest crossings for ibias from 6 to 30 uA (development runs with the bench's ibias_error parameter). Bench ``stability`` at all 20 crossings: the two margins part by at most 0.75 degrees (development runs). The port table states the ibias range.
+   * - F28
+     - costs margin
+     - In 4 us runs with no start charge both taps climbed 6 to 9 mV above their operating points at vtune 0.90 V, and the IF settled about 4 MHz below the sweep's.
+     - Each bank line is driven by a buffer of about 0.6 kohm output from a filtered replica node that no bank loads. The climb came from the transient solver, not from a current in the circuit (Design failures, section "Tap climb in long runs").
+     - ``make longrun``: the whole circuit for 4 us at vtune 0.30, 0.90 and 1.50 V at tt, IF against the sweep's within 0.08 MHz and both taps within 0.07 mV of their operating points at every point (run of the present design). Bench ``buffers`` holds each buffer's step overshoot between -5 and 15 % (row tap_buffer_step).

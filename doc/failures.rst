@@ -36,11 +36,20 @@ Enable kick on the tail mirror
 Tail current after enable
    With L = 0.25 um units the tail current still took 5.3 to 5.7 ns to come within 10 % of its final value, against the 5 ns goal, because the enable kick moved the mirror gate line by tens of millivolts and a single 20 uA diode restores it. A 3.2 pF MIM on the line, about seven times the tail's gate capacitance, keeps the kick inside the band, and the tails settle in 0.4 to 0.7 ns at every corner. The line then takes about 100 ns to charge after en_bias, well inside the wait for the taps.
 
+Stress with mismatch
+   Each VCO's tail mirror copied a single 1/0.25 reference unit, so the unit's threshold mismatch reached the tail current as a 12 % sigma, and the stress, which follows the tank swing, spread with it. Two of 32 samples at ss_cold and half of 16 at fs, 1.9 V and -40 C exceeded 1.95 V. The reference is now 16 units at the tail's current density, and VCO_H's tail went from 100 to 88 units (1.943 to 1.884 V nominal at fs_1v9_cold, about 5 mV a unit). A first layout edit reused a loop variable in the bank's loop, and both banks came out as unconnected fingers in the extraction.
+
 Cross pair drain to body
    With the cross pairs' bodies on vss, drain to body reached vdd plus the swing, 2.33 V at tt, against the 1.95 V stress goal. The pairs' bodies now sit on their common source in an isolated p-well, and the sweep's stress figure at tt fell to 1.72 V.
 
 Taps slow after en_bias
    The chain bench, started from en_bias, read the IF 48 MHz high, with the taps at 0.37 V where they settle at 1.21 and 1.08 V. Each tap charges about 20 pF of gate network from zero at enable from a 2 uA replica feed, and the last part of the approach is the divider's resistance times that network. The taps need 14 to 20 us to come within 2 mV (bench settle). Feeds, replicas and sinks raised tenfold at the same current density halved the time, but the mismatch between feed and sink currents then reached the divider and spread tap minus threshold by 77 mV over corners, so that change was reverted. The VCO enables must wait 25 us after en_bias, and the chain bench starts from a settled bias.
+
+Tap climb in long runs
+   In 4 us runs of the whole circuit with no start charge, both taps climbed above their operating points over microseconds, vbias_h by 6.5 mV and vbias_l by 4.6 mV at vtune 0.90 V, still rising. A run of VCO_H alone with its tap fed through 10 kohm read about 100 nA into the tap at the benches' 4 ps steps and reltol of 1e-4, 0.007 mV of climb at reltol 1e-5 and 0.14 mV at 1 ps steps, so the current came from the transient solver's error at the varactors' large swing. The kit's models have no gate current (igcmod and igbmod 0) and no GIDL, and the varactor junctions face the body. The taps are now driven by buffers of about 0.6 kohm, which the error moves by under 0.1 mV, and the long runs agree with the sweep within 0.08 MHz.
+
+Buffered taps
+   A plain buffer after an RC filter first gave 13 to 15 nV/rtHz at the gates and 16 to 21 us of settling, because the sinks' noise reached it through the divider and the 2 uA feed had to charge the filter capacitor. A switch in series with the filter capacitor added 8 nV/rtHz of its own, a precharge timer released too early at sf_1v7_cold (18 us), and a second input pair for the precharge kicked the filter node by 30 mV at release. Cascodes gated from the replica node passed its noise (22 nV/rtHz), and gated from the output they held the buffer off at start-up. The buffer now follows the replica through a small switch while a timer runs and carries the filter capacitor with it, a dummy switch cancels the release switch's charge (2.3 mV before), a start-up device lifts the output until the cascodes conduct, and the tail and sink lines are filtered against the ibias diode's noise (7 nV/rtHz before).
 
 Band tops after drawing
    Extracted, both cores ran 3 to 4.5 % below their schematics (f_H 2.967 GHz at vtune 1.50 V in the whole-circuit sweep at tt, against 3.05). The drawn gate wiring adds about 50 fF to sd on each side, in parallel with the varactor, besides the 76 to 86 fF to vss that the 80 fF estimate stood for, so VCO_H's band also narrowed to a ratio of 1.253 against the 1.245 its rows need. VCO_H's bank went from 103 to 113 units a side, and the fixed tank capacitors from 9.0 to 6.7 um (VCO_H) and from 14.0 to 12.8 um (VCO_L), trimmed on the extracted cell benches. The sweep at tt now reads 2.408 to 3.100 GHz and 1.862 to 2.195 GHz.
@@ -59,6 +68,12 @@ Enable switch on the reference
 
 Compensation capacitor
    With 1.26 pF the margin was 71 to 78 degrees, but the closed-loop step overshot only 0.3 to 1.2 %, and the phase margin inferred from it differed from the loop-gain figure by 3.7 to 4.9 degrees. 0.98 pF brings the two within 1.2 to 2.9 degrees.
+
+Splitter noise
+   With R_in = R_fb = 100 kohm and a 50 uA first stage, vtune_l carried 86.8 nV/rtHz at 1 MHz (bench noise, tt), about 58 nV/rtHz of it from the two resistors, 26.5 from the op-amp and 8 from vref's source. The resistors are now 8.0 kohm and the first stage an lvt 160/0.35 pair on 700 uA, so vtune_l carries 19.4 nV/rtHz. Three steps on the way failed. A long-channel load on its own source-gate voltage gave 2.5 to 5.2 mV of systematic offset, so the load is now 31 units of the output device's own unit at its current density. An output device of 24 x 12/0.5 kept only 46 mV over its saturation voltage at 1.7 V, slow and hot, with R_fb's 80 uA on top of the sink. The phase margin then spread from 51 to 77 degrees over corners, with the step's margin up to 20 degrees apart, because the nulling zero and the zero of VCO_L's bank sat near the crossover. A 180 ohm nulling resistor, a 600 uA sink and 0.21 pF at vminus, whose feedback pole sits on the bank's zero, hold 56 to 65 degrees with the two margins within 1.5 degrees. A triode nfet as nulling resistor was tried and dropped, because it ran from 98 to 894 ohm over corners.
+
+Margin parting at fs and cold
+   At fs_1v7_cold and fs_1v9_cold the former splitter's loop-gain margin and the margin inferred from its step parted by 2.2 to 3.2 degrees, against the 3 degree bound. A step computed from the closed loop's .ac response agreed with the transient step within 0.25 degrees, so the bench was sound. The nulling resistor's zero (about 60 MHz) and the bank's series-resistance zero (50 MHz cold) lifted the loop's phase near crossover without damping the step. With the nulling zero moved far out and the feedback pole on the bank's zero, the two margins part by at most 0.75 degrees over all 20 crossings.
 
 Mixer and IF buffer
 -------------------
@@ -104,6 +119,9 @@ PLL bench without a buffered filter
 
 IF path late after en_if
    The chain bench read 72 mVppd when it measured 13 ns after en_if. The mixer's and the buffer's tail mirrors charge their gate lines from 20 uA, so the IF appears 18 ns after en_if and settles by 32 ns. The chain bench measures from 33 ns after en_if, and the datasheet states 35 ns from en_if to ready.
+
+Noise of the kit's poly resistors
+   The plan held that the kit's res_high_po is noiseless in ngspice, because its model in the kit's reference library sets isnoisy=0, and asked for a stand-in of equal value for each poly resistor's thermal noise. The corner models that signoff loads (the kit's combined models) leave that setting commented out, and a lone res_high_po of 102 kohm makes 41.2 nV/rtHz there, its full 4kTR. The first noise bench, with stand-ins, counted every poly resistor twice and read vtune_l 86.8 nV/rtHz where 64.5 was right for the same circuit. The stand-ins were removed. The bench checks instead that a lone kit resistor makes 4kTR (row noise_poly) and that every poly resistor of the splitter, the bias cell and both banks makes noise at its output (row noise_resistors).
 
 Model
 -----

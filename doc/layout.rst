@@ -92,7 +92,7 @@ VCO cores
 .. image:: vco_core_h.png
    :width: 60 %
 
-One Magic script draws vco_core_h and vco_core_l from a table of sizes at its top. It places the kit's device generators and draws every wire itself, so the two cells differ only in their sizes. vco_core_h is 130.5 µm wide and 139.0 µm tall, and vco_core_l is 185.9 µm by 140.0 µm. The tank axis runs vertically through the middle of the cell. The cross pair sits on the axis in its isolated p-well, with the fixed tank capacitor C4 above it and the enable switch M3 and the tail mirror M4 below it. The coupling capacitors C1 and C2 form two mirrored arrays at the top, and the varactor halves M9 and M10 sit beneath them on either side of the pair, with the gate bias resistors R1 and R2 outboard. The decoupling capacitors C9 (ib) and C3 (sd) and the control filter resistor R3 fill the bottom of the cell above a metal 3 vss rail.
+One Magic script draws vco_core_h and vco_core_l from a table of sizes at its top. It places the kit's device generators and draws every wire itself, so the two cells differ only in their sizes. vco_core_h is 130.5 µm wide and 139.0 µm tall, and vco_core_l is 185.9 µm by 138.75 µm. The tank axis runs vertically through the middle of the cell. The cross pair sits on the axis in its isolated p-well, with the fixed tank capacitor C4 above it and the enable switch M3 and the tail mirror M4 below it. The coupling capacitors C1 and C2 form two mirrored arrays at the top, and the varactor halves M9 and M10 sit beneath them on either side of the pair, with the gate bias resistors R1 and R2 outboard. The decoupling capacitors C9 (ib) and C3 (sd) and the control filter resistor R3 fill the bottom of the cell above a metal 3 vss rail.
 
 .. list-table::
    :header-rows: 1
@@ -112,14 +112,14 @@ One Magic script draws vco_core_h and vco_core_l from a table of sizes at its to
      - On the axis above the pair, top plate on tank_p, in a slot at least 9 µm tall, so the coupling arrays above keep their place when C4 is trimmed.
    * - M3
      - 4 fingers of 6 µm with a dummy at each end, on the axis.
-   * - M4
-     - 100 fingers of 1 µm (118 in vco_core_l) in four rows with dummies, on the axis, with the diode M5 beside it.
-   * - M5 to M8, R1 to R3, C3, C9
+   * - M4, M5
+     - The tail's 88 fingers of 1 µm (118 in vco_core_l) in rows with dummies on the axis, and the reference's 16 fingers in a row of their own at the centre of those rows, so reference and tail share one centroid.
+   * - M6 to M8, R1 to R3, C3, C9
      - Single devices.
 
 Every finger of the cross pair and of the varactors is contacted at both ends, because poly gate resistance sets their Q and neither the kit's models nor the extraction include it. The pair's gate contacts are joined for each unit and run to metal 2 buses above and below the well. The varactors' contact rows carry metal 1 and metal 2 bars, which metal 3 straps from the coupling capacitor's bottom plate feed at every fourth finger.
 
-M4 is drawn as the schematic's own 1 µm units, not as a few wide fingers. At tt, eight fingers of 12.5 µm would mirror 3.02 mA from the 1 µm diode M5 where 100 units of 1 µm mirror 1.88 mA (an operating point with 0.45 V on the drain), because narrow devices have the higher threshold. The merged extraction writes the units as one line with a multiplier, so they cost no simulation time.
+M4 and M5 are drawn as the schematic's own 1 µm units, not as a few wide fingers. At tt, eight fingers of 12.5 µm would mirror 3.02 mA from a 1 µm diode where 100 units of 1 µm mirrored 1.88 mA (an operating point with 0.45 V on the drain, with the former single-unit reference), because narrow devices have the higher threshold. The merged extraction writes the units as one line with a multiplier, so they cost no simulation time.
 
 Every port and the inner nets below carry a label on metal in the top cell, so the extracted netlist keeps their names.
 
