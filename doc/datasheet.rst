@@ -39,11 +39,11 @@ Ports
      - tuning voltage from the loop filter
    * - vref
      - in
-     - 0.90 V
+     - 0.90 V, noise at most 3.9 nV/√Hz at 1 MHz
      - splitter and bank-tap reference
    * - ibias
      - in
-     - 20 µA into the macro
+     - 20 µA into the macro, 6 to 30 µA for the enable waits
      - reference current for the bias cell
    * - en_bias
      - in
@@ -59,10 +59,10 @@ Ports
      - mixer and IF buffer
    * - if_p, if_n
      - out
-     - 753 mVppd or more over the band
+     - 741 mVppd or more over the band
      - IF to the divider input
 
-vtune drives the splitter's input resistor R_in (res_high_po, 100 kΩ nominal) to vref. It therefore sources 5.4 to 6.5 µA into the loop filter at vtune 0.30 V and sinks the same at 1.50 V over the three locked corners (development DC sweep of the split cell). The loop filter must have a low-impedance output, or this current leaves a static phase error that changes along the chirp. vref feeds the splitter's input pair and the bank-tap dividers of the bias cell, which draw 4.5 to 5.1 µA from it (bench taps, three corners). The testbenches drive vtune through 100 Ω, vref through 1 kΩ with 10 pF, ibias from a source with 1 MΩ beside it, and each enable through a sky130_fd_sc_hd__buf_2.
+vtune drives the splitter's input resistor R_in (res_high_po, 8.0 kΩ nominal) to vref. It therefore sources 67 to 82 µA into the loop filter at vtune 0.30 V and sinks 68 to 83 µA at 1.50 V over the three locked corners (bench stability, sign-off run). The loop filter must have a low-impedance output, or this current leaves a static phase error that changes along the chirp. vref feeds the splitter's input pair and the bank-tap dividers of the bias cell, which draw 4.5 to 5.1 µA from it (bench taps, three corners). Noise on vref reaches both VCOs, because vtune_l is 2·vref − vtune and both taps divide vref, and the bound in the table keeps vref's share of the IF phase noise 10 dB under the tuning paths' budget (section "Phase noise"). The testbenches drive vtune through 100 Ω, vref through 1 kΩ with 10 pF (4.1 nV/√Hz), ibias from a source with 1 MΩ beside it, and each enable through a sky130_fd_sc_hd__buf_2.
 
 The IF outputs sit at a common mode of 1.00 to 1.01 V at tt over the nine tuning points (sign-off run).
 
@@ -80,13 +80,13 @@ The blocks are enabled in order. The bank taps must settle before the VCOs start
      - reason
    * - en_bias to en_h and en_l
      - 25 µs
-     - Each tap charges about 20 pF of varactor gate network from a 2 µA replica feed. Both taps are within 2 mV after 16.9, 20.4 and 15.5 µs at tt, ss_cold and ff_hot (bench settle, sign-off run).
+     - Each bank line is driven by a buffer that follows a filtered replica, released by a timer about 4 µs after en_bias. Both taps are within 2 mV after 2.07, 2.14 and 1.81 µs at tt, ss_cold and ff_hot (bench settle, sign-off run), and after at most 2.59 µs at any of the 20 crossings of process, supply and temperature (sf, 1.9 V, 105 C). At the two slowest crossings they stay under 4.4 µs for ibias from 6 to 30 µA (development runs of bench settle with the reference current's error swept). The wait therefore keeps about ten times the slowest settling.
    * - en_h and en_l to en_if
      - none
-     - Both VCOs reach 90 % of their settled amplitude within 7 ns at every corner (bench startup).
+     - Both VCOs reach 90 % of their settled amplitude within 7.4 ns at every corner (bench startup).
    * - en_if to ready
      - 35 ns
-     - The mixer and buffer tail mirrors charge their gate lines from 20 µA. At vtune 0.90 V the IF is within 2.3, 2.6 and 1.8 MHz of its settled value 33 ns after en_if at tt, ss_cold and ff_hot (bench chain, sign-off run).
+     - The mixer and buffer tail mirrors charge their gate lines from 20 µA. At vtune 0.90 V the IF is within 1.5, 2.2 and 0.8 MHz of its settled value 33 ns after en_if at tt, ss_cold and ff_hot (bench chain, sign-off run).
 
 The controller lorband_ctrl gives these waits. It is synthesisable SystemVerilog clocked by the 100 MHz reference, with an active-low reset released through a two-stage synchroniser. It holds en_h and en_l for 2560 cycles (25.6 us) after en_bias, raises en_if one cycle after the VCO enables and ready four cycles (40 ns) after en_if. The counts come from one table, rtl/lorband_waits.svh, which the chain bench reads too. A change of mode passes through the disabled state of every block that the new mode turns off: ready falls first, then en_if, then the VCO enables, and en_bias last.
 
@@ -125,9 +125,9 @@ The controller lorband_ctrl gives these waits. It is synthesisable SystemVerilog
      - bias and splitter, VCO_H, VCO_L, mixer and IF buffer
      - the IF has had the ready wait after en_if
 
-The controller's Icarus testbench checks every mode, every mode change and reset inside every wait against a model of the macro's enables (5054 checks, no failure), and it passes the stock OpenROAD flow on sky130hd with 3.52 ns of setup slack and 0.12 ns of hold slack at the slow and fast corners with a 5 % derate, and no violation. In a co-simulation of the controller with the whole macro from reset at tt (``make cosim``), ready rose 40 ns after en_if with the IF 1.6 MHz from its settled value at vtune 0.90 V. The controller notes hold its ports and these runs.
+The controller's Icarus testbench checks every mode, every mode change and reset inside every wait against a model of the macro's enables (5054 checks, no failure), and it passes the stock OpenROAD flow on sky130hd with 3.52 ns of setup slack and 0.12 ns of hold slack at the slow and fast corners with a 5 % derate, and no violation. In a co-simulation of the controller with the whole macro from reset at tt (``make cosim``), ready rose 40 ns after en_if with the IF 1.6 MHz from its settled value at vtune 0.90 V. That run predates the present splitter, bank taps and tail references and was not repeated. The controller notes hold its ports and these runs.
 
-When a VCO starts, its oscillation shifts both varactor gates of its bank together by up to 8.6 mV (the charge-weighted mean of a bank's gates and tap in the sweep's trial runs without start charge, sign-off run at the three corners). The shift drains through the gate resistors and the tap over about a microsecond. At vtune 0.90 V the shifts of the two banks move the IF by only the few megahertz given above. No run measures the IF after enable at other tuning voltages, where one bank's shift acts alone, so the loop must pull in that error after enable.
+When a VCO starts, its oscillation shifts both varactor gates of its bank together, and the shift drains through the 5.2 kΩ gate resistors into the buffered tap. At vtune 0.90 V the shifts of the two banks move the IF by only the few megahertz given above. No run measures the IF after enable at other tuning voltages, where one bank's shift acts alone, so the loop must pull in that error after enable. Settled, the macro holds the frequencies of the sweep: 4 µs runs of the whole circuit with no start charge at vtune 0.30, 0.90 and 1.50 V (``make longrun``, tt) read the IF within 0.08 MHz of the sweep's and both taps within 0.07 mV of their operating points.
 
 Electrical characteristics
 --------------------------
@@ -174,89 +174,89 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
      - view
      - run
    * - IF at vtune 0.30 V
-     - 0.204
-     - 0.213
-     - 0.215
+     - 0.200
+     - 0.210
+     - 0.216
      - GHz
      - at most 0.35
      - extracted
      - sign-off
    * - IF at vtune 1.50 V
-     - 1.196
-     - 1.237
-     - 1.280
+     - 1.204
+     - 1.245
+     - 1.287
      - GHz
      - at least 1.0
      - extracted
      - sign-off
    * - relative bandwidth of the IF
-     - 139.1
-     - 141.2
-     - 144.9
+     - 139.2
+     - 142.3
+     - 146.3
      - %
      - at least 110, stretch
      - extracted
      - sign-off
    * - K_E, largest over smallest of the eight steps
-     - 1.97
-     - 2.03
-     - 2.16
-     -
+     - 2.12
+     - 2.22
+     - 2.37
+     - 
      - 1 to 3 (2.33 stretch)
      - extracted
      - sign-off
    * - IF swing at the divider gates, smallest of the nine points
-     - 753
-     - 806
-     - 811
+     - 741
+     - 792
+     - 798
      - mVppd
      - at least 300
      - extracted
      - sign-off
    * - IF swing at vtune 0.90 V, 33 to 48 ns after en_if
-     - 1245
-     - 1287
-     - 1289
+     - 1200
+     - 1253
+     - 1253
      - mVppd
      - at least 300
      - extracted
      - sign-off
    * - f_H + f_L sideband at the buffer output, largest of the nine points
-     - -30.4
-     - -28.8
+     - -30.5
+     - -28.9
      - -26.9
      - dBc
      - at most -12
      - extracted
      - sign-off
    * - f_H feedthrough at the buffer output, worst of eight mismatch samples
-     - -41.9
-     - -41.9
-     - -32.4
+     - -41.1
+     - -41.1
+     - -31.9
      - dBc
      - at most -20
      - extracted
      - sign-off
    * - f_H at vtune 0.30 V
-     - 2.355
-     - 2.407
-     - 2.452
+     - 2.350
+     - 2.404
+     - 2.453
      - GHz
      - at most 2.45 at tt
      - extracted
      - sign-off
    * - f_H at vtune 1.50 V
-     - 3.092
-     - 3.099
      - 3.104
+     - 3.111
+     - 3.117
      - GHz
      - at least 3.05 at tt
      - extracted
      - sign-off
    * - f_L at vtune 1.50 V
-     - 1.813
-     - 1.862
-     - 1.908
+     - 1.817
+     - 1.866
+     - 1.912
      - GHz
      - at most 1.90 at tt
      - extracted
@@ -270,55 +270,71 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
      - extracted
      - sign-off
    * - VCO_H start-up, enable to 90 % amplitude, worse end
-     - 5.2
-     - 5.4
-     - 5.7
+     - 6.1
+     - 6.4
+     - 6.9
      - ns
      - at most 20 at ss_cold
      - extracted
      - sign-off
    * - VCO_L start-up, enable to 90 % amplitude, worse end
-     - 6.2
-     - 6.2
-     - 6.6
+     - 6.8
+     - 6.8
+     - 7.3
      - ns
      - at most 20 at ss_cold
      - extracted
      - sign-off
    * - power, every block enabled
-     - 17.3
-     - 19.3
-     - 21.5
+     - 20.0
+     - 22.3
+     - 24.8
      - mW
      - at most 40 at tt
      - extracted
      - sign-off
    * - splitter phase margin, worse tuning end
-     - 62.6
-     - 65.7
-     - 69.1
+     - 56.2
+     - 59.9
+     - 64.8
      - deg
      - at least 45
      - extracted
      - sign-off
    * - device stress over the nine points
+     - 1.72
      - 1.77
-     - 1.83
-     - 1.87
+     - 1.82
      - V
      - at most 1.95, project bound
      - extracted
      - sign-off
+   * - VCO_L's control noise at 1 MHz, worst of three points
+     - 20.0
+     - 22.2
+     - 24.5
+     - nV/√Hz
+     - at most 26, project bound
+     - extracted
+     - sign-off
+   * - VCO_H's control noise at 1 MHz, worst of three points
+     - 9.0
+     - 10.5
+     - 12.2
+     - nV/√Hz
+     - at most 13, project bound
+     - extracted
+     - sign-off
    * - model f_IF against the whole circuit, worst of the eight midpoints
-     - 7.2
-     - 7.9
-     - 9.4
+     - 3.3
+     - 5.8
+     - 8.6
      - MHz
      - at most 20
      - model against extracted
      - sign-off
 
-The specification states start-up and power on the schematic. Both are given here on the same view as every other row, with the two cores and the mixer extracted. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device. No phase-noise figure is given, because ngspice has no periodic noise analysis and no run here estimates it. The kit's res_high_po model is also noiseless in ngspice, so the noise of the varactor gate resistors is in no simulation.
+The specification states start-up and power on the schematic. Both are given here on the same view as every other row, with the two cores and the mixer extracted. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device. Phase noise is an estimate from .noise and the sweep's gains (section "Phase noise"), because ngspice has no periodic noise analysis.
 
 Tuning and K_E
 --------------
@@ -341,84 +357,420 @@ The sweep bench runs the whole circuit at the nine tuning points 0.30 to 1.50 V,
      - swing (mVppd)
      - sideband (dBc)
    * - 0.30
-     - 2.4072
+     - 2.4039
      - 2.1941
-     - 0.2131
-     - 788
-     - 1953
-     - -38.0
+     - 0.2099
+     - 797
+     - 1929
+     - -37.8
    * - 0.45
-     - 2.5242
+     - 2.5223
      - 2.1929
-     - 0.3313
-     - 1143
-     - 1891
-     - -38.5
+     - 0.3294
+     - 1233
+     - 1874
+     - -38.1
    * - 0.60
-     - 2.6914
-     - 2.1886
-     - 0.5028
-     - 1130
-     - 1764
-     - -38.0
+     - 2.7028
+     - 2.1885
+     - 0.5144
+     - 1201
+     - 1741
+     - -37.5
    * - 0.75
-     - 2.8471
-     - 2.1749
-     - 0.6723
-     - 991
-     - 1607
-     - -36.7
+     - 2.8693
+     - 2.1747
+     - 0.6945
+     - 1008
+     - 1577
+     - -36.5
    * - 0.90
-     - 2.9656
-     - 2.1447
-     - 0.8210
-     - 841
-     - 1440
-     - -35.6
+     - 2.9907
+     - 2.1449
+     - 0.8457
+     - 815
+     - 1407
+     - -35.3
    * - 1.05
-     - 3.0418
-     - 2.0947
-     - 0.9472
-     - 725
-     - 1267
-     - -34.1
+     - 3.0638
+     - 2.0959
+     - 0.9679
+     - 679
+     - 1237
+     - -33.8
    * - 1.20
-     - 3.0810
-     - 2.0251
-     - 1.0559
-     - 643
-     - 1094
-     - -32.2
+     - 3.0975
+     - 2.0278
+     - 1.0698
+     - 613
+     - 1072
+     - -32.1
    * - 1.35
-     - 3.0950
-     - 1.9427
-     - 1.1523
-     - 563
-     - 934
+     - 3.1084
+     - 1.9467
+     - 1.1617
+     - 556
+     - 918
      - -30.4
    * - 1.50
-     - 3.0989
-     - 1.8621
-     - 1.2368
-     -
-     - 806
-     - -28.8
+     - 3.1113
+     - 1.8662
+     - 1.2451
+     - 
+     - 792
+     - -28.9
 
-K_E runs from 563 to 1143 MHz/V at tt. Interpolated linearly in this table, the IF crosses 0.35 GHz near vtune 0.47 V and 1.0 GHz near 1.12 V at tt, so the chirp uses about 0.65 V of the tuning range and leaves margin at both ends for the corners. The sweep's steps of at most 4 ps read each tank's frequency 0.05 % low at 3.1 GHz by the trapezoidal rule's own error, which moves the IF by under 1 MHz.
+K_E runs from 556 to 1233 MHz/V at tt. Interpolated linearly in this table, the IF crosses 0.35 GHz near vtune 0.47 V and 1.0 GHz near 1.10 V at tt, so the chirp uses about 0.63 V of the tuning range and leaves margin at both ends for the corners. The sweep's steps of at most 4 ps read each tank's frequency 0.05 % low at 3.1 GHz by the trapezoidal rule's own error, which moves the IF by under 1 MHz.
 
 IF swing and spectrum
 ---------------------
 
-The swing falls from about 2 Vppd at the bottom of the band to 806 mVppd at the top at tt, because the mixer's two-section RC ladder and the buffer's output pole put three real poles between 0.95 and 1.35 GHz (bench poles, tt). The same poles hold the f_H + f_L line (4.6 to 5.1 GHz at tt) at -26.9 dBc or below at the three locked corners.
+The swing falls from about 2 Vppd at the bottom of the band to 792 mVppd at the top at tt, because the mixer's two-section RC ladder and the buffer's output pole put three real poles between 0.95 and 1.35 GHz (bench poles, tt). The same poles hold the f_H + f_L line (4.6 to 5.1 GHz at tt) at -26.9 dBc or below at the three locked corners.
 
 .. figure:: spectrum.png
    :width: 80 %
 
    Spectrum of v(if_p) − v(if_n) at the divider-input gates at vtune 0.90 V, tt, extracted view. It is a Hann-windowed FFT over the sweep point's measured window (13 to 28 ns of the point's run, 15 ns), drawn by doc/plot_spectrum.py from the waveform file point_0.90 of the sign-off run at tt. The dotted lines mark the IF, f_L, f_H and f_H + f_L at the frequencies measured from the tanks, labelled with the sweep's fitted swing and levels, and the third harmonic of the IF.
 
-The strongest unwanted line at the divider gates is the IF's own third harmonic, at -26.9 dBc at this point and -18.3 dBc at vtune 0.30 V (least-squares fits of the sign-off run's waveforms with lorband.measure.fit_lines). At that level its slope stays well below the IF's, so it adds no zero crossings. The sweep counts the zero crossings at the divider gates at every point, and finds none that the IF does not account for at any corner (extra_edges 0, sign-off run).
+The strongest unwanted line at the divider gates is the IF's own third harmonic, at -26.9 dBc at this point and -18.3 dBc at vtune 0.30 V (least-squares fits with lorband.measure.fit_lines of the waveforms of the sign-off run before the tuning-path and stress changes). At that level its slope stays well below the IF's, so it adds no zero crossings. The sweep counts the zero crossings at the divider gates at every point, and finds none that the IF does not account for at any corner (extra_edges 0, sign-off run).
 
 The sweep's least-squares fit has terms for the IF's second to fifth harmonics wherever the 15 ns window tells them from the IF, f_H, f_L and f_H + f_L lines, because a harmonic left out of the fit leaks into the lines beside it. Where a harmonic falls within one resolution width of f_L or f_H, the window cannot tell them apart, and the feedthrough figure there carries the harmonic. At ss_cold and vtune 0.75 V the third harmonic (2.13 GHz) sits on f_L (2.14 GHz), and f_L feedthrough reads -24.3 dBc for that reason. f_H feedthrough, the specification's row, is read the same way, so where a harmonic falls on f_H its figure carries the harmonic too.
+
+Phase noise
+-----------
+
+The chirp's phase noise is set by the tuning paths, not by the tanks. Noise on a varactor's control moves its VCO's frequency by that VCO's gain, and the gains are large: K_H near 1.1 GHz/V at the bottom of the chirp and K_L near 0.54 GHz/V at the top. VCO_L is steered by vtune_l less its gates' common mode, and VCO_H by its gates' common mode less vtune, and the splitter, the bank taps and vref feed both sides of those differences. Bench noise therefore takes each VCO's control as one two-node output of a .noise run, its bank's sd node against its gates' common mode, at vtune 0.30, 0.90 and 1.50 V with the VCOs disabled. sd is the bank's end of the 0.5 kΩ control filter, so that resistor counts too. The kit's res_high_po makes its own thermal noise in the corner models that the runs load, and the bench checks that a lone kit resistor makes 4kTR and that every poly resistor of the splitter, the bias cell and both banks makes noise at its output (rows noise_poly and noise_resistors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - density at 1 MHz, worst of the three points (nV/√Hz)
+     - tt
+     - ss_cold
+     - ff_hot
+     - bound (project)
+   * - VCO_L's control
+     - 22.2
+     - 20.0
+     - 24.5
+     - at most 26
+   * - VCO_H's control
+     - 10.5
+     - 9.0
+     - 12.2
+     - at most 13
+   * - vtune_l, the splitter's share with vref's source
+     - 19.6
+     - 17.8
+     - 21.4
+     - at most 23
+
+The tables below estimate the phase noise from these densities and the sweep's gains of the same sign-off run. ngspice has no periodic noise analysis, so every figure here is an estimate from .noise and hand formulas. A frequency-noise density S (Hz/√Hz) at offset f_m gives L(f_m) = 10 log(S² / 2f_m²) dBc/Hz, and S is K_H times VCO_H's density and K_L times VCO_L's, taken noise source by noise source from the bench's record. Separate sources add as powers, and a source that reaches both VCOs (vref, the bias cell's shared mirrors) adds its two shares in amplitude, a bound whatever their signs. K is each VCO's finite difference of the sweep's frequencies over the neighbouring points (the first and last step at the ends), and vtune's own noise, the loop filter's, is left out. The 1 MHz offset lies inside the PLL record's loop bandwidth, so these are the free-running figures, and outside the loop the same white density gives about 20 dB less at 10 MHz. The tables are printed by ``python3 -m lorband.phasenoise`` from the noise, sweep and tank benches of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vtune (V)
+     - K_H (MHz/V)
+     - K_L (MHz/V)
+     - VCO_H control at 1 MHz (nV/√Hz)
+     - VCO_L control at 1 MHz (nV/√Hz)
+     - IF at 100 kHz (dBc/Hz)
+     - IF at 1 MHz (dBc/Hz)
+     - IF at 10 MHz (dBc/Hz)
+   * - tt
+     - 0.30
+     - 789
+     - 8
+     - 10.4
+     - 22.2
+     - -69.1
+     - -104.7
+     - -133.5
+   * - tt
+     - 0.90
+     - 648
+     - 263
+     - 10.5
+     - 22.2
+     - -68.1
+     - -103.7
+     - -127.7
+   * - tt
+     - 1.50
+     - 19
+     - 537
+     - 10.5
+     - 21.8
+     - -71.6
+     - -101.6
+     - -123.9
+   * - ss_cold
+     - 0.30
+     - 813
+     - 2
+     - 8.9
+     - 19.9
+     - -69.0
+     - -105.8
+     - -134.9
+   * - ss_cold
+     - 0.90
+     - 655
+     - 240
+     - 9.0
+     - 20.0
+     - -68.3
+     - -105.1
+     - -129.4
+   * - ss_cold
+     - 1.50
+     - 7
+     - 601
+     - 9.0
+     - 19.6
+     - -70.8
+     - -101.6
+     - -123.9
+   * - ff_hot
+     - 0.30
+     - 714
+     - 20
+     - 12.1
+     - 24.5
+     - -69.8
+     - -104.3
+     - -132.5
+   * - ff_hot
+     - 0.90
+     - 634
+     - 275
+     - 12.2
+     - 24.5
+     - -68.1
+     - -102.6
+     - -126.5
+   * - ff_hot
+     - 1.50
+     - 40
+     - 489
+     - 12.2
+     - 24.2
+     - -72.1
+     - -101.5
+     - -123.9
+
+Each VCO's own phase noise is estimated beside it by Leeson's formula, L(f_m) = 10 log(2FkT/P_s · (1 + (f_0/2Q f_m)²)), with P_s = V²/2R_p from the tank's parallel resistance R_p (bench tank, pairs disabled), its loaded Q = R_p / 2πf_0 L at the tank bench's resonance, the peak differential swing V of the sweep's waveforms and the sweep's f_0. The noise factor F of the active devices is taken as 3. The IF carries both VCOs' noise, which adds as powers, 3 dB over one tank's where the two are equal. Both lie well below the tuning paths' figures at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VCO
+     - vtune (V)
+     - f0 (GHz)
+     - Rp (ohm)
+     - Q
+     - swing (V peak)
+     - Leeson at 100 kHz (dBc/Hz)
+     - Leeson at 1 MHz (dBc/Hz)
+     - Leeson at 10 MHz (dBc/Hz)
+   * - tt
+     - VCO_H
+     - 0.30
+     - 2.404
+     - 592
+     - 8.3
+     - 0.72
+     - -99.2
+     - -119.2
+     - -139.2
+   * - tt
+     - VCO_L
+     - 0.30
+     - 2.194
+     - 917
+     - 10.1
+     - 1.39
+     - -105.5
+     - -125.5
+     - -145.5
+   * - tt
+     - VCO_H
+     - 0.90
+     - 2.991
+     - 954
+     - 10.3
+     - 1.08
+     - -100.7
+     - -120.7
+     - -140.7
+   * - tt
+     - VCO_L
+     - 0.90
+     - 2.145
+     - 912
+     - 10.0
+     - 1.32
+     - -105.3
+     - -125.3
+     - -145.2
+   * - tt
+     - VCO_H
+     - 1.50
+     - 3.111
+     - 975
+     - 10.4
+     - 1.18
+     - -101.1
+     - -121.1
+     - -141.1
+   * - tt
+     - VCO_L
+     - 1.50
+     - 1.866
+     - 651
+     - 8.6
+     - 1.04
+     - -104.6
+     - -124.6
+     - -144.6
+   * - ss_cold
+     - VCO_H
+     - 0.30
+     - 2.350
+     - 570
+     - 8.2
+     - 0.63
+     - -99.4
+     - -119.4
+     - -139.4
+   * - ss_cold
+     - VCO_L
+     - 0.30
+     - 2.151
+     - 879
+     - 9.9
+     - 1.26
+     - -106.0
+     - -126.0
+     - -146.0
+   * - ss_cold
+     - VCO_H
+     - 0.90
+     - 3.003
+     - 954
+     - 10.3
+     - 1.04
+     - -101.4
+     - -121.4
+     - -141.4
+   * - ss_cold
+     - VCO_L
+     - 0.90
+     - 2.117
+     - 876
+     - 9.9
+     - 1.21
+     - -105.8
+     - -125.8
+     - -145.8
+   * - ss_cold
+     - VCO_H
+     - 1.50
+     - 3.104
+     - 964
+     - 10.4
+     - 1.13
+     - -101.8
+     - -121.8
+     - -141.8
+   * - ss_cold
+     - VCO_L
+     - 1.50
+     - 1.817
+     - 613
+     - 8.4
+     - 0.93
+     - -104.9
+     - -124.9
+     - -144.9
+   * - ff_hot
+     - VCO_H
+     - 0.30
+     - 2.453
+     - 619
+     - 8.5
+     - 0.79
+     - -98.8
+     - -118.8
+     - -138.8
+   * - ff_hot
+     - VCO_L
+     - 0.30
+     - 2.238
+     - 957
+     - 10.2
+     - 1.50
+     - -105.0
+     - -125.0
+     - -144.9
+   * - ff_hot
+     - VCO_H
+     - 0.90
+     - 2.978
+     - 948
+     - 10.3
+     - 1.11
+     - -99.9
+     - -119.9
+     - -139.9
+   * - ff_hot
+     - VCO_L
+     - 0.90
+     - 2.175
+     - 944
+     - 10.2
+     - 1.41
+     - -104.7
+     - -124.7
+     - -144.7
+   * - ff_hot
+     - VCO_H
+     - 1.50
+     - 3.117
+     - 986
+     - 10.4
+     - 1.22
+     - -100.3
+     - -120.3
+     - -140.3
+   * - ff_hot
+     - VCO_L
+     - 1.50
+     - 1.912
+     - 692
+     - 8.9
+     - 1.14
+     - -104.1
+     - -124.1
+     - -144.1
+
+vref's noise reaches the IF through the gain from vref to each VCO's control, which bench noise prints at 1 MHz (vtune_l carries 2·vref, and the taps divide it). The largest vref noise that keeps vref's share 10 dB under the -100 dBc/Hz budget, over the three tuning points, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vref noise at 1 MHz, at most (nV/√Hz)
+   * - tt
+     - 4.3
+   * - ss_cold
+     - 3.9
+   * - ff_hot
+     - 4.7
 
 Start-up
 --------
@@ -428,12 +780,12 @@ Start-up
 
    Tank envelopes of VCO_H and VCO_L from the enable edge at ss_cold (1.7 V, -40 C), vtune 0.30 and 1.50 V, with en_h and en_l together and a 1 mV imbalance on each tank at the edge. The envelope is the peak of each half cycle of the differential tank voltage. Dots mark 90 % of the settled envelope, which is the start-up figure. Drawn by doc/plot_startup.py from the files startup_0.30 and startup_1.50 of the sign-off run at ss_cold, extracted view.
 
-In the sign-off run VCO_H reaches 90 % in 5.22 ns at vtune 0.30 V and 3.37 ns at 1.50 V, and VCO_L in 4.72 and 6.64 ns. The settled envelopes are 0.73 and 1.25 V for VCO_H and 1.28 and 0.94 V for VCO_L. Each VCO is slowest at the end where its tank frequency is lowest. The tail currents come within 10 % of their final values in 0.47 to 0.57 ns.
+In the sign-off run at ss_cold VCO_H reaches 90 % in 6.08 ns at vtune 0.30 V and 3.85 ns at 1.50 V, and VCO_L in 5.18 and 7.18 ns. The settled envelopes are 0.63 and 1.13 V for VCO_H and 1.26 and 0.93 V for VCO_L. Each VCO is slowest at the end where its tank frequency is lowest. The tail currents come within 10 % of their final values in 0.47 to 0.58 ns at the three corners.
 
 Power
 -----
 
-The macro draws 10.74 mA at tt (bench power, every block enabled at vtune 0.90 V, supply current averaged over 20 ns), which is 19.3 mW. Power is 17.3 mW at ss_cold and 21.5 mW at ff_hot (sign-off run). The divider-input pair of the testbench runs from its own supply and is not counted. There is no power-down figure, because no bench measures the macro with every enable low.
+The macro draws 12.39 mA at tt (bench power, every block enabled at vtune 0.90 V, supply current averaged over 20 ns), which is 22.3 mW. Power is 20.0 mW at ss_cold and 24.8 mW at ff_hot (sign-off run). The divider-input pair of the testbench runs from its own supply and is not counted. There is no power-down figure, because no bench measures the macro with every enable low.
 
 .. list-table::
    :header-rows: 1
@@ -443,14 +795,14 @@ The macro draws 10.74 mA at tt (bench power, every block enabled at vtune 0.90 V
      - current at tt
      - source
    * - VCO_H
-     - 2.0 mA
+     - 1.75 mA
      - settled tail current, bench startup
    * - VCO_L
      - 2.4 mA
      - settled tail current, bench startup
    * - SPLIT
-     - 0.37 mA
-     - development operating point of the cell (schematic)
+     - 1.31 mA
+     - development operating point of the cell at vtune 0.90 V (schematic)
    * - MIXER
      - 2.5 mA
      - development operating point of the cell
@@ -458,7 +810,7 @@ The macro draws 10.74 mA at tt (bench power, every block enabled at vtune 0.90 V
      - 3.0 mA
      - development operating point of the cell (schematic)
    * - BIAS
-     - 0.15 mA
+     - 1.05 mA, of which 0.66 mA feeds the VCO references
      - bench taps
 
 Splitter stability
@@ -476,24 +828,44 @@ The splitter is a two-stage Miller op-amp with an NMOS input pair and a nulling 
      - ff_hot
      - limit
    * - phase margin, worse of the two tuning ends (deg)
-     - 65.7
-     - 69.1
-     - 62.6
+     - 59.9
+     - 64.8
+     - 56.2
      - at least 45
    * - loop-gain margin against the step's margin (deg)
-     - 2.0
-     - 2.9
-     - 1.2
+     - 0.2
+     - 1.5
+     - 0.5
      - at most 3, project bound
+   * - crossover (MHz)
+     - 35.4
+     - 34.3
+     - 36.2
+     -
+   * - closed-loop bandwidth (MHz)
+     - 56.1
+     - 50.5
+     - 61.3
+     - at least 40, project bound
+   * - output device Vds − Vdsat, worse end (mV)
+     - 198
+     - 113
+     - 283
+     - at least 50, project bound
+   * - vtune_l's dc error against 2·v(vref) − v(vtune), larger end (mV)
+     - -1.6
+     - -1.8
+     - -1.5
+     -
 
-Figures are from the sign-off run, extracted view, with the splitter itself from its schematic. At the five crossed corners the phase margin is 61.7 to 69.7 degrees, the crossover 23.6 to 32.4 MHz and the closed-loop bandwidth 32.8 to 48.2 MHz (crossed run). The splitter's offset is untrimmed.
+Figures are from the sign-off run, extracted view, with the splitter itself from its schematic. R_in and R_fb are 8.0 kΩ, and the first stage is a low-threshold pair on 700 µA, for the noise budget of section "Phase noise". A 180 Ω nulling resistor keeps its zero far above the crossover, and 0.21 pF at the inverting input puts a feedback pole on the zero of VCO_L's bank's series resistance. At all 20 crossings of process, supply and temperature the phase margin is 58.8 to 62.2 degrees, the two margins part by at most 0.75 degrees and the closed-loop bandwidth is at least 49.4 MHz, and at 1.7 V, slow and hot the output device keeps 79.7 mV over its saturation voltage (development runs of bench stability at each crossing). The splitter's offset is untrimmed.
 
 Mismatch
 --------
 
-The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at each corner. ``make mismatch`` runs the sweep at ss_cold, where stress and start-up are worst, with 32 fixed-seed samples (extracted view, each merged device's mismatch scaled by its finger count, the sweep's former 2 ps steps)::
+The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at each corner. ``make mismatch`` runs the sweep with 32 fixed-seed samples at fs_1v9_cold (fs, 1.9 V, -40 C, typical passives), the crossing where the nominal stress is highest (extracted view, each merged device's mismatch scaled by its finger count)::
 
-   signoff sim signoff/lorband.toml sweep --corner ss_cold --samples 32 -j 4 --out build/mismatch
+   signoff sim corners/crossings.toml sweep --corner fs_1v9_cold --samples 32 -j 4 --out build/mismatch
 
 .. list-table::
    :header-rows: 1
@@ -505,120 +877,57 @@ The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at e
      - worst (sample)
      - limit
    * - f_H feedthrough (dBc)
-     - -36.8
-     - -43.5
-     - -30.7 (19)
+     - -62.6
+     - -52.8
+     - -41.4 (5)
      - at most -20
    * - IF swing (mVppd)
-     - 810
-     - 782
-     - 628 (21)
+     - 1032
+     - 1012
+     - 841 (16)
      - at least 300
-   * - IF at vtune 0.30 V (GHz)
-     - 0.2045
-     - 0.2043
-     - 0.2376 (9)
-     - at most 0.35
-   * - IF at vtune 1.50 V (GHz)
-     - 1.2804
-     - 1.2814
-     - 1.2353 (9)
-     - at least 1.0
    * - K_E ratio
-     - 2.16
-     - 2.19
-     - 2.77 (19)
+     - 2.35
+     - 2.37
+     - 2.56 (30)
      - at most 3
-   * - f_H + f_L sideband (dBc)
-     - -30.4
-     - -30.3
-     - -29.6 (10)
-     - at most -12
    * - stress (V)
-     - 1.875
-     - 1.872
-     - 2.094 (9)
+     - 1.884
+     - 1.884
+     - 1.938 (11)
      - at most 1.95, project bound
 
-Every sample meets the specification's rows. Two samples exceed the project's stress bound, 2.094 V in sample 9 and 1.970 V in sample 6, both on VCO_H's varactor at vtune 1.50 V. Both carry the largest VCO_H tail currents of the 32 draws (2.66 and 2.17 mA against a 1.80 mA mean with a 12 % sigma, development operating-point run), set by the tail mirror's single 1/0.25 reference unit against its 100 output units. signoff judges only the feedthrough row on samples, and the stress miss stands in the open items below. The run's figures and their sigmas are in Corners and mismatch, section "Mismatch at ss_cold".
+Every sample meets the specification's rows and the project's stress bound. Each VCO's tail mirror copies a reference of 16 units at the tail's current density, so the reference's threshold mismatch reaches the tail current as a 3 % sigma, where a single reference unit gave 12 % and put two of 32 samples at ss_cold over 1.95 V. The run's figures and their sigmas are in Corners and mismatch, section "Tail references and mismatch".
 
-Crossed corners
----------------
+Crossings
+---------
 
-Five corners that the locked three do not cover are run outside CI by ``make -j3 crossed`` with the short benches and the sweep, on the extracted view, without mismatch samples. Every row that judges them is met.
+``make crossings`` runs the sweep at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, 20 in all with typical passives, on the extracted view without mismatch samples. Every row that judges them is met, and the stretch K_E ratio of 2.33 is exceeded at six cold crossings.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 40 20 40
 
    * - figure
-     - ss_cold_low
-     - ff_hot_1v7
-     - ff_hot_high
-     - sf
-     - fs
-   * - process, vdd, temp
-     - ss, 1.7 V, -40 C
-     - ff, 1.7 V, 105 C
-     - ff, 1.9 V, 105 C
-     - sf, 1.8 V, 27 C
-     - fs, 1.8 V, 27 C
-   * - resistors and capacitors
-     - low
-     - low
-     - high
-     - nominal
-     - nominal
-   * - IF at vtune 0.30 V (GHz)
-     - 0.154
-     - 0.213
-     - 0.263
-     - 0.215
-     - 0.210
-   * - IF at vtune 1.50 V (GHz)
-     - 1.274
-     - 1.202
-     - 1.205
-     - 1.238
-     - 1.238
-   * - K_E ratio
-     - 2.09
-     - 1.96
-     - 2.01
-     - 2.03
-     - 2.04
-   * - IF swing, smallest point (mVppd)
-     - 850
-     - 652
-     - 619
-     - 771
-     - 830
-   * - f_H + f_L sideband, largest point (dBc)
-     - -25.8
-     - -26.8
-     - -30.5
-     - -28.7
-     - -29.0
-   * - VCO_H and VCO_L start-up (ns)
-     - 4.8, 5.8
-     - 6.3, 7.1
-     - 6.3, 7.8
-     - 5.4, 6.2
-     - 5.6, 6.2
-   * - splitter phase margin (deg)
-     - 61.7
-     - 62.5
-     - 69.7
-     - 65.9
-     - 65.6
+     - worst
+     - at
    * - device stress (V)
-     - 1.89
-     - 1.72
-     - 1.76
-     - 1.80
-     - 1.86
+     - 1.884
+     - fs, 1.9 V, -40 C, VCO_H's varactor at vtune 1.35 V
+   * - IF swing (mVppd)
+     - 621
+     - ff, 1.7 V, 105 C
+   * - IF at vtune 0.30 V (GHz)
+     - 0.239
+     - sf, 1.9 V, 105 C
+   * - IF at vtune 1.50 V (GHz)
+     - 1.209
+     - ff, 1.9 V, 105 C
+   * - K_E ratio
+     - 2.35
+     - fs, 1.9 V, -40 C
 
-Every figure of these runs and the reason for each crossing are in Corners and mismatch.
+The stress stays at or under 1.90 V at every crossing, which leaves 50 mV for mismatch under the project's 1.95 V bound. Five older crossings with skewed passives (``make -j3 crossed``) were last run before the 16-unit references and the buffered taps, and met every row then. Every figure of these runs is in Corners and mismatch.
 
 Behavioural model
 -----------------
@@ -631,7 +940,7 @@ The model lorband_model is Verilog-A compiled by OpenVAF. It maps vtune to volta
    f_{IF} &= f_H(v_{tune}) - f_L(v_{tune,L}) \\
    K_E &= d f_{IF} / d v_{tune}
 
-f_H and f_L are monotone cubic interpolations of nine-point tables. The model bench takes the tables at each corner from runs of both VCOs into the mixer, with VCO_L tuned to 2·vref − vtune, and runs the whole circuit at the eight midpoints 0.375 to 1.425 V, where the model must interpolate. The specification holds the model's f_IF within 20 MHz of the whole circuit at those points. The model's ports, parameters and use are in Behavioural model.
+f_H and f_L are monotone cubic interpolations of nine-point tables. The model bench takes the tables at each corner from runs of both VCOs into the mixer, with VCO_L tuned to 2·v(vref) − v(vtune) as measured at the pins, and runs the whole circuit at the eight midpoints 0.375 to 1.425 V, where the model must interpolate and is evaluated at each run's measured v(vtune) and v(vref). The specification holds the model's f_IF within 20 MHz of the whole circuit at those points. The model's ports, parameters and use are in Behavioural model.
 
 .. list-table::
    :header-rows: 1
@@ -643,27 +952,27 @@ f_H and f_L are monotone cubic interpolations of nine-point tables. The model be
      - ff_hot
      - limit
    * - f_IF error at the midpoints (MHz)
-     - 7.9
-     - 9.4
-     - 7.2
+     - 5.8
+     - 8.6
+     - 3.3
      - at most 20
    * - f_H and f_L errors (MHz)
-     - 5.5, 8.0
-     - 9.5, 9.2
-     - 3.2, 7.4
+     - 5.9, 1.9
+     - 8.7, 2.7
+     - 3.4, 1.2
      -
    * - IF swing error (mVppd)
-     - 16
-     - 19
-     - 11
+     - 6
+     - 9
+     - 3
      -
    * - model's K_E ratio
-     - 1.99
-     - 2.11
-     - 1.92
+     - 2.22
+     - 2.37
+     - 2.12
      - 1 to 3
 
-The f_L error grows towards the top of vtune because the real splitter departs from its ideal equation by its untrimmed offset and finite gain, about 15 mV there. The figures are from the model bench runs of ``make -j3 pll``.
+The largest error is f_H's at vtune 0.375 V, where VCO_H's curve bends most between table points. With the model evaluated at the measured pins, f_L's error is what the splitter's untrimmed offset and finite gain leave, under 3 MHz. The figures are from the model bench runs of ``make -j3 pll`` on this state of the project.
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +1021,7 @@ The loop is designed once for K_E = 1.0 GHz/V and is the same for both VCOs and 
    * - loop filter
      - 540 Ω in series with 550 pF, 42 pF in parallel, behind a unity buffer with 100 Ω of output resistance
    * - load on vtune
-     - R_in, 100 kΩ to vref
+     - R_in, 8.0 kΩ to vref
 
 .. list-table::
    :header-rows: 1
@@ -726,42 +1035,42 @@ The loop is designed once for K_E = 1.0 GHz/V and is the same for both VCOs and 
      - largest phase error (deg)
    * - tt
      - equivalent
-     - 1.51 to 2.36
-     - 1.56
-     - 59.2
-     - 19.2
+     - 1.45 to 2.55
+     - 1.77
+     - 58.8
+     - 20.2
    * - tt
      - VCO_H alone
-     - 0.68 to 2.32
-     - 3.43
-     - 46.5
-     - 39.6
+     - 0.67 to 2.50
+     - 3.71
+     - 46.4
+     - 41.4
    * - ss_cold
      - equivalent
-     - 1.41 to 2.71
-     - 1.93
-     - 58.6
-     - 20.5
+     - 1.35 to 2.99
+     - 2.21
+     - 58.2
+     - 21.1
    * - ss_cold
      - VCO_H alone
-     - 0.68 to 2.69
-     - 3.94
-     - 46.7
-     - 43.3
+     - 0.66 to 2.97
+     - 4.49
+     - 46.0
+     - 40.1
    * - ff_hot
      - equivalent
-     - 1.43 to 2.14
-     - 1.50
-     - 58.7
-     - 20.1
+     - 1.45 to 2.26
+     - 1.55
+     - 58.9
+     - 19.8
    * - ff_hot
      - VCO_H alone
-     - 0.59 to 2.03
-     - 3.45
-     - 43.2
-     - 43.0
+     - 0.63 to 2.15
+     - 3.39
+     - 44.9
+     - 41.1
 
-The loop holds lock over the chirp at every corner with both VCOs. The loop bandwidth is the open-loop unity-gain frequency at 21 points along the chirp, from the model's own K_E. Without the buffer, the charge pump would carry R_in's current as a static phase error of up to 11 degrees that changes along the chirp. The figures are from ``make -j3 pll``, and the bench and the loop's design are in Phase-domain PLL chirp record.
+The loop holds lock over the chirp at every corner with both VCOs. The loop bandwidth is the open-loop unity-gain frequency at 21 points along the chirp, from the model's own K_E. Without the buffer, the charge pump would carry R_in's current as a static phase error of up to about 140 degrees that changes along the chirp. The figures are from ``make -j3 pll``, and the bench and the loop's design are in Phase-domain PLL chirp record.
 
 .. figure:: pll.png
    :width: 80 %
@@ -787,13 +1096,13 @@ vco_core_h, vco_core_l and mixer are drawn in Magic, each by one script that pla
      - 130.5 × 139.0
      - 0 errors
      - match
-     - 1362
-     - f_H 2.429 to 3.150 GHz with its coil
+     - 1361
+     - f_H 2.423 to 3.162 GHz with its coil
    * - vco_core_l
-     - 185.9 × 140.0
+     - 185.9 × 138.75
      - 0 errors
      - match
-     - 1492
+     - 1499
      - f_L 1.881 to 2.215 GHz with its coil
    * - mixer
      - 48.8 × 69.7
@@ -829,28 +1138,34 @@ Runs
    * - cell sign-off
      - ``signoff run`` on signoff/vco_core_h.toml, vco_core_l.toml and mixer.toml in the same CI run, and ``make layout``
      - layout table
-   * - crossed
-     - ``make -j3 crossed``, before the sweep's steps went to 4 ps
-     - crossed corners
+   * - crossings
+     - ``make crossings`` on this state of the project
+     - crossings
    * - mismatch
-     - ``make mismatch``, with the sweep's former 2 ps steps
+     - ``make mismatch`` at fs_1v9_cold on this state of the project
      - mismatch table
+   * - long run
+     - ``make longrun`` on this state of the project
+     - settled IF and taps in the enable section
    * - PLL record
-     - ``make -j3 pll``
+     - ``make -j3 pll`` on this state of the project
      - PLL chirp record and its plot
+   * - crossed
+     - ``make -j3 crossed``, before the 16-unit references and the buffered taps
+     - Corners and mismatch only
    * - co-simulation
-     - ``make cosim``
+     - ``make cosim``, before the present splitter, taps and tail references
      - controller with the macro from reset
    * - development cell runs
-     - a DC sweep of the split cell and operating points of the split, mixer and ifbuf cells, at the corners named
-     - vtune load current, block currents
+     - operating points of the split, mixer and ifbuf cells, and bench settle with the reference current's error swept, at the corners named
+     - block currents, ibias range of the enable waits
 
 ``make plots`` redraws the tuning, spectrum and start-up plots from the sign-off run's folders (build/signoff/lorband/spec/sweep/tt and build/signoff/lorband/spec/startup/ss_cold), and the layout plots from the built GDS. The spectrum and start-up scripts take a run folder as their first argument and the output file as their second.
 
 Open items
 ----------
 
-The project's pending list (signoff/pending) holds these items with measured figures. Each figure is the best reached.
+The project's pending list (signoff/pending) holds this item with its measured figure, the best reached.
 
 .. list-table::
    :header-rows: 1
@@ -863,8 +1178,6 @@ The project's pending list (signoff/pending) holds these items with measured fig
    * - first ladder pole (project row)
      - 0.95 GHz at tt
      - 1.2 to 1.4 GHz
-     - A two-section passive ladder loaded by the buffer cannot put both real poles in the window. Three ladders were run, and the sideband and swing rows are met.
-   * - stress with mismatch
-     - 2.094 V, sample 9 of 32 at ss_cold
-     - at most 1.95 V, project bound
-     - Two samples exceed the bound. VCO_H's tail mirror has a single reference unit against 100 output units, which gives its current a 12 % sigma. A reference of several units would cut it and changes the drawn cores.
+     - A two-section passive ladder loaded by the buffer cannot put both real poles in the window. Three ladders were run, recorded as the row's out_of_reach attempts, and the sideband and swing rows are met.
+
+The stretch K_E ratio of 2.33 is exceeded at ss_cold (sign-off run) and at six cold crossings, since VCO_H's tail was trimmed for the stress ceiling. It gates nothing.

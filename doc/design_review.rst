@@ -44,7 +44,7 @@ Findings of the first review
      - risks rows
      - Start-up at one tuning point misses each VCO's slow end, and a switch under the tail source kicks the mirror gate line.
      - Start-up at vtune 0.30 and 1.50 V, the enable switch above the tail source with a grounding device, a reference branch per block.
-     - Bench ``startup`` prints vco_h_ns and vco_l_ns (worse of both ends) and tail_settle_ns, held to 5 ns at every corner by a row of the project's own (0.82 ns worst). The make target ``disturb`` runs VCO_H while en_l rises and prints fh_shift_mhz and amplitude_step_pct: 0.24 MHz and 0.10 % at tt on the first circuit, not rerun since the tanks were repaired.
+     - Bench ``startup`` prints vco_h_ns and vco_l_ns (worse of both ends) and tail_settle_ns, held to 5 ns at every corner by a row of the project's own (0.82 ns worst). The make target ``disturb`` runs VCO_H while en_l rises and prints fh_shift_mhz and amplitude_step_pct: 0.24 MHz and 0.10 % at tt on the first circuit, and 0.45 MHz and 0.11 % at tt on the present design with the three cells extracted (``make disturb``, f_H 2.993 GHz before the edge).
    * - F7
      - risks the stress budget
      - Swing grows with f^2 at fixed coil R, so stress measured at 0.90 V alone misses the ends.
@@ -79,11 +79,11 @@ Cases of the second reading
    * - R2
      - The controller can raise ready while the varactor gates are still charging.
      - The case holds, and worse than the reading said: the taps charge about 20 pF of gate network from 2 uA replica feeds and settle in 14 to 20 us. A tenfold replica current halved that but spread the taps by 77 mV over corners, so it was not kept. The README states the minimum waits from en_bias to the VCO enables (25 us) and from en_if to ready (35 ns). lorband_ctrl holds en_h and en_l low for 2560 clock cycles (25.6 us) after en_bias and raises ready 4 cycles (40 ns) after en_if, from one wait table that the chain bench reads too.
-     - Bench ``settle`` prints tap_settle_us, held to the stated wait by a row (20.4 us at ss_cold). The chain bench starts from the settled bias, enables the VCOs and the IF path, and the row chain_if_error holds its IF within 5 MHz of a settled reference point at 0.90 V that the same deck runs (2.6 MHz worst). The reference starts from the sweep's gate start charge, and row chain_tap_shift holds its taps within 1 mV. The controller's Icarus bench checks every mode, every mode change and reset inside every wait (rows logic_failures and logic_checks), and [[fault]] bias_wait_short, the bias wait counter one bit short, is caught by logic.failures.
+     - Bench ``settle`` prints tap_settle_us, held to the stated wait by a row (20.4 us at ss_cold with the first taps, 2.14 us with the buffered ones). The chain bench starts from the settled bias, enables the VCOs and the IF path, and the row chain_if_error holds its IF within 5 MHz of a settled reference point at 0.90 V that the same deck runs (2.6 MHz worst). The reference starts from the sweep's gate start charge, and row chain_tap_shift holds its taps within 1 mV. The controller's Icarus bench checks every mode, every mode change and reset inside every wait (rows logic_failures and logic_checks), and [[fault]] bias_wait_short, the bias wait counter one bit short, is caught by logic.failures.
    * - R3
      - The splitter's input resistor draws (vtune - vref)/R_in from the loop filter, which no port table or bench shows.
      - R_in is stated in the port table with the vtune current range, with the rule that the loop filter must have a low-impedance output.
-     - ``make pll`` loads vtune with R_in to vref behind a buffered loop filter and holds lock over the full chirp at the three corners (PLL chirp record). Without the buffer the charge pump would carry R_in's current as up to 11 degrees of static phase error.
+     - ``make pll`` loads vtune with R_in to vref behind a buffered loop filter and holds lock over the full chirp at the three corners (PLL chirp record). Without the buffer the charge pump would carry R_in's current as static phase error, up to 11 degrees with the first 100 kohm R_in and about 140 degrees with the present 8.0 kohm.
 
 Findings on the first circuit and the drawn cells
 -------------------------------------------------
@@ -100,7 +100,7 @@ Findings on the first circuit and the drawn cells
    * - F10
      - costs margin
      - Varactor gate resistors of about 340 ohm, sized so that a 10 ns sweep settle was enough, take most of the tank's parallel resistance through the coupling MIMs, so the loaded Q falls to about 4.8 and the tails carry the loss as current.
-     - 5.2 kohm gate resistors, tails retuned for swing and stress, and a start state for the sweep instead of a small resistor. res_high_po is noiseless in the kit's ngspice model, so the resistors' noise on the gates is in no simulation, and the tank description says so.
+     - 5.2 kohm gate resistors, tails retuned for swing and stress, and a start state for the sweep instead of a small resistor. The resistors' noise on the gates was first taken to be in no simulation. The corner models that signoff loads do give res_high_po its thermal noise (F20).
      - Bench ``tank`` (.ac injection across each tank with the pairs disabled, both VCOs at vtune 0.30 and 1.50 V) prints tank_loss_pct, held to 20 % at every corner by row tank_loss. It reads 3.7 to 7.4 % at tt against 36 to 55 % with the old resistors in the same bench. Rows stress, gate_offset and drift are still met.
    * - F11
      - blocks rows

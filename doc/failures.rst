@@ -70,7 +70,7 @@ Compensation capacitor
    With 1.26 pF the margin was 71 to 78 degrees, but the closed-loop step overshot only 0.3 to 1.2 %, and the phase margin inferred from it differed from the loop-gain figure by 3.7 to 4.9 degrees. 0.98 pF brings the two within 1.2 to 2.9 degrees.
 
 Splitter noise
-   With R_in = R_fb = 100 kohm and a 50 uA first stage, vtune_l carried 86.8 nV/rtHz at 1 MHz (bench noise, tt), about 58 nV/rtHz of it from the two resistors, 26.5 from the op-amp and 8 from vref's source. The resistors are now 8.0 kohm and the first stage an lvt 160/0.35 pair on 700 uA, so vtune_l carries 19.4 nV/rtHz. Three steps on the way failed. A long-channel load on its own source-gate voltage gave 2.5 to 5.2 mV of systematic offset, so the load is now 31 units of the output device's own unit at its current density. An output device of 24 x 12/0.5 kept only 46 mV over its saturation voltage at 1.7 V, slow and hot, with R_fb's 80 uA on top of the sink. The phase margin then spread from 51 to 77 degrees over corners, with the step's margin up to 20 degrees apart, because the nulling zero and the zero of VCO_L's bank sat near the crossover. A 180 ohm nulling resistor, a 600 uA sink and 0.21 pF at vminus, whose feedback pole sits on the bank's zero, hold 56 to 65 degrees with the two margins within 1.5 degrees. A triode nfet as nulling resistor was tried and dropped, because it ran from 98 to 894 ohm over corners.
+   With R_in = R_fb = 100 kohm and a 50 uA first stage, vtune_l carried 64.4 nV/rtHz at 1 MHz (bench noise at tt, less the share of the stand-ins that the bench then had), about 58 nV/rtHz of it from the two resistors, 26.5 from the op-amp and 8 from vref's source. The resistors are now 8.0 kohm and the first stage an lvt 160/0.35 pair on 700 uA, so vtune_l carries 19.4 nV/rtHz. Three steps on the way failed. A long-channel load on its own source-gate voltage gave 2.5 to 5.2 mV of systematic offset, so the load is now 31 units of the output device's own unit at its current density. An output device of 24 x 12/0.5 kept only 46 mV over its saturation voltage at 1.7 V, slow and hot, with R_fb's 80 uA on top of the sink. The phase margin then spread from 51 to 77 degrees over corners, with the step's margin up to 20 degrees apart, because the nulling zero and the zero of VCO_L's bank sat near the crossover. A 180 ohm nulling resistor, a 600 uA sink and 0.21 pF at vminus, whose feedback pole sits on the bank's zero, hold 56 to 65 degrees with the two margins within 1.5 degrees. A triode nfet as nulling resistor was tried and dropped, because it ran from 98 to 894 ohm over corners.
 
 Margin parting at fs and cold
    At fs_1v7_cold and fs_1v9_cold the former splitter's loop-gain margin and the margin inferred from its step parted by 2.2 to 3.2 degrees, against the 3 degree bound. A step computed from the closed loop's .ac response agreed with the transient step within 0.25 degrees, so the bench was sound. The nulling resistor's zero (about 60 MHz) and the bank's series-resistance zero (50 MHz cold) lifted the loop's phase near crossover without damping the step. With the nulling zero moved far out and the feedback pole on the bank's zero, the two margins part by at most 0.75 degrees over all 20 crossings.

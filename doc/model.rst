@@ -6,7 +6,7 @@ The macro's behavioural model, lorband_model, is written in Verilog-A and compil
 Equations
 ---------
 
-The splitter is taken as its ideal equation, and each VCO as its own table:
+The splitter is taken as its ideal equation on the pins, and each VCO as its own table:
 
 .. math::
 
@@ -17,7 +17,7 @@ The splitter is taken as its ideal equation, and each VCO as its own table:
 
 K\ :sub:`E` is the derivative of f\ :sub:`IF` with respect to v\ :sub:`tune`. Because v\ :sub:`tune,L` falls as v\ :sub:`tune` rises, VCO_L's gain adds to VCO_H's. Both slopes are the analytic derivatives of the interpolants, not numerical differences.
 
-Each P is a monotone piecewise cubic (PCHIP) through the nine points v\ :sub:`k` = vstart + k·vstep, k = 0 to 8. With the secants δ\ :sub:`k` = (y\ :sub:`k+1` − y\ :sub:`k`) / vstep, the slope at each point is set as follows:
+Each P is a monotone piecewise cubic (PCHIP) through nine points spaced by vstep. P\ :sub:`H` and P\ :sub:`A` take theirs at v\ :sub:`k` = vstart + k·vstep, k = 0 to 8. P\ :sub:`L` takes its points at 2·vref_table − vstart − (8 − k)·vstep, where vref_table is the vref at which the tables were taken, so that table point k of VCO_L is the v\ :sub:`tune,L` that the model computes at v\ :sub:`tune` = v\ :sub:`k` and v\ :sub:`ref` = vref_table. With the secants δ\ :sub:`k` = (y\ :sub:`k+1` − y\ :sub:`k`) / vstep, the slope at each point is set as follows:
 
 - At an inner point, 2δ\ :sub:`k−1`\ δ\ :sub:`k` / (δ\ :sub:`k−1` + δ\ :sub:`k`) when both secants have the same sign, and zero otherwise.
 - At the first point, (3δ\ :sub:`0` − δ\ :sub:`1`) / 2. It is set to zero when its sign differs from δ\ :sub:`0`, and to 3δ\ :sub:`0` when δ\ :sub:`0` and δ\ :sub:`1` differ in sign and the estimate is more than three times δ\ :sub:`0` in magnitude.
@@ -104,16 +104,16 @@ Every table entry must be given. A missing entry stops the simulation at instanc
 Tables
 ------
 
-The tables are produced by the model bench and kept as a JSON file with these keys: corner, source, vref, vstart, vstep, fh_ghz, fl_ghz and swing_v, the last three holding nine numbers each. lorband.vamodel reads, checks and writes this file, and refuses a table with a missing key, a list that is not nine finite numbers, a frequency or swing that is not above zero, a vstep that is not above zero, or an f\ :sub:`H` or f\ :sub:`L` table whose last entry is not above its first (a table in reverse order). Small dips at a saturating end are accepted.
+The tables are produced by the model bench and kept as a JSON file with these keys: corner, source, vref, vstart, vstep, fh_ghz, fl_ghz and swing_v, the last three holding nine numbers each. vref is the reference at which the tables were taken, the model's parameter vref_table. lorband.vamodel reads, checks and writes this file, and refuses a table with a missing key, a list that is not nine finite numbers, a frequency or swing that is not above zero, a vstep that is not above zero, or an f\ :sub:`H` or f\ :sub:`L` table whose last entry is not above its first (a table in reverse order). Small dips at a saturating end are accepted.
 
 Model bench
 -----------
 
 The command bench ``model`` in signoff/lorband.toml makes the tables and checks the model against the transistors at each corner, through signoff's header and netlist, so the cores and the mixer run extracted as in every other bench. It runs three simulations in one run folder:
 
-1. The table runs. The whole circuit with the splitter taken out runs at the nine points 0.30 to 1.50 V, with both VCOs loaded by the mixer and VCO_L tuned by a bench source to 2·vref − vtune, the equation that the model takes for the splitter. Each point starts from the sweep's gate start charge, found by the same trial runs, and is measured from 6 to 16 ns. The splitter's recovery, which sets the sweep's 13 ns of settling, does not arise here. The tables are written to tables.json in the run folder, which ``make pll`` reads.
+1. The table runs. The whole circuit with the splitter taken out runs at the nine points 0.30 to 1.50 V, with both VCOs loaded by the mixer and VCO_L tuned by a bench source to 2·v(vref) − v(vtune) as measured at the pins, the equation that the model takes for the splitter. The fixture's 1 kΩ on vref carries the bias cell's draw, so v(vref) sits about 5 mV under the source's 0.9 V, and the tables record the mean measured v(vref). vtune must sit within 0.5 mV of each table point and v(vref) move by under 2 mV across the table runs, or the bench stops. Each point starts from the sweep's gate start charge, found by the same trial runs, and is measured from 6 to 16 ns. The splitter's recovery, which sets the sweep's 13 ns of settling, does not arise here. The tables are written to tables.json in the run folder, which ``make pll`` reads.
 2. The whole circuit at the eight midpoints 0.375 to 1.425 V, where the model must interpolate. Each point starts from the start charge interpolated between its two table points and is measured from 13 to 28 ns, as in the sweep.
-3. The model, at the nine table points and the eight midpoints. It must give back its own tables at the nine points, or the bench stops.
+3. The model, at the nine table points with the tables' own vref, where it must give back its own tables or the bench stops, and at each midpoint run's measured v(vtune) and v(vref) (means over the measured window). The splitter's input current through the fixture's 100 Ω moves the vtune pin by up to about 8 mV at the tuning ends.
 
 The bench prints fif_error_mhz, the largest difference of the model's f_IF from the whole circuit's over the midpoints, and the same for f_H, f_L and the IF swing. It also prints the model's own if_low_ghz, if_high_ghz and kvco_ratio from its tables at the nine points, which rows of the project's own hold to the specification's limits, and the largest tap shift over every window. A failed simulation or measurement stops the bench with a non-zero exit.
 
@@ -127,47 +127,47 @@ The bench prints fif_error_mhz, the largest difference of the model's f_IF from 
      - ff_hot
      - limit
    * - f_IF error at the midpoints (MHz)
-     - 7.9
-     - 9.4
-     - 7.2
+     - 5.8
+     - 8.6
+     - 3.3
      - at most 20
    * - f_H error (MHz)
-     - 5.5
-     - 9.5
-     - 3.2
+     - 5.9
+     - 8.7
+     - 3.4
      -
    * - f_L error (MHz)
-     - 8.0
-     - 9.2
-     - 7.4
+     - 1.9
+     - 2.7
+     - 1.2
      -
    * - IF swing error (mVppd)
-     - 16
-     - 19
-     - 11
+     - 6
+     - 9
+     - 3
      -
    * - model's IF at 0.30 V (GHz)
-     - 0.213
-     - 0.204
-     - 0.214
+     - 0.206
+     - 0.197
+     - 0.212
      - at most 0.35
    * - model's IF at 1.50 V (GHz)
-     - 1.231
-     - 1.274
-     - 1.191
+     - 1.248
+     - 1.290
+     - 1.208
      - at least 1.0
    * - model's K_E ratio
-     - 1.99
-     - 2.11
-     - 1.92
+     - 2.22
+     - 2.37
+     - 2.12
      - 1 to 3
    * - tap shift (mV)
-     - 0.50
-     - 0.72
-     - 0.50
+     - 0.22
+     - 0.16
+     - 0.24
      - at most 1
 
-The figures are from the model bench runs of ``make -j3 pll`` at the end of the work. Two errors dominate. f_L's error grows towards the top of vtune to about 8 MHz, because the real splitter's output departs from 2·vref − vtune by its untrimmed offset and finite gain, about 15 mV there, which the table runs leave out by design. f_H's error is largest at 0.375 V (3 to 10 MHz), where VCO_H's curve bends most sharply between two table points. The table runs' drift across their 10 ns windows reaches 3.9 MHz at ss_cold (0.60 V), and half of it enters the table.
+The figures are from the model bench runs of ``make -j3 pll`` on the present design. f_H's error dominates and is largest at 0.375 V (3 to 9 MHz), where VCO_H's curve bends most sharply between two table points. f_L's error is what the real splitter's untrimmed offset and finite gain leave once the model sees the measured pins, under 3 MHz. Before the model was evaluated at the measured pins, the fixture's drops on vtune and vref moved vtune_l by 9 to 10 mV against the tables, and f_L's error reached about 8 MHz at the top of vtune. The table runs' drift across their 10 ns windows reaches 3.6 MHz at ss_cold (0.60 V), and half of it enters the table.
 
 The planted fault tap_divider enters the tap divider's bottom resistor at a tenth of its length. Both bank taps fall, the banks' steep regions leave their places, and the model's K_E ratio, from its tables at tt, rises to 6.7 (table runs of a development run with the patch applied), so row model_kvco_ratio catches it. Two milder slips of the same divider were tried first and stayed inside the limit at tt: the middle resistor at a tenth of its length, which cuts the taps' spacing from about 107 to 12 mV, gave 2.18, and the two lower resistors' lengths swapped, which drops VCO_L's tap by about a third of vref, gave 2.99 with the IF at 1.50 V falling to 1.06 GHz.
 
@@ -179,10 +179,10 @@ Use
 .. code-block:: spice
 
    nvco vtune vref fh fl fif ke amp lorband
-   .model lorband lorband_model vstart=0.3 vstep=0.15
+   .model lorband lorband_model vstart=0.3 vstep=0.15 vref_table=0.8952
    + fh0=2.3556 fh1=2.4817 ...
 
-lorband.vamodel.card writes this card from a table file, and lorband.vamodel.simulate runs the model over a list of tuning values in one ngspice run, with vref from the table:
+lorband.vamodel.card writes this card from a table file, with vref_table from the table's vref, and lorband.vamodel.simulate runs the model over a list of tuning values in one ngspice run, with vref from the table unless one value or one a point is given:
 
 .. code-block:: python
 
@@ -197,4 +197,4 @@ simulate steps the tuning source with alter and an operating point for each valu
 Tests
 -----
 
-tests/test_vamodel.py runs the compiled model in ngspice operating points only. A linear table must come back exactly at the eight midpoints and outside the table, a tanh curve for VCO_H with a quadratic for VCO_L must match a separate Python PCHIP within 1 kHz and its slope within 10 kHz/V, and K\ :sub:`E` must match a central difference of f\ :sub:`IF`. Moving vref by 50 mV must move f\ :sub:`L` exactly as moving vtune by −100 mV does. Reversed, missing and garbled tables, a missing or broken library and garbled sweep output must each fail. Transient use of the model is not covered by these tests.
+tests/test_vamodel.py runs the compiled model in ngspice operating points only. A linear table must come back exactly at the eight midpoints and outside the table, a tanh curve for VCO_H with a quadratic for VCO_L must match a separate Python PCHIP within 1 kHz and its slope within 10 kHz/V, and K\ :sub:`E` must match a central difference of f\ :sub:`IF`. Moving vref by 50 mV must move f\ :sub:`L` exactly as moving vtune by −100 mV does, tables taken 9.6 mV under the nominal vref must give their entries back at that vref, and vref given a point at a time must match vref given alone. Reversed, missing and garbled tables, a missing or broken library and garbled sweep output must each fail. Transient use of the model is not covered by these tests.

@@ -31,7 +31,7 @@ The bench is written and run by ``python3 -m lorband.pll``. Every element in it 
 
 The phase detector integrates the frequency difference rather than each phase on its own. Both phases grow to tens of thousands of radians over the run, where the simulator's relative tolerance would swamp an error of a fraction of a radian, so the integrator holds only the error.
 
-The loop filter drives vtune through a buffer, as the macro's port description requires. R_in's current of up to 6 uA then comes from the buffer, so the charge pump carries no static current and the filter keeps its integrator. Without the buffer the charge pump would have to supply that current as a static phase error of up to 11 degrees, which changes along the chirp. The run starts locked at the chirp's start, with the capacitors at the voltage that puts vtune at its start value and the phase error at zero.
+The loop filter drives vtune through a buffer, as the macro's port description requires. R_in's current of up to about 80 uA then comes from the buffer, so the charge pump carries no static current and the filter keeps its integrator. Without the buffer the charge pump's 200 uA would have to supply that current as a static phase error of up to about 140 degrees, which changes along the chirp. The run starts locked at the chirp's start, with the capacitors at the voltage that puts vtune at its start value and the phase error at zero.
 
 Reference and divider
 ---------------------
@@ -75,7 +75,7 @@ The loop is designed once for K_E = 1.0 GHz/V, a round value for the middle of t
      - 100 ohm
      - as the testbenches drive vtune
    * - R_in
-     - 100 kohm to vref
+     - 8.0 kohm to vref
      - the splitter's input resistor
 
 Chirp and lock
@@ -112,71 +112,71 @@ The record below is from ``make -j3 pll`` at the end of the work, which ran the 
    * - tt
      - equivalent
      - 0.350 to 1.000
-     - 0.468 to 1.130
-     - 1.51
-     - 2.36
-     - 1.56
-     - 59.2
-     - 19.2
-     - 1.08
+     - 0.475 to 1.096
+     - 1.45
+     - 2.55
+     - 1.77
+     - 58.8
+     - 20.2
+     - 1.11
      - yes
    * - tt
      - VCO_H alone
-     - 2.543 to 3.066
-     - 0.468 to 1.135
-     - 0.68
-     - 2.32
-     - 3.43
-     - 46.5
-     - 39.6
-     - 1.70
+     - 2.543 to 3.077
+     - 0.475 to 1.101
+     - 0.67
+     - 2.50
+     - 3.71
+     - 46.4
+     - 41.4
+     - 1.77
      - yes
    * - ss_cold
      - equivalent
      - 0.350 to 1.000
-     - 0.466 to 1.082
-     - 1.41
-     - 2.71
-     - 1.93
-     - 58.6
-     - 20.5
-     - 1.12
+     - 0.478 to 1.047
+     - 1.35
+     - 2.99
+     - 2.21
+     - 58.2
+     - 21.1
+     - 1.16
      - yes
    * - ss_cold
      - VCO_H alone
-     - 2.500 to 3.060
-     - 0.466 to 1.088
-     - 0.68
-     - 2.69
-     - 3.94
-     - 46.7
-     - 43.3
-     - 1.87
+     - 2.500 to 3.071
+     - 0.478 to 1.052
+     - 0.66
+     - 2.97
+     - 4.49
+     - 46.0
+     - 40.1
+     - 1.68
      - yes
    * - ff_hot
      - equivalent
      - 0.350 to 1.000
-     - 0.480 to 1.182
-     - 1.43
-     - 2.14
-     - 1.50
-     - 58.7
-     - 20.1
-     - 1.12
+     - 0.481 to 1.149
+     - 1.45
+     - 2.26
+     - 1.55
+     - 58.9
+     - 19.8
+     - 1.11
      - yes
    * - ff_hot
      - VCO_H alone
-     - 2.584 to 3.073
-     - 0.480 to 1.189
-     - 0.59
-     - 2.03
-     - 3.45
-     - 43.2
-     - 43.0
-     - 1.73
+     - 2.584 to 3.084
+     - 0.481 to 1.154
+     - 0.63
+     - 2.15
+     - 3.39
+     - 44.9
+     - 41.1
+     - 1.71
      - yes
 
-The loop holds lock through the chirp at every corner with both VCOs. With the equivalent VCO the bandwidth moves by at most 1.93:1 and the phase margin stays within 1.7 degrees of its design value. VCO_H alone over the same vtune span moves it by up to 3.94:1, and its margin falls to 43.2 degrees at the top of the band, where its varactors flatten. The bandwidth spreads less than K_E does (0.67 to 1.42 GHz/V along the chirp at ss_cold, 2.11:1), because near the crossover the zero makes the loop gain fall more slowly than the square of frequency.
+The loop holds lock through the chirp at every corner with both VCOs. With the equivalent VCO the bandwidth moves by at most 2.21:1 and the phase margin stays within 1.8 degrees of its design value. VCO_H alone over the same vtune span moves it by up to 4.49:1, and its margin falls to 44.9 degrees at the top of the band, where its varactors flatten. The bandwidth spreads less than K_E does (0.65 to 1.60 GHz/V along the chirp at ss_cold, 2.48:1), because near the crossover the zero makes the loop gain fall more slowly than the square of frequency.
 
 .. figure:: pll.png
 

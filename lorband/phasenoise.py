@@ -44,6 +44,35 @@ def leeson(f0, q, swing, rp, offset, temperature, factor=NOISE_FACTOR):
                            * (1 + (f0 / (2 * q * offset)) ** 2))
 
 
+def device_densities(spectrum, frequency):
+    """Each noise source's own density at the frequency, its components left out."""
+    names = sorted(name for name in spectrum if name.startswith("onoise") and name != "onoise_spectrum")
+    totals = [name for name in names
+              if not any(name.startswith(other + sep) for other in names if other != name for sep in "._")]
+    if not totals:
+        raise m.MeasurementError("no noise source in the record")
+    index = int(np.argmin(abs(spectrum["frequency"] - frequency)))
+    if abs(spectrum["frequency"][index] / frequency - 1) > 1e-3:
+        raise m.MeasurementError(f"no analysis point at {frequency:g} Hz")
+    densities = {name: float(spectrum[name][index]) for name in totals}
+    total = float(spectrum["onoise_spectrum"][index])
+    if abs(math.sqrt(sum(value**2 for value in densities.values())) / total - 1) > 0.02:
+        raise m.MeasurementError(f"the sources do not add up to the output's noise at {frequency:g} Hz")
+    return densities
+
+
+def if_frequency_noise(spectrum_h, spectrum_l, k_h, k_l, frequency):
+    """IF frequency-noise density (Hz/sqrt(Hz)) from both VCOs' control noise.
+
+    Sources are independent of each other, so they add as powers, but one source that reaches both
+    VCOs (vref, the shared bias) adds its two shares in amplitude, a bound whatever their signs.
+    """
+    high = device_densities(spectrum_h, frequency)
+    low = device_densities(spectrum_l, frequency)
+    return math.sqrt(sum((k_h * high.get(name, 0.0) + k_l * low.get(name, 0.0)) ** 2
+                         for name in set(high) | set(low)))
+
+
 def point_gains(tuning, f_h, f_l):
     """|df/dvtune| of each VCO at the bottom, middle and top of the sweep, in Hz/V."""
     tuning, f_h, f_l = (np.asarray(values, dtype=float) for values in (tuning, f_h, f_l))
@@ -122,12 +151,10 @@ def tables(run):
         for label in POINTS:
             name = label.replace(".", "v")
             k_h, k_l = gains[label]
-            levels = []
-            for offset_name, offset in OFFSETS:
-                density_h = noise[f"vco_h_noise_{name}_{offset_name}_nv"] * 1e-9
-                density_l = noise[f"vco_l_noise_{name}_{offset_name}_nv"] * 1e-9
-                # amplitudes add, a bound whatever the correlation through vref
-                levels.append(fm_dbc(k_h * density_h + k_l * density_l, offset))
+            spectrum_h = m.read_wrdata(run / "noise" / corner / f"noise_h_{label}", scale="frequency")
+            spectrum_l = m.read_wrdata(run / "noise" / corner / f"noise_l_{label}", scale="frequency")
+            levels = [fm_dbc(if_frequency_noise(spectrum_h, spectrum_l, k_h, k_l, offset), offset)
+                      for _, offset in OFFSETS]
             tuning_rows.append([corner, label, f"{k_h / 1e6:.0f}", f"{k_l / 1e6:.0f}",
                                 f"{noise[f'vco_h_noise_{name}_1mhz_nv']:.1f}",
                                 f"{noise[f'vco_l_noise_{name}_1mhz_nv']:.1f}"]

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from lorband import phasenoise
@@ -54,3 +55,34 @@ def test_tank_log_needs_both_vcos_at_each_point(tmp_path):
     path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(phasenoise.m.MeasurementError, match="no tank result"):
         phasenoise.read_tanks(path)
+
+
+def spectrum(sources, freqs=(1e5, 1e6, 1e7)):
+    """A noise record with the given sources, each flat, and a component of the first."""
+    record = {"frequency": np.array(freqs)}
+    for name, level in sources.items():
+        record[name] = np.full(len(freqs), level)
+    first = next(iter(sources))
+    record[first + ".id"] = np.full(len(freqs), sources[first])
+    record["onoise_spectrum"] = np.full(len(freqs), math.sqrt(sum(v**2 for v in sources.values())))
+    return record
+
+
+def test_separate_sources_add_as_powers_and_a_shared_one_in_amplitude():
+    high = spectrum({"onoise.m.xdut.xbias.xm21": 3e-9, "onoise_r.xfixture.rref": 1e-9})
+    low = spectrum({"onoise_r.xdut.xsplit.xr2": 4e-9, "onoise_r.xfixture.rref": 2e-9})
+    noise = phasenoise.if_frequency_noise(high, low, 1e9, 0.5e9, 1e6)
+    expected = math.sqrt(3.0**2 + 2.0**2 + (1.0 + 1.0) ** 2)
+    assert noise == pytest.approx(expected, rel=1e-9)
+    # a bound between the powers of the two outputs and their amplitudes
+    assert math.hypot(1e9 * math.hypot(3e-9, 1e-9), 0.5e9 * math.hypot(4e-9, 2e-9)) < noise
+    assert noise < 1e9 * math.hypot(3e-9, 1e-9) + 0.5e9 * math.hypot(4e-9, 2e-9)
+
+
+def test_sources_that_miss_the_output_noise_fail():
+    record = spectrum({"onoise_r.a": 1e-9, "onoise_r.b": 1e-9})
+    record["onoise_spectrum"] = record["onoise_spectrum"] * 1.1
+    with pytest.raises(phasenoise.m.MeasurementError, match="add up"):
+        phasenoise.device_densities(record, 1e6)
+    with pytest.raises(phasenoise.m.MeasurementError, match="no analysis point"):
+        phasenoise.device_densities(spectrum({"onoise_r.a": 1e-9}), 2e6)

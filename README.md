@@ -17,26 +17,28 @@ The IF is f_H − f_L, and the equivalent gain is K_E(vtune) = K_H(vtune) + K_L(
 
 ## Status
 
-The whole circuit is built at transistor level, and the two VCO cores and the mixer are drawn in Magic, pass DRC and LVS, and are extracted. Every whole-circuit bench simulates those three cells from their extractions and the splitter, the IF buffer and the bias cell from their schematics with estimated wire loads. The Verilog-A model is compared with the transistors at every corner, the controller lorband_ctrl passes its Icarus testbench and the OpenROAD flow, and the four planted faults are caught. Every locked row is met at the three locked corners. signoff/pending holds one row of the project's own (the first ladder pole) and one mismatch item, each with its figure.
+The whole circuit is built at transistor level, and the two VCO cores and the mixer are drawn in Magic, pass DRC and LVS, and are extracted. Every whole-circuit bench simulates those three cells from their extractions and the splitter, the IF buffer and the bias cell from their schematics with estimated wire loads. The Verilog-A model is compared with the transistors at every corner, the controller lorband_ctrl passes its Icarus testbench and the OpenROAD flow, and the four planted faults are caught. Every locked row is met at the three locked corners.
+
+The tuning paths are designed for phase noise. The splitter's 8 kohm resistors and wide input pair, and the buffered bank taps, keep the IF phase noise that the tuning paths set at or below -100 dBc/Hz at 1 MHz offset at the three corners, an estimate from .noise and the sweep's gains (Tuning-path noise, below). Each VCO tail mirror has a 16-unit reference, so the thin-oxide stress stays within 1.90 V nominal at all 20 crossings of process, supply and temperature and within 1.95 V in all 32 mismatch samples at the worst one. signoff/pending holds one row of the project's own, the first ladder pole, whose three attempts stand in its out_of_reach record.
 
 Figures below are from `signoff run signoff/lorband.toml`, as CI runs it, at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). The view is the same in every row: vco_core_h, vco_core_l and mixer extracted (capacitance only), the other blocks schematic. Where the specification judges a row at one corner, the other corners are printed because the bench runs there for another row.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| IF at vtune 0.30 V (GHz) | sweep | at most 0.35 | 0.213 | 0.204 | 0.215 |
-| IF at vtune 1.50 V (GHz) | sweep | at least 1.0 | 1.237 | 1.280 | 1.196 |
-| K_E largest over smallest step | sweep | 1 to 3 | 2.03 | 2.16 | 1.97 |
-| relative bandwidth of the IF (%) | sweep | at least 110 (stretch) | 141.2 | 144.9 | 139.1 |
-| IF swing at the divider gates, smallest point (mVppd) | sweep | at least 300 | 806 | 811 | 753 |
-| f_H + f_L sideband, largest point (dBc) | sweep | at most -12 | -28.8 | -30.4 | -26.9 |
-| f_H feedthrough, worst of eight mismatch samples (dBc) | sweep | at most -20 | -41.9 | -33.3 | -32.4 |
-| f_H at 0.30 and 1.50 V (GHz) | sweep | 2.45 and 3.05 covered | 2.407 to 3.099 | 2.355 to 3.092 | 2.452 to 3.104 |
-| f_L at 1.50 and 0.30 V (GHz) | sweep | 1.90 and 2.15 covered | 1.862 to 2.194 | 1.813 to 2.151 | 1.908 to 2.238 |
-| IF swing at 0.90 V from enable (mVppd) | chain | at least 300 | 1287 | 1245 | 1289 |
-| start-up to 90 %, VCO_H and VCO_L (ns) | startup | at most 20 at ss_cold | 5.4 and 6.2 | 5.2 and 6.6 | 5.7 and 6.6 |
-| power (mW) | power | at most 40 at tt | 19.3 | 17.3 | 21.5 |
-| splitter phase margin (deg) | stability | at least 45 | 65.7 | 69.1 | 62.6 |
-| model f_IF against the whole circuit, worst midpoint (MHz) | model | at most 20 | 7.9 | 9.4 | 7.2 |
+| IF at vtune 0.30 V (GHz) | sweep | at most 0.35 | 0.210 | 0.200 | 0.216 |
+| IF at vtune 1.50 V (GHz) | sweep | at least 1.0 | 1.245 | 1.287 | 1.204 |
+| K_E largest over smallest step | sweep | 1 to 3 | 2.22 | 2.37 | 2.12 |
+| relative bandwidth of the IF (%) | sweep | at least 110 (stretch) | 142.3 | 146.3 | 139.2 |
+| IF swing at the divider gates, smallest point (mVppd) | sweep | at least 300 | 792 | 798 | 741 |
+| f_H + f_L sideband, largest point (dBc) | sweep | at most -12 | -28.9 | -30.5 | -26.9 |
+| f_H feedthrough, worst of eight mismatch samples (dBc) | sweep | at most -20 | -41.1 | -32.4 | -31.9 |
+| f_H at 0.30 and 1.50 V (GHz) | sweep | 2.45 and 3.05 covered | 2.404 to 3.111 | 2.350 to 3.104 | 2.453 to 3.117 |
+| f_L at 1.50 and 0.30 V (GHz) | sweep | 1.90 and 2.15 covered | 1.866 to 2.194 | 1.817 to 2.151 | 1.912 to 2.238 |
+| IF swing at 0.90 V from enable (mVppd) | chain | at least 300 | 1253 | 1200 | 1253 |
+| start-up to 90 %, VCO_H and VCO_L (ns) | startup | at most 20 at ss_cold | 6.4 and 6.8 | 6.1 and 7.2 | 6.9 and 7.3 |
+| power (mW) | power | at most 40 at tt | 22.3 | 20.0 | 24.8 |
+| splitter phase margin (deg) | stability | at least 45 | 59.9 | 64.8 | 56.2 |
+| model f_IF against the whole circuit, worst midpoint (MHz) | model | at most 20 | 5.8 | 8.6 | 3.3 |
 | lorband_ctrl testbench failures and checks | logic | 0 failures, at least 20 checks | 0 of 5054 | | |
 | lorband_ctrl setup and hold slack (ns), violations | flow | at least 0, 0 | 3.52, 0.12, 0 | | |
 
@@ -47,38 +49,46 @@ Rows of the project's own, from the same run:
 | row | bench | bound | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | extra edges at the divider gates | sweep | 0 | 0 | 0 | 0 |
-| IF drift across a point's window (MHz) | sweep | at most 2 | 1.52 | 1.12 | 1.80 |
-| varactor gate mean against its tap's operating point (mV) | sweep | at most 2 | 0.62 | 0.70 | 0.83 |
-| tap shift from its operating point over the window (mV) | sweep | at most 1 | 0.45 | 0.44 | 0.66 |
-| device stress over the nine points (V) | sweep | at most 1.95 | 1.83 | 1.87 | 1.77 |
+| IF drift across a point's window (MHz) | sweep | at most 2 | 0.46 | 0.36 | 0.52 |
+| varactor gate mean against its tap's operating point (mV) | sweep | at most 2 | 0.50 | 0.38 | 0.50 |
+| tap shift from its operating point over the window (mV) | sweep | at most 1 | 0.16 | 0.12 | 0.16 |
+| device stress over the nine points (V) | sweep | at most 1.95 | 1.77 | 1.82 | 1.72 |
 | tank parallel resistance taken by the gate bias network (%) | tank | at most 20 | 7.8 | 7.2 | 8.4 |
-| IF error after enable against the settled IF (MHz) | chain | within 5 | 2.3 | 2.6 | 1.8 |
-| tap shift over the chain's settled reference (mV) | chain | at most 1 | 0.13 | 0.04 | 0.14 |
-| device stress in the chain (V) | chain | at most 1.95 | 1.71 | 1.76 | 1.64 |
-| taps settled within 2 mV after en_bias (us) | settle | at most 25 | 16.9 | 20.4 | 15.5 |
-| tap minus replica threshold, VCO_H and VCO_L (mV) | taps | 20 mV windows | 453 and 346 | 450 and 341 | 458 and 351 |
-| loop-gain margin against the step's margin (deg) | stability | at most 3 | 2.0 | 2.9 | 1.2 |
-| tail current within 10 % after enable (ns) | startup | at most 5 | 0.50 | 0.57 | 0.82 |
+| IF error after enable against the settled IF (MHz) | chain | within 5 | 1.5 | 2.2 | 0.8 |
+| tap shift over the chain's settled reference (mV) | chain | at most 1 | 0.04 | 0.01 | 0.04 |
+| device stress in the chain (V) | chain | at most 1.95 | 1.67 | 1.72 | 1.61 |
+| taps settled within 2 mV after en_bias (us) | settle | at most 25 | 2.07 | 2.14 | 1.81 |
+| tap minus replica threshold, VCO_H and VCO_L (mV) | taps | 20 mV windows | 453 and 346 | 448 and 341 | 458 and 351 |
+| bank-line buffer step overshoot (%) | buffers | -5 to 15 | 2.3 | 0.6 | 1.5 |
+| loop-gain margin against the step's margin (deg) | stability | at most 3 | 0.2 | 1.5 | 0.5 |
+| splitter output device Vds − Vdsat, worse end (mV) | stability | at least 50 | 198 | 113 | 283 |
+| splitter closed-loop bandwidth (MHz) | stability | at least 40 | 56.1 | 50.5 | 61.3 |
+| tail current within 10 % after enable (ns) | startup | at most 5 | 0.51 | 0.58 | 0.47 |
 | ladder poles and buffer pole (GHz) | poles | 1.2 to 1.4 at tt | 0.95, 1.35, 1.22 | 1.31, 1.31, 1.01 | 0.82, 2.45, 1.47 |
 | buffer gain at low frequency | poles | at least 4 | 6.4 | 7.6 | 5.6 |
-| power at every corner (mW) | power | at most 40 | 19.3 | 17.3 | 21.5 |
-| model's IF at 0.30 and 1.50 V (GHz) | model | at most 0.35, at least 1.0 | 0.213, 1.231 | 0.204, 1.274 | 0.214, 1.191 |
-| model's K_E ratio | model | 1 to 3 | 2.00 | 2.11 | 1.92 |
-| tap shift in the model bench's runs (mV) | model | at most 1 | 0.50 | 0.72 | 0.50 |
+| power at every corner (mW) | power | at most 40 | 22.3 | 20.0 | 24.8 |
+| VCO_L's control noise at 1 MHz (nV/rtHz) | noise | at most 26 | 22.2 | 20.0 | 24.5 |
+| VCO_H's control noise at 1 MHz (nV/rtHz) | noise | at most 13 | 10.5 | 9.0 | 12.2 |
+| vtune_l noise at 1 MHz (nV/rtHz) | noise | at most 23 | 19.6 | 17.8 | 21.4 |
+| a lone kit poly resistor's noise over 4kTR | noise | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
+| poly resistors silent at their output | noise | 0 | 0 | 0 | 0 |
+| model's IF at 0.30 and 1.50 V (GHz) | model | at most 0.35, at least 1.0 | 0.206, 1.248 | 0.197, 1.290 | 0.212, 1.208 |
+| model's K_E ratio | model | 1 to 3 | 2.22 | 2.37 | 2.12 |
+| tap shift in the model bench's runs (mV) | model | at most 1 | 0.22 | 0.16 | 0.24 |
 
-The first ladder pole is missed and stands in signoff/pending with three recorded attempts. At tt the nine-point sweep gives:
+The first ladder pole is missed and stands in signoff/pending, with its three recorded attempts as the row's out_of_reach record. At tt the nine-point sweep gives:
 
 | vtune (V) | f_H (GHz) | f_L (GHz) | IF (GHz) | K_E to the next point (MHz/V) | swing (mVppd) | sideband (dBc) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0.30 | 2.4072 | 2.1941 | 0.2131 | 788 | 1953 | -38.0 |
-| 0.45 | 2.5242 | 2.1929 | 0.3313 | 1143 | 1891 | -38.5 |
-| 0.60 | 2.6914 | 2.1886 | 0.5028 | 1130 | 1764 | -38.0 |
-| 0.75 | 2.8471 | 2.1749 | 0.6723 | 991 | 1607 | -36.7 |
-| 0.90 | 2.9656 | 2.1447 | 0.8210 | 841 | 1440 | -35.6 |
-| 1.05 | 3.0418 | 2.0947 | 0.9472 | 725 | 1267 | -34.1 |
-| 1.20 | 3.0810 | 2.0251 | 1.0559 | 643 | 1094 | -32.2 |
-| 1.35 | 3.0950 | 1.9427 | 1.1523 | 563 | 934 | -30.4 |
-| 1.50 | 3.0989 | 1.8621 | 1.2368 |  | 806 | -28.8 |
+| 0.30 | 2.4039 | 2.1941 | 0.2099 | 797 | 1929 | -37.8 |
+| 0.45 | 2.5223 | 2.1929 | 0.3294 | 1233 | 1874 | -38.1 |
+| 0.60 | 2.7028 | 2.1885 | 0.5144 | 1201 | 1741 | -37.5 |
+| 0.75 | 2.8693 | 2.1747 | 0.6945 | 1008 | 1577 | -36.5 |
+| 0.90 | 2.9907 | 2.1449 | 0.8457 | 815 | 1407 | -35.3 |
+| 1.05 | 3.0638 | 2.0959 | 0.9679 | 679 | 1237 | -33.8 |
+| 1.20 | 3.0975 | 2.0278 | 1.0698 | 613 | 1072 | -32.1 |
+| 1.35 | 3.1084 | 1.9467 | 1.1617 | 556 | 918 | -30.4 |
+| 1.50 | 3.1113 | 1.8662 | 1.2451 |  | 792 | -28.9 |
 
 ![IF and K_E against vtune at the three corners](doc/tuning.png)
 
@@ -97,7 +107,7 @@ make logic            # lorband_ctrl's Icarus testbench
 make flow             # lorband_ctrl through the OpenROAD flow on sky130hd
 ```
 
-`make signoff` runs `signoff run signoff/lorband.toml`, every bench at every corner. CI runs that and `signoff run` on each drawn cell's own configuration (signoff/vco_core_h.toml, vco_core_l.toml, mixer.toml). Runs go to build/signoff. Longer records are make targets outside CI: `make -j3 crossed` runs the short benches and the sweep at five crossed corners, `make mismatch` runs the sweep with 32 mismatch samples at ss_cold, `make disturb` runs VCO_H while en_l rises, `make -j3 pll` runs the model bench at the three corners and the model in a phase-domain PLL over a full chirp, `make cosim` runs lorband_ctrl in d_cosim into the whole macro from reset at tt, and `make plots` redraws the plots.
+`make signoff` runs `signoff run signoff/lorband.toml`, every bench at every corner. CI runs that and `signoff run` on each drawn cell's own configuration (signoff/vco_core_h.toml, vco_core_l.toml, mixer.toml). Runs go to build/signoff. Longer records are make targets outside CI: `make crossings` runs the sweep at all 20 crossings of process, supply and temperature, three at a time, `make -j3 crossed` runs the short benches and the sweep at five crossings with skewed passives, `make mismatch` runs the sweep with 32 mismatch samples at fs_1v9_cold, the crossing of highest nominal stress, `make longrun` runs the whole circuit for 4 us with no start charge at vtune 0.30, 0.90 and 1.50 V against the sweep, `make disturb` runs VCO_H while en_l rises, `make -j3 pll` runs the model bench at the three corners and the model in a phase-domain PLL over a full chirp, `make cosim` runs lorband_ctrl in d_cosim into the whole macro from reset at tt, and `make plots` redraws the plots.
 
 ## Ports
 
@@ -105,41 +115,57 @@ make flow             # lorband_ctrl through the OpenROAD flow on sky130hd
 | --- | --- | --- | --- |
 | vdd, vss | supply | 1.7 to 1.9 V | one supply domain |
 | vtune | in | 0.30 to 1.50 V | tuning voltage from the loop filter |
-| vref | in | 0.90 V | splitter and bank-tap reference; the bias cell draws 4.5 to 5.1 uA from it (bench taps, three corners) |
-| ibias | in | 20 uA into the macro | reference current for the bias cell |
+| vref | in | 0.90 V, at most 3.9 nV/rtHz at 1 MHz | splitter and bank-tap reference; the bias cell draws 4.5 to 5.1 uA from it (bench taps, three corners) |
+| ibias | in | 20 uA into the macro | reference current for the bias cell; the enable waits hold from 6 to 30 uA |
 | en_bias | in | CMOS 1.8 V | bias cell and splitter |
 | en_h, en_l | in | CMOS 1.8 V | VCO_H and VCO_L |
 | en_if | in | CMOS 1.8 V | mixer and IF buffer |
 | if_p, if_n | out | at least 300 mVppd | IF to the divider input |
 
-vtune drives the splitter's input resistor R_in (res_high_po, 100 kohm nominal) to vref, so it sources 5.4 to 6.5 uA into the loop filter at 0.30 V and sinks the same at 1.50 V over corners (a development DC sweep of the split cell at tt, ss_cold and ff_hot). The loop filter must have a low-impedance output, or the loop carries a static phase error that changes along the chirp.
+vtune drives the splitter's input resistor R_in (res_high_po, 8.0 kohm nominal) to vref, so it sources 67 to 82 uA into the loop filter at 0.30 V and sinks 68 to 83 uA at 1.50 V over the three corners (bench stability). The loop filter must have a low-impedance output, or the loop carries a static phase error that changes along the chirp. The PLL chirp record below loads its buffered filter with the same R_in.
+
+vtune_l is 2·vref − vtune, and both bank taps divide vref, so noise on vref reaches both VCOs, and at VCO_L's steep end with twice its own density. The vref noise bound above keeps vref's share of the IF phase noise 10 dB under the tuning paths' -100 dBc/Hz at 1 MHz at every point and corner (bench noise, its gain from vref to each VCO's control, with the sweep's gains). The testbenches' own 1 kohm source on vref makes 4.1 nV/rtHz.
 
 ## Enable sequence
 
 | step | minimum wait | reason |
 | --- | --- | --- |
-| en_bias to en_h and en_l | 25 us | the bank taps charge about 20 pF of varactor gate network from 2 uA replica feeds; they are within 2 mV after 20.4 us at ss_cold (bench settle) |
-| en_h and en_l to en_if | none | the VCOs reach 90 % amplitude within 7 ns at every corner (bench startup) |
-| en_if to a valid IF | 35 ns | the mixer and buffer tail mirrors charge their gate lines from 20 uA; at vtune 0.90 V the IF is within 2.6 MHz of its settled value 33 ns after en_if at every corner (bench chain) |
+| en_bias to en_h and en_l | 25 us | the bank taps and the splitter settle; the taps are within 2 mV after at most 2.14 us at the three corners and 2.59 us at any of the 20 crossings (bench settle) |
+| en_h and en_l to en_if | none | the VCOs reach 90 % amplitude within 7.4 ns at every corner (bench startup) |
+| en_if to a valid IF | 35 ns | the mixer and buffer tail mirrors charge their gate lines from 20 uA; at vtune 0.90 V the IF is within 2.3 MHz of its settled value 33 ns after en_if at every corner (bench chain) |
 
 The controller lorband_ctrl gives these waits from the 100 MHz reference: 2560 cycles (25.6 us) from en_bias to en_h and en_l, one cycle to en_if, and four cycles (40 ns) to ready, from one table (rtl/lorband_waits.svh) that the chain bench reads too. `make cosim` ran it in d_cosim into the whole macro from reset at tt: ready rose 40 ns after en_if with the IF 1.6 MHz from its settled value at vtune 0.90 V (the controller notes, doc/controller.rst).
 
-When a VCO starts, its oscillation shifts both varactor gates of its bank by up to 8.6 mV (the charge-weighted mean of a bank's gates and tap in the sweep's trial runs without start charge, at the three corners), and the shift drains through the gate resistors and the tap over about a microsecond. At vtune 0.90 V the two VCOs' shifts move the IF by only a few megahertz, as the chain bench shows, but nothing here measures the IF after enable at other tuning voltages, where one bank's shift acts alone. The loop must pull in that error after enable.
+The wait before the VCO enables keeps about ten times the slowest tap settling, because each bank line is now driven by a buffer. It stays at 25.6 us in the controller, and ibias may then lie anywhere from 6 to 30 uA (bench settle at the two slowest crossings with the reference current's error swept).
+
+When a VCO starts, its oscillation shifts both varactor gates of its bank together, and the shift drains through the 5.2 kohm gate resistors into the buffered tap. At vtune 0.90 V the two VCOs' shifts move the IF by only a few megahertz, as the chain bench shows, but nothing here measures the IF after enable at other tuning voltages, where one bank's shift acts alone. The loop must pull in that error after enable. Runs of 4 us with no start charge (`make longrun`, tt) settle within 0.08 MHz of the sweep's IF at vtune 0.30, 0.90 and 1.50 V, with both taps within 0.07 mV of their operating points, so the sweep's start charge stands for the settled circuit at those points.
 
 ## Blocks
 
 | block | cell | function | current at tt |
 | --- | --- | --- | --- |
-| VCO_H | vco_core_h + coil (4.8 nH) | NMOS cross-coupled pair, enable switch above the tail source, nfet_01v8 inversion-mode varactor bank | 2.0 mA |
+| VCO_H | vco_core_h + coil (4.8 nH) | NMOS cross-coupled pair, enable switch above the tail source, nfet_01v8 inversion-mode varactor bank | 1.75 mA |
 | VCO_L | vco_core_l + coil (6.6 nH) | the same topology, larger coil and bank | 2.4 mA |
-| SPLIT | split | two-stage Miller op-amp, NMOS input pair, nulling resistor, inverting with R_in = R_fb | 0.37 mA |
+| SPLIT | split | two-stage Miller op-amp, NMOS input pair, nulling resistor, inverting with R_in = R_fb = 8.0 kohm | 1.31 mA |
 | MIXER | mixer | NMOS Gilbert cell, f_H on the quad, f_L on the RF pair through a MIM attenuator, two-section RC ladder load | 2.5 mA |
 | IFBUF | ifbuf | NMOS differential pair with resistive load, third pole at its output | 3.0 mA |
-| BIAS | bias | a reference branch per block from ibias, replica-referenced bank taps | 0.15 mA |
+| BIAS | bias | a reference branch per block from ibias, replica-referenced bank taps, each bank line driven by a buffer | 1.05 mA, of which 0.66 mA feeds the VCO references |
 
-The VCO currents are the settled tail currents of bench startup at tt. The others come from development operating-point runs of each cell at tt, and the bias cell's from bench taps. The whole macro draws 10.74 mA at tt (bench power).
+The VCO currents are the settled tail currents of bench startup at tt, and VCO_L's is unchanged by the 16-unit reference. The others come from development operating-point runs of each cell at tt (the splitter's at vtune 0.90 V), and the bias cell's from bench taps. The whole macro draws 12.39 mA at tt (bench power).
 
-Each varactor gate is biased from its bank's tap through 5.2 kohm of res_high_po, so the gate network takes 3.3 to 8.4 % of the tank's parallel resistance (bench tank, both VCOs at both ends and the three corners). The kit's res_high_po model is noiseless in ngspice, so the noise of these resistors on the gates is in no simulation here. Coils are lumped models (spice/coil.spice): two halves with series R for Q = 10 at the VCO's centre frequency and 30 fF to vss at each end. The top level spice/lorband.spice is hand-written SPICE above the xschem leaf cells in cells/, with estimated wire loads on the nets between blocks.
+Each varactor gate is biased from its bank's tap through 5.2 kohm of res_high_po, so the gate network takes 3.3 to 8.4 % of the tank's parallel resistance (bench tank, both VCOs at vtune 0.30, 0.90 and 1.50 V and the three corners). The kit's res_high_po makes its own thermal noise in the corner models that signoff loads, so the noise bench sees these resistors without any stand-in, and checks that it does (Tuning-path noise). Coils are lumped models (spice/coil.spice): two halves with series R for Q = 10 at the VCO's centre frequency and 30 fF to vss at each end. The top level spice/lorband.spice is hand-written SPICE above the xschem leaf cells in cells/, with estimated wire loads on the nets between blocks.
+
+## Tuning-path noise
+
+The chirp's phase noise is set by the tuning paths, because K_H reaches 1.1 GHz/V and K_L 0.54 GHz/V, so every nanovolt on a varactor's control is about a hertz of frequency noise. Bench noise runs .noise of the whole circuit with the VCOs off at vtune 0.30, 0.90 and 1.50 V and takes each VCO's control as one two-node output, its bank's sd node against its gates' common mode, since the splitter, the taps and vref feed both sides. The kit's res_high_po makes its full thermal noise in the corner models that signoff loads (a lone 102 kohm res_high_po reads 41.2 nV/rtHz, its 4kTR), although its model in the kit's reference library sets isnoisy=0. So the bench adds no stand-in, which would count every poly resistor twice, and instead holds a lone kit resistor to 4kTR and lists every poly resistor of the splitter, the bias cell and both banks with its noise at its output (rows noise_poly and noise_resistors).
+
+| density at 1 MHz, worst of the three points (nV/rtHz) | bound | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| VCO_L's control | at most 26 | 22.2 | 20.0 | 24.5 |
+| VCO_H's control | at most 13 | 10.5 | 9.0 | 12.2 |
+| vtune_l, the splitter with vref's source | at most 23 | 19.6 | 17.8 | 21.4 |
+
+With the sweep's gains these give the IF phase noise that the tuning paths set, at most -101.5 dBc/Hz at 1 MHz offset at every point and corner (worst at vtune 1.50 V, ff_hot), -123.9 dBc/Hz or less at 10 MHz and -68.1 to -72.1 dBc/Hz at 100 kHz, where the gate resistors and the buffers' flicker noise rise. Separate noise sources add as powers, and a source that reaches both VCOs (vref, the shared bias) adds its two shares in amplitude, a bound whatever their signs. Each VCO's own noise by Leeson's formula, from bench tank's parallel resistance and the sweep's swing with a noise factor of 3, lies near -119 to -126 dBc/Hz at 1 MHz. ngspice has no periodic noise analysis, so these are estimates from .noise and hand formulas. The datasheet's phase-noise section has the tables at 100 kHz, 1 MHz and 10 MHz, printed by `python3 -m lorband.phasenoise` from the sign-off run.
 
 ## Layout
 
@@ -147,15 +173,15 @@ vco_core_h, vco_core_l and mixer are drawn by one Magic script each (layout/vco_
 
 | cell | size (um) | DRC (Magic, KLayout) | LVS | extracted device lines | wiring capacitance (fF) | cell row at tt, extracted |
 | --- | --- | --- | --- | --- | --- | --- |
-| vco_core_h | 130.5 x 139.0 | 0 errors | match | 26 | 1362 | f_H 2.429 to 3.150 GHz with its coil (band 2.45 to 3.05 covered) |
-| vco_core_l | 185.9 x 140.0 | 0 errors | match | 28 | 1492 | f_L 1.881 to 2.215 GHz with its coil (band 1.90 to 2.15 covered) |
+| vco_core_h | 130.5 x 139.0 | 0 errors | match | 26 | 1361 | f_H 2.423 to 3.162 GHz with its coil (band 2.45 to 3.05 covered) |
+| vco_core_l | 185.9 x 138.75 | 0 errors | match | 28 | 1499 | f_L 1.881 to 2.215 GHz with its coil (band 1.90 to 2.15 covered) |
 | mixer | 48.8 x 69.7 | 0 errors | match | 30 | 370.6 | conversion gain -15.2 dB (at least -20 at every corner, -12.6 to -17.6 dB over the corners) |
 
 Each cell's own configuration runs DRC, LVS, the extraction check and its cell testbench, and ends SIGNOFF PASS in the same CI run.
 
 ![vco_core_h](doc/vco_core_h.png) ![vco_core_l](doc/vco_core_l.png) ![mixer](doc/mixer.png)
 
-The cross pairs sit in an isolated p-well on their common source, and each pair of the quad in its own isolated p-well on its sources. The varactors and cross pairs keep 5 and 6 um fingers contacted at both ends. The VCO tail mirrors are drawn as the schematic's 1 um units, because wide fingers mirror a 1 um reference diode about 60 % high (narrow-width threshold). The drawn cores carry about 50 fF of gate-to-sd wiring per side that the schematic did not have, so VCO_H's bank has 113 units and both fixed tank capacitors were trimmed against the extracted cell benches.
+The cross pairs sit in an isolated p-well on their common source, and each pair of the quad in its own isolated p-well on its sources. The varactors and cross pairs keep 5 and 6 um fingers contacted at both ends. The VCO tail mirrors and their 16-unit references are drawn as the schematic's 1 um units, the reference in a row of its own at the centre of the tail's rows, because wide fingers mirror a 1 um reference diode about 60 % high (narrow-width threshold). The drawn cores carry about 50 fF of gate-to-sd wiring per side that the schematic did not have, so VCO_H's bank has 113 units and both fixed tank capacitors were trimmed against the extracted cell benches.
 
 Four planted faults run in CI, each a patch in tests/faults applied to a copy:
 
@@ -168,7 +194,7 @@ Four planted faults run in CI, each a patch in tests/faults applied to a copy:
 
 ## Model
 
-model/lorband.va is a Verilog-A voltage map of the macro, compiled by OpenVAF (`make model`). It takes vtune_l = 2·vref − vtune, f_IF = f_H(vtune) − f_L(vtune_l) and K_E = d f_IF / d vtune, each VCO's nine-point table interpolated by a monotone cubic, with outputs standing for f_H, f_L, f_IF, K_E and the IF swing. The command bench model takes the tables at each corner from runs of both VCOs into the mixer, with VCO_L tuned by the bench to 2·vref − vtune, and runs the whole circuit at the eight midpoints 0.375 to 1.425 V, where the model must interpolate. The behavioural model notes (doc/model.rst) hold its equations, ports and the bench.
+model/lorband.va is a Verilog-A voltage map of the macro, compiled by OpenVAF (`make model`). It takes vtune_l = 2·vref − vtune, f_IF = f_H(vtune) − f_L(vtune_l) and K_E = d f_IF / d vtune, each VCO's nine-point table interpolated by a monotone cubic, with outputs standing for f_H, f_L, f_IF, K_E and the IF swing. The command bench model takes the tables at each corner from runs of both VCOs into the mixer, with VCO_L tuned by the bench to 2·v(vref) − v(vtune) as measured at the pins, and runs the whole circuit at the eight midpoints 0.375 to 1.425 V, where the model must interpolate and is evaluated at each run's measured pins. The behavioural model notes (doc/model.rst) hold its equations, ports and the bench.
 
 | figure | tt | ss_cold | ff_hot | limit |
 | --- | --- | --- | --- | --- |
@@ -182,24 +208,24 @@ rtl/lorband_ctrl.sv is synthesisable SystemVerilog clocked by the 100 MHz refere
 
 ## PLL chirp record
 
-`make -j3 pll` drives the model in a phase-domain PLL (chirped reference, N = 8, 200 uA charge pump, passive filter behind a buffer, R_in to vref on vtune) over the full 0.35 to 1.0 GHz chirp at the three corners, and records the open-loop unity-gain frequency along it. The loop holds lock at every corner. With the equivalent VCO the bandwidth moves by at most 1.93:1 (ss_cold), and with VCO_H alone over the same tuning span by up to 3.94:1. The bench and its figures are in the PLL record (doc/pll.rst).
+`make -j3 pll` drives the model in a phase-domain PLL (chirped reference, N = 8, 200 uA charge pump, passive filter behind a buffer, R_in to vref on vtune) over the full 0.35 to 1.0 GHz chirp at the three corners, and records the open-loop unity-gain frequency along it. R_in is the splitter's 8.0 kohm, so the buffer carries up to about 80 uA. The loop holds lock at every corner. With the equivalent VCO the bandwidth moves by at most 2.21:1 (ss_cold; 1.77 at tt, 1.55 at ff_hot), and with VCO_H alone over the same tuning span by up to 4.49:1 (model tables of the present design, `make -j3 pll`). The bench and its figures are in the PLL record (doc/pll.rst).
 
 ![loop bandwidth along the chirp](doc/pll.png)
 
 ## Corners and mismatch
 
-Five crossed corners that the locked three do not cover (ss at 1.7 V and -40 C with low passives, ff at 1.7 V and 105 C with low passives, ff at 1.9 V and 105 C with high passives, and the sf and fs skews at 1.8 V and 27 C) are run by `make -j3 crossed` outside CI, with the short benches and the sweep at each, on the same views as sign-off. Every row is met at every crossing (run before the sweep's steps went to 4 ps and its fit took the IF's harmonics). The first run, before the drawn cores and the longer settling, missed drift at two crossings and tail settling at two, and both were mended at their cause. doc/corners.rst holds every figure, the runs and the first run's misses.
+`make crossings` runs the sweep at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, 20 in all with typical passives (corners/crossings.toml), on the same views as sign-off. Every specification row and the project's bounds are met at every crossing. The nominal stress stays at or under 1.90 V, which leaves 50 mV for mismatch, with its largest value 1.884 V at fs_1v9_cold (fast NMOS and slow PMOS at 1.9 V and -40 C). The lowest swing is 621 mVppd (ff_1v7_hot) and the largest K_E ratio 2.35 (fs_1v9_cold). `make -j3 crossed` runs five older crossings with skewed passives, last run before the 16-unit references and the buffered taps. doc/corners.rst holds every figure and the runs.
 
-`make mismatch` runs the sweep at ss_cold, where stress and start-up are worst, with 32 fixed-seed mismatch samples (cores and mixer extracted, each merged device's mismatch scaled by its finger count; run with the sweep's former 2 ps steps):
+`make mismatch` runs the sweep at fs_1v9_cold with 32 fixed-seed mismatch samples (cores and mixer extracted, each merged device's mismatch scaled by its finger count):
 
 | figure | nominal | mean | worst (sample) | limit |
 | --- | --- | --- | --- | --- |
-| f_H feedthrough (dBc) | -36.8 | -43.5 | -30.7 (19) | at most -20 |
-| IF swing (mVppd) | 810 | 782 | 628 (21) | at least 300 |
-| K_E ratio | 2.16 | 2.19 | 2.77 (19) | at most 3 |
-| stress (V) | 1.87 | 1.87 | 2.09 (9) | project bound 1.95 |
+| f_H feedthrough (dBc) | -62.6 | -52.8 | -41.4 (5) | at most -20 |
+| IF swing (mVppd) | 1032 | 1012 | 841 (16) | at least 300 |
+| K_E ratio | 2.35 | 2.37 | 2.56 (30) | at most 3 |
+| stress (V) | 1.884 | 1.884 | 1.938 (11) | project bound 1.95 |
 
-signoff judges only the feedthrough row on samples. Every sample meets the specification's rows, and two samples exceed the project's stress bound, which stands open in signoff/pending. Before the extraction carried each merged device's count as mult, every merged device drew one mismatch for all its fingers, and the same run read a K_E ratio of 3.35 and six stress misses (Design failures, section "Mismatch of merged devices").
+signoff judges only the feedthrough row on samples. Every sample meets the specification's rows and the project's stress bound. Before each tail mirror had a 16-unit reference, the same run at ss_cold put two samples over 1.95 V (2.094 V worst), because the single reference unit's threshold mismatch reached the tail current as a 12 % sigma (Design failures, section "Stress with mismatch").
 
 ## Benches
 
@@ -211,19 +237,22 @@ Every whole-circuit bench is a plain ngspice deck in benches/ that drives vtune 
 | chain | vtune 0.90 V with the bias settled; en_h and en_l at 2 ns, en_if at 12 ns, 15 ns measured from 45 ns; a settled reference point in the same deck | IF and its error against the reference, swing, sideband, feedthrough, tap shift, stress |
 | startup | vtune 0.30 and 1.50 V, en_h and en_l together with a 1 mV tank imbalance | 50 % enable to 90 % of the settled envelope, tail current settling over whole tank cycles |
 | power | every block enabled at vtune 0.90 V | supply current averaged over 20 ns |
-| stability | two-injection loop gain at the op-amp output with VCO_L's bank in place, vtune 0.30 and 1.50 V, and a closed-loop 5 mV step | phase margin, crossover, closed-loop bandwidth, overshoot and the margin it implies |
+| stability | two-injection loop gain at the op-amp output with VCO_L's bank in place, vtune 0.30 and 1.50 V, and a closed-loop 5 mV step | phase margin, crossover, closed-loop bandwidth, overshoot and the margin it implies, the output device's Vds − Vdsat, vtune_l's dc error and the vtune pin current at both ends |
 | settle | en_bias edge with the VCOs off, 60 us | time for each tap to stay within 2 mV |
-| taps | operating point of the bias cell | tap minus the replica threshold at its steep point |
+| taps | operating point of the bias cell | tap minus the replica threshold at its steep point, the bank-line buffers' offsets |
+| buffers | a 2 mV step at each bank-line buffer's input with the banks in place, VCOs off | overshoot of each buffer's output |
+| noise | .noise at vtune 0.30, 0.90 and 1.50 V with the VCOs off, KLU off; a lone kit poly resistor against 4kTR | each VCO's control (its bank's sd node against its gates' common mode) and vtune_l at 100 kHz, 1 MHz and 10 MHz, each output's gain from vref, each poly resistor's share at 1 MHz |
 | poles | .ac of the mixer load, ladder and buffer from a test current at the quad drains | the three real poles, buffer gain |
-| tank | .ac current across each tank with the pairs disabled, vtune 0.30 and 1.50 V; a 100 nA probe reads the gate resistor | resonance, parallel resistance, share of it taken by the gate bias network |
-| disturb | VCO_H running while en_l rises (make target) | f_H shift and amplitude step |
+| tank | .ac current across each tank with the pairs disabled, vtune 0.30, 0.90 and 1.50 V; a 100 nA probe reads the gate resistor | resonance, parallel resistance, share of it taken by the gate bias network |
+| disturb | VCO_H running while en_l rises (make target); at tt f_H moves by 0.45 MHz and the amplitude by 0.11 % | f_H shift and amplitude step |
+| longrun | the whole circuit for 4 us with no start charge at one tuning point, the last 0.5 us kept (make target) | IF over the last 100 ns against the sweep's, each tap against its operating point |
 | model | command: the table runs without the splitter at the nine points, the whole circuit at the eight midpoints, the Verilog-A model at both | model against transistors for f_IF, f_H, f_L and swing, the model's IF ends and K_E ratio, tap shift |
 | logic | command: lorband_ctrl's Icarus testbench and reset test | failures, checks |
 | flow | command: lorband_ctrl through the OpenROAD flow, slow and fast corners, 5 % derate | setup and hold slack, violations |
 | cell (vco_core_h, vco_core_l) | each core with its coil and a load standing for its mixer port, vctl 0.30 and 1.50 V, 150 ns from a kick | frequency at both control ends |
 | cell (mixer) | LO at 2.8 GHz and RF at 2.1 GHz into the drawn mixer, loaded by the buffer's input stage | conversion gain from the RF port to the ladder output |
 
-Each sweep point starts from its operating point with a 100 ps kick across each tank and a charge on the varactor gates. The oscillation shifts both gates of a bank together, and that shift would drain through the gate resistors and the tap over about a microsecond. Two 8 ns trial runs of the point find the shift of each bank network's charge-weighted mean and its volts per coulomb, and the main run puts the cancelling charge on the gates while the swing builds. VCO_L's bank node then needs about 13 ns to recover through the splitter before the window. The chain bench's settled reference point starts the same way.
+Each sweep point starts from its operating point with a 100 ps kick across each tank and a charge on the varactor gates. The oscillation shifts both gates of a bank together, and that shift would drain through the 5.2 kohm gate resistors into the buffered tap with a time constant of about 40 ns (the gate's 7 to 8 pF), longer than a point's window. Two 8 ns trial runs of the point find the shift of each bank network's charge-weighted mean and its volts per coulomb, and the main run puts the cancelling charge on the gates while the swing builds. VCO_L's bank node then needs about 13 ns to recover through the splitter before the window. The chain bench's settled reference point starts the same way.
 
 Frequencies are interpolated zero crossings of the differential tank voltages over whole cycles, so f_IF is f_H − f_L from the tanks. The IF, sideband, feedthrough and spur lines at the buffer output are least-squares fits at those known frequencies, together with the IF's second to fifth harmonics wherever the window resolves them, because a harmonic left out of the fit leaks into its neighbours. The IF swing is twice the fitted IF amplitude at the divider gates. The spur is the 2·f_L − f_H line, reported at the points where the window resolves it from the other lines. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device over the record. Gate offset and tap shift are taken over whole tank cycles against the tap's operating point.
 
@@ -232,7 +261,7 @@ Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rul
 | bench | runs in `signoff run` |
 | --- | --- |
 | sweep | 27 (three corners, each nominal and eight mismatch samples), and one more for the layout fault |
-| chain, startup, settle, power, stability, taps, poles, tank | 3 each, and stability 3 more for the splitter fault |
+| chain, startup, settle, power, stability, taps, buffers, poles, tank, noise | 3 each, and stability 3 more for the splitter fault |
 | model | 3, and 3 more for the tap-divider fault |
 | logic, flow | 1 each, and logic once more for the logic fault |
 
