@@ -810,7 +810,7 @@ The macro draws 12.39 mA at tt (bench power, every block enabled at vtune 0.90 V
      - 3.0 mA
      - development operating point of the cell (schematic)
    * - BIAS
-     - 1.05 mA, of which 0.66 mA feeds the VCO references
+     - 1.09 mA, of which 0.66 mA feeds the VCO references
      - bench taps
 
 Splitter stability

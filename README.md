@@ -4,7 +4,7 @@ lorband is an equivalent-VCO macro in SKY130 for FMCW radar (ground-penetrating 
 
 The datasheet for integrators is [doc/datasheet.rst](doc/datasheet.rst).
 
-The varactor banks of the two VCOs have staggered bias. VCO_H's bank is steepest near the low end of vtune, and VCO_L's bank, seen through the inverting splitter, near the high end, so their gains add to a flat sum. Each bank's tap is a diode-connected replica of its varactor unit, held at the bank's steep point by a divider on vref, so the steep points stay in place over process, supply and temperature. The architecture follows T. T. Braun et al., "Overcoming the relative bandwidth limitations of single VCO frequency synthesizers by implementing a novel PLL architecture", International Journal of Microwave and Wireless Technologies, 2024, section "Novel PLL architecture".
+The varactor banks of the two VCOs have staggered bias. VCO_H's bank is steepest near the low end of vtune, and VCO_L's bank, seen through the inverting splitter, near the high end, so their gains add to a flat sum. Each bank's tap is a diode-connected replica of its varactor unit, held at the bank's steep point by a divider on vref, so the steep points stay in place over process, supply and temperature, and a buffer drives each bank line from it. The architecture follows T. T. Braun et al., "Overcoming the relative bandwidth limitations of single VCO frequency synthesizers by implementing a novel PLL architecture", International Journal of Microwave and Wireless Technologies, 2024, section "Novel PLL architecture".
 
 ```
 vtune ──┬───────────────────────────────► VCO_H ── f_H ──► quad ───┐
@@ -149,7 +149,7 @@ When a VCO starts, its oscillation shifts both varactor gates of its bank togeth
 | SPLIT | split | two-stage Miller op-amp, NMOS input pair, nulling resistor, inverting with R_in = R_fb = 8.0 kohm | 1.31 mA |
 | MIXER | mixer | NMOS Gilbert cell, f_H on the quad, f_L on the RF pair through a MIM attenuator, two-section RC ladder load | 2.5 mA |
 | IFBUF | ifbuf | NMOS differential pair with resistive load, third pole at its output | 3.0 mA |
-| BIAS | bias | a reference branch per block from ibias, replica-referenced bank taps, each bank line driven by a buffer | 1.05 mA, of which 0.66 mA feeds the VCO references |
+| BIAS | bias | a reference branch per block from ibias, replica-referenced bank taps, each bank line driven by a buffer | 1.09 mA, of which 0.66 mA feeds the VCO references |
 
 The VCO currents are the settled tail currents of bench startup at tt, and VCO_L's is unchanged by the 16-unit reference. The others come from development operating-point runs of each cell at tt (the splitter's at vtune 0.90 V), and the bias cell's from bench taps. The whole macro draws 12.39 mA at tt (bench power).
 
@@ -256,7 +256,7 @@ Each sweep point starts from its operating point with a 100 ps kick across each 
 
 Frequencies are interpolated zero crossings of the differential tank voltages over whole cycles, so f_IF is f_H − f_L from the tanks. The IF, sideband, feedthrough and spur lines at the buffer output are least-squares fits at those known frequencies, together with the IF's second to fifth harmonics wherever the window resolves them, because a harmonic left out of the fit leaks into its neighbours. The IF swing is twice the fitted IF amplitude at the divider gates. The spur is the 2·f_L − f_H line, reported at the points where the window resolves it from the other lines. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device over the record. Gate offset and tap shift are taken over whole tank cycles against the tap's operating point.
 
-Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt with the three cells extracted took 192 CPU-s (user and system time of `signoff sim`), run beside the 2 ps deck, which took 386 s on the same loaded machine, against the 4 CPU-min that the plan allows. `.ci/run` on a fresh clone with an empty HOME took 1377 s (23.0 minutes) alone on the 8-core machine for this state, of which the sign-off run's benches took 859 s and its four planted faults 399 s. An earlier run of the same benches, which started beside the last minutes of a mismatch run, took 1751 s.
+Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt took 333 CPU-s (user time of `signoff sim`), measured beside two whole sign-off runs with a load of 16 on the 8-core machine, against the 4 CPU-min that the plan allows. It was not timed alone, and the item stands in signoff/pending. `.ci/run` on a fresh clone with an empty HOME took 2117 s (35.3 minutes, 181.5 CPU-min) alone on the 8-core machine for this state, against the 30 minutes aimed at, of which the four planted faults took 665 s. The buffered taps and the larger bias cell made every whole-circuit run slower, and the item stands in signoff/pending.
 
 | bench | runs in `signoff run` |
 | --- | --- |
@@ -267,4 +267,4 @@ Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rul
 
 ## Documents
 
-The datasheet (doc/datasheet.rst) is the reference for integrating the macro. doc/model.rst describes the model and its bench, doc/controller.rst the controller, its testbench, flow and co-simulation, and doc/pll.rst the PLL chirp record. doc/design_review.rst keeps the findings of the plan's reviews and of later work with the test or run that covers each. doc/failures.rst keeps each design failure met, with its cause and fix. doc/layout.rst describes the drawn cells, and doc/corners.rst the crossed corners and the mismatch record.
+The datasheet (doc/datasheet.rst) is the reference for integrating the macro. doc/model.rst describes the model and its bench, doc/controller.rst the controller, its testbench, flow and co-simulation, and doc/pll.rst the PLL chirp record. doc/design_review.rst keeps the findings of the plan's reviews and of later work with the test or run that covers each. doc/failures.rst keeps each design failure met, with its cause and fix. doc/layout.rst describes the drawn cells, and doc/corners.rst the crossings and the mismatch records. doc/attempts holds the records of the first ladder pole's three attempts, which its out_of_reach entry names.
