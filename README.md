@@ -256,7 +256,7 @@ Each sweep point starts from its operating point with a 100 ps kick across each 
 
 Frequencies are interpolated zero crossings of the differential tank voltages over whole cycles, so f_IF is f_H − f_L from the tanks. The IF, sideband, feedthrough and spur lines at the buffer output are least-squares fits at those known frequencies, together with the IF's second to fifth harmonics wherever the window resolves them, because a harmonic left out of the fit leaks into its neighbours. The IF swing is twice the fitted IF amplitude at the divider gates. The spur is the 2·f_L − f_H line, reported at the points where the window resolves it from the other lines. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device over the record. Gate offset and tap shift are taken over whole tank cycles against the tap's operating point.
 
-Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt took 333 CPU-s (user time of `signoff sim`), measured beside two whole sign-off runs with a load of 16 on the 8-core machine, against the 4 CPU-min that the plan allows. It was not timed alone, and the item stands in signoff/pending. `.ci/run` on a fresh clone with an empty HOME took 2117 s (35.3 minutes, 181.5 CPU-min) alone on the 8-core machine for this state, against the 30 minutes aimed at, of which the four planted faults took 665 s. The buffered taps and the larger bias cell made every whole-circuit run slower, and the item stands in signoff/pending.
+Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt took 252 CPU-s (user and system time of `signoff sim`, run after CI with only the last cell sign-off beside it), against the 4 CPU-min that the plan allows, and the item stands in signoff/pending. `.ci/run` on a fresh clone with an empty HOME took 2117 s (35.3 minutes, 181.5 CPU-min) alone on the 8-core machine for this state, against the 30 minutes aimed at, of which the four planted faults took 665 s. The buffered taps and the larger bias cell made every whole-circuit run slower, and the item stands in signoff/pending.
 
 | bench | runs in `signoff run` |
 | --- | --- |
