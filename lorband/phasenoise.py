@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure as m
+from .noise import BOLTZMANN, index_at
 
-BOLTZMANN = 1.380649e-23
 CORNERS = ("tt", "ss_cold", "ff_hot")
 POINTS = ("0.30", "0.90", "1.50")
 OFFSETS = (("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7))
@@ -51,9 +51,7 @@ def device_densities(spectrum, frequency):
               if not any(name.startswith(other + sep) for other in names if other != name for sep in "._")]
     if not totals:
         raise m.MeasurementError("no noise source in the record")
-    index = int(np.argmin(abs(spectrum["frequency"] - frequency)))
-    if abs(spectrum["frequency"][index] / frequency - 1) > 1e-3:
-        raise m.MeasurementError(f"no analysis point at {frequency:g} Hz")
+    index = index_at(spectrum, frequency)
     densities = {name: float(spectrum[name][index]) for name in totals}
     total = float(spectrum["onoise_spectrum"][index])
     if abs(math.sqrt(sum(value**2 for value in densities.values())) / total - 1) > 0.02:
