@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {pmos mirror: 10 x 1/1 units, 20 uA per block at 0.26 V vdsat} -60 -120 0 0 0.2 0.2 {}
+T {pmos mirror: 10 x 3/3 units, 20 uA per block at 0.26 V vdsat. the diode is common to every branch, so the 3/3 unit keeps its mismatch at 0.7 % of each VCO tail where 1/1 units gave 2.2 %} -60 -120 0 0 0.2 0.2 {}
 T {turns every pmos output off while en is low} -420 -80 0 0 0.2 0.2 {}
 T {one reference branch per block} 180 60 0 0 0.2 0.2 {}
 T {ib_h and ib_l: 160 units each, 320 uA, for the 16-unit tail references of the VCO cores at the 20 uA unit current} 180 90 0 0 0.2 0.2 {}
-T {tap feeds: one 2 uA unit each into the replica node ref, which no bank loads} 1160 -120 0 0 0.2 0.2 {}
+T {tap feeds: one 2 uA unit each into the replica node ref, which no bank loads. feed less sink flows into the divider (about 40 kohm), so a 1/1 unit pair moved each tap by 15 mV sigma, and the 3/3 units hold it near 5 mV} 1160 -120 0 0 0.2 0.2 {}
 T {replicas: 4 x 5/0.35, the bank unit, at 0.5 uA per unit, where the overdrive drift offsets the divider drift over corners} 1100 240 0 0 0.2 0.2 {}
-T {sinks take the replica current back out of the divider, so only the mirror error reaches it} 1100 800 0 0 0.2 0.2 {}
+T {sinks take the replica current back out of the divider, so only the mirror error reaches it. 3/3 units, as the ibias diode and its mirror} 1100 800 0 0 0.2 0.2 {}
 T {divider on vref: about 5 uA, holds the replica sources at 0.62 and 0.50 of vref} 1650 120 0 0 0.2 0.2 {}
 T {bank line decoupling, also the buffer's load at high frequency} 1860 120 0 0 0.2 0.2 {}
 T {estimated wire loads} 2060 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=3 W=3 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pgate}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=pgate}
@@ -24,47 +24,47 @@ C {lab_pin.sym} -280 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -320 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} -280 30 0 1 {name=l7 lab=pgate}
 C {lab_pin.sym} -280 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M3 L=1 W=1 nf=1 mult=160 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M3 L=3 W=3 nf=1 mult=160 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=pgate}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=ib_h}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 L=1 W=1 nf=1 mult=160 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 L=3 W=3 nf=1 mult=160 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 420 30 0 1 {name=l15 lab=ib_l}
 C {lab_pin.sym} 420 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5 L=1 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5 L=3 W=3 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 620 30 0 1 {name=l19 lab=ib_split}
 C {lab_pin.sym} 620 0 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M6 L=1 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M6 L=3 W=3 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l22 lab=pgate}
 C {lab_pin.sym} 820 30 0 1 {name=l23 lab=ib_mix}
 C {lab_pin.sym} 820 0 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M7 L=1 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M7 L=3 W=3 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l26 lab=pgate}
 C {lab_pin.sym} 1020 30 0 1 {name=l27 lab=ib_if}
 C {lab_pin.sym} 1020 0 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M8 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M8 L=3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=pgate}
 C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=ref_h}
 C {lab_pin.sym} 1220 0 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M9 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M9 L=3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l34 lab=pgate}
 C {lab_pin.sym} 1420 30 0 1 {name=l35 lab=ref_l}
 C {lab_pin.sym} 1420 0 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M10 L=1 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M10 L=3 W=3 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l37 lab=ibias}
 C {lab_pin.sym} -20 400 0 0 {name=l38 lab=ibias}
 C {lab_pin.sym} 20 430 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M11 L=1 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M11 L=3 W=3 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l41 lab=mirror}
 C {lab_pin.sym} 280 400 0 0 {name=l42 lab=ibias}
 C {lab_pin.sym} 320 430 0 1 {name=l43 lab=vss}
@@ -94,12 +94,12 @@ C {lab_pin.sym} 1420 470 0 1 {name=l61 lab=source_l}
 C {lab_pin.sym} 1380 500 0 0 {name=l62 lab=en}
 C {lab_pin.sym} 1420 530 0 1 {name=l63 lab=sink_l}
 C {lab_pin.sym} 1420 500 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M17 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M17 L=3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 1 {name=l65 lab=sink_h}
 C {lab_pin.sym} 1180 700 0 0 {name=l66 lab=sink_gate}
 C {lab_pin.sym} 1220 730 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 700 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=M18 L=3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 1 {name=l69 lab=sink_l}
 C {lab_pin.sym} 1380 700 0 0 {name=l70 lab=sink_gate}
 C {lab_pin.sym} 1420 730 0 1 {name=l71 lab=vss}
@@ -132,7 +132,7 @@ T {bank line buffers: 0.6 kohm out, where the replica alone gave 75 kohm, so the
 T {filter: 500 kohm and 14 pF (17 x 10/10) hold the buffer input about 35 dB under the noise of ref at 1 MHz, which the sinks, feeds and divider set} 2500 -220 0 0 0.2 0.2 {}
 T {input pair: 640/2 at 80 uA each in weak inversion, 1.7 mS. the pair adds about 6 nV/rtHz at 1 MHz, and its area keeps 1/f noise under the thermal floor there} 2500 -190 0 0 0.2 0.2 {}
 T {cascodes: 1000/0.5 lvt with gates on the output hold both input drains at one voltage, which keeps the offset under 1 mV} 2500 -160 0 0 0.2 0.2 {}
-T {mirror: 80/4 lvt, 0.25 V of drain left to the cascode at 1.7 V. tail: 80 x 1/1 units, 160 uA} 2500 -130 0 0 0.2 0.2 {}
+T {mirror: 80/4 lvt, 0.25 V of drain left to the cascode at 1.7 V. tail: 80 x 3/3 units, 160 uA, the unit of the ibias diode it copies} 2500 -130 0 0 0.2 0.2 {}
 T {precharge: while the timer runs, the buffer follows ref through the 1/0.35 switch and carries the filter capacitor along. at release the 20/0.35 switch (about 200 ohm) joins the filter to the input, and the dummy of the same size returns the channel charge} 2500 -100 0 0 0.2 0.2 {}
 T {start-up kick: lifts the output until the cascodes conduct, off above about 0.6 V} 2500 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2500 100 0 0 {name=R4 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 3020 670 0 1 {name=l132 lab=tail_h}
 C {lab_pin.sym} 2980 700 0 0 {name=l133 lab=en}
 C {lab_pin.sym} 3020 730 0 1 {name=l134 lab=switch_h}
 C {lab_pin.sym} 3020 700 0 1 {name=l135 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=M27 L=1 W=1 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=M27 L=3 W=3 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l136 lab=switch_h}
 C {lab_pin.sym} 2980 900 0 0 {name=l137 lab=tail_gate}
 C {lab_pin.sym} 3020 930 0 1 {name=l138 lab=vss}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 4420 670 0 1 {name=l203 lab=tail_l}
 C {lab_pin.sym} 4380 700 0 0 {name=l204 lab=en}
 C {lab_pin.sym} 4420 730 0 1 {name=l205 lab=switch_l}
 C {lab_pin.sym} 4420 700 0 1 {name=l206 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 900 0 0 {name=M44 L=1 W=1 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 900 0 0 {name=M44 L=3 W=3 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 870 0 1 {name=l207 lab=switch_l}
 C {lab_pin.sym} 4380 900 0 0 {name=l208 lab=tail_gate}
 C {lab_pin.sym} 4420 930 0 1 {name=l209 lab=vss}
@@ -315,7 +315,7 @@ C {lab_pin.sym} 5020 130 0 1 {name=l241 lab=boost_l}
 C {lab_pin.sym} 5020 100 0 1 {name=l242 lab=vdd}
 T {timer: one 2 uA unit into 16 pF (20 x 10/10) releases the precharge about 4 us after en, twice the replica's settling, and both scale with ibias} 2500 1140 0 0 0.2 0.2 {}
 T {inverters: minimum size, the chain squares the slow ramp and sets the release order (hold, then charge, then run)} 2500 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1300 0 0 {name=M53 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1300 0 0 {name=M53 L=3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1270 0 1 {name=l243 lab=vdd}
 C {lab_pin.sym} 2480 1300 0 0 {name=l244 lab=pgate}
 C {lab_pin.sym} 2520 1330 0 1 {name=l245 lab=ramp}

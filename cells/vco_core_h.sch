@@ -7,7 +7,7 @@ E {}
 T {cross pair: 48/0.15 in 8 fingers, gm/Id near 11 at 0.87 mA each, so the small-signal start-up gain at the bottom of the band (2.35 GHz) is 2.4 to 2.8 over the locked corners and 2.26 at the lowest crossing (ff, 1.7 V, 105 C)} -60 60 0 0 0.2 0.2 {}
 T {pair body on its own sources in an isolated p-well: with the body on vss the drain would see vdd plus the swing, 2.3 V, to the body} -60 90 0 0 0.2 0.2 {}
 T {enable switch: 24/0.15 drops about 0.32 V at the 1.75 mA tail and leaves the tail 0.69 V of drain (tt)} 200 220 0 0 0.2 0.2 {}
-T {tail 88 x 1/0.25 on the 16-unit reference: 1.75 mA at tt. 88 units hold the device stress at 1.88 V nominal at the worst crossing (fs, 1.9 V, -40 C), under the 1.90 V ceiling that leaves 50 mV for mismatch. the short gate keeps the enable kick on ib brief} 200 420 0 0 0.2 0.2 {}
+T {tail 84 x 2/0.5 on the 16-unit reference: 1.73 mA at tt. 84 units hold the device stress near 1.88 V nominal at the worst crossing (fs, 1.9 V, -40 C), which leaves three sigma of mismatch under 1.95 V} 200 420 0 0 0.2 0.2 {}
 T {holds the tail drain at ground while disabled so the tail keeps its channel. minimum size, as it carries no current} 450 420 0 0 0.2 0.2 {}
 T {enable inverter: minimum size, it drives the grounding device gate alone} 650 380 0 0 0.2 0.2 {}
 T {bank: 113 x 5/0.35 per side, Cmax/Cmin of 3 at L = 0.35. the drawn gate wiring adds about 50 fF to sd a side, which the extra units make up in tuning range} -420 -420 0 0 0.2 0.2 {}
@@ -31,12 +31,12 @@ C {lab_pin.sym} 170 170 0 1 {name=l9 lab=src}
 C {lab_pin.sym} 130 200 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 170 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 170 200 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 400 0 0 {name=M4 L=0.25 W=1 nf=1 mult=88 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 400 0 0 {name=M4 L=0.5 W=2 nf=1 mult=84 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 370 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 130 400 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 170 430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 170 400 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -150 400 0 0 {name=M5 L=0.25 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 400 0 0 {name=M5 L=0.5 W=2 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -130 370 0 1 {name=l17 lab=ib}
 C {lab_pin.sym} -170 400 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} -130 430 0 1 {name=l19 lab=vss}
@@ -93,8 +93,8 @@ C {lab_pin.sym} 150 -270 0 0 {name=l57 lab=tank_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 400 0 0 {name=C9 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 370 0 0 {name=l90 lab=ib}
 C {lab_pin.sym} -400 430 0 0 {name=l91 lab=vss}
-T {ib line decoupling, 3.2 pF, about seven times the gate capacitance of the mirror, so the enable kick stays inside 10 % of the tail current} -560 470 0 0 0.2 0.2 {}
-T {reference: 16 x 1/0.25 fed 320 uA, the tail unit at the tail current density. its threshold mismatch reaches the tail current as 12 % / sqrt(16), 3 % sigma, where a single unit gave 12 %} -560 300 0 0 0.2 0.2 {}
+T {ib line decoupling, 3.2 pF, about three times the gate capacitance of the mirror, so the tail current is back within 10 % about 1.5 ns after enable} -560 470 0 0 0.2 0.2 {}
+T {reference: 16 x 2/0.5 fed 320 uA, the tail unit at the tail current density. at the overdrive of 1/0.25 units the 0.5 um gate has four times the area, so reference and tail leave 1.2 % sigma in the tail current where 1/0.25 units left 3.2 %} -560 300 0 0 0.2 0.2 {}
 C {iopin.sym} -1200 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1200 -780 0 0 {name=p2 lab=vss}
 C {iopin.sym} -1200 -760 0 0 {name=p3 lab=ib}

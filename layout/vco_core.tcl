@@ -2,12 +2,12 @@
 
 # sizes from cells/CELL.sch: widths and lengths in um, totals over fingers
 array set sizes {
-    vco_core_h {pair_w 48 pair_nf 8 var_m 113 couple_w 29 couple_n 4 couple_cols 2 fixed_w 6.7 tail_m 88 ref_m 16}
-    vco_core_l {pair_w 40 pair_nf 8 var_m 112 couple_w 27.5 couple_n 5 couple_cols 3 fixed_w 12.8 tail_m 118 ref_m 16}
+    vco_core_h {pair_w 48 pair_nf 8 var_m 113 couple_w 29 couple_n 4 couple_cols 2 fixed_w 6.7 tail_m 84 ref_m 16}
+    vco_core_l {pair_w 40 pair_nf 8 var_m 112 couple_w 27.5 couple_n 5 couple_cols 3 fixed_w 12.8 tail_m 112 ref_m 16}
 }
 array set common {
     pair_l 0.15 var_w 5 var_l 0.35 var_rows 4
-    switch_w 24 switch_nf 4 switch_l 0.15 mirror_w 1 mirror_l 0.25 tail_rows 4
+    switch_w 24 switch_nf 4 switch_l 0.15 mirror_w 2 mirror_l 0.5 tail_rows 4
     ground_w 1 ground_l 0.15 inv_p_w 1 inv_n_w 0.5 inv_l 0.15
     bias_w 0.69 bias_l 10 filter_w 1.41 filter_l 1 decouple_w 20 line_w 40
 }
@@ -237,7 +237,7 @@ proc ref_column {j k0 k1} {
 # a device of several rows, drawn by the generator with its own contacts on every row
 proc fet_rows {name gen x y w l nf rows args} {
     place $gen $x $y {} w $w l $l nf $nf m $rows topc 1 botc 1 min_allc 0 min_effl 0.35 guard 1 {*}$args
-    set ::fets($name) [dict create x $x y $y w $w pitch 0.64 nf $nf gates {} cols {} rows $rows dy [expr $w+1.09]]
+    set ::fets($name) [dict create x $x y $y w $w pitch [expr max($l, 0.35) + 0.29] nf $nf gates {} cols {} rows $rows dy [expr $w+1.09]]
 }
 
 set out [file normalize [file dirname [info script]]/../build/layout]
@@ -388,7 +388,8 @@ foreach s {1 -1} {stack 2 4 [expr $s*$trunk_x] $sd_y 0.6 0.6}
 # enable switch on the axis below the pair, the tail line on its right
 set tail_per_row [expr 2*(($size(tail_m) + 2*$size(tail_rows) - 1)/(2*$size(tail_rows)))]
 set tnf [expr $tail_per_row + 2]
-set tail_x [expr $tnf/2.0*0.64 + 1.57]
+set tpitch [expr max($size(mirror_l), 0.35) + 0.29]
+set tail_x [expr $tnf/2.0*$tpitch + 1.57]
 set en_y [expr -$bus_out - 1.25]
 set sw_w [expr double($size(switch_w))/$size(switch_nf)]
 set sw_y [expr $en_y - 0.75 - $sw_w/2 - 0.87]
@@ -412,8 +413,8 @@ set sw_stubs {}
 for {set j 2} {$j < $sw_nf} {incr j 2} {lappend sw_stubs [col switch $j]}
 gate_stubs switch en 1 $en_y $sw_stubs
 
-# tail mirror on the axis as rows of the schematic's 1 um units, with the reference's units in a row
-# of their own at the centre, so both share one centroid; wide fingers would not mirror the 1 um
+# tail mirror on the axis as rows of the schematic's 2/0.5 units, with the reference's units in a row
+# of their own at the centre, so both share one centroid; wide fingers would not mirror the narrow
 # units (their narrow-width threshold differs)
 set ib_y [expr $sw_y - $sw_w/2 - 0.87 - 0.75]
 set tw $size(mirror_w)
@@ -422,7 +423,7 @@ set mrows [expr $trows + 1]
 set tdy [expr $tw + 1.09]
 set tail_h [expr ($mrows-1)/2.0*$tdy + $tw/2 + 0.87]
 set tail_y [expr $ib_y - 0.75 - $tail_h]
-set tguard [expr $tnf/2.0*0.64 + 0.57]
+set tguard [expr $tnf/2.0*$tpitch + 0.57]
 set vss_x [expr -$tguard - 0.6]
 set ground_x [expr $tguard + 2.3]
 fet_rows tail nfet_01v8 0 $tail_y $tw $size(mirror_l) $tnf $mrows viagl 100
