@@ -56,22 +56,27 @@ build/model/lorband.osdi: model/lorband.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# nine-point sweep at typical, with its table
+# nominal nine-point sweep at typical, then its table; the mismatch samples run in make signoff
 sweep: netlist layout
-	signoff sim $(CONFIG) sweep --corner tt
+	signoff sim $(CONFIG) sweep --corner tt --samples 0 -j 1 --out build/sweep
+	python3 -m lorband.sweep_table build/sweep/spec/sweep/tt
 
 # vco_h running while en_l rises
 disturb: netlist layout
 	signoff sim $(CONFIG) disturb --corner tt
 
 # 32 fixed-seed mismatch samples of the sweep at the crossing of highest nominal stress in
-# make crossings, on at most four cores
+# make crossings, on at most four cores; MISMATCH_SEED=2 draws the second set into build/mismatch_seed2
 MISMATCH_CORNER := fs_1v9_cold
 MISMATCH_JOBS ?= 4
+MISMATCH_SEED ?=
+MISMATCH_OUT := build/mismatch$(if $(MISMATCH_SEED),_seed$(MISMATCH_SEED))
 .PHONY: mismatch
 mismatch: netlist layout
 	signoff sim corners/crossings.toml sweep --corner $(MISMATCH_CORNER) --samples 32 -j $(MISMATCH_JOBS) \
-	  --out build/mismatch
+	  $(if $(MISMATCH_SEED),--seed $(MISMATCH_SEED)) --out $(MISMATCH_OUT) > $(MISMATCH_OUT).log 2>&1; \
+	  status=$$?; tail -n 40 $(MISMATCH_OUT).log; \
+	  python3 doc/corner_tables.py mismatch $(MISMATCH_CORNER) $(MISMATCH_OUT) || status=1; exit $$status
 
 # every bench at the crossed corners, outside CI; make -j3 crossed runs three at a time,
 # and a failed run is listed while the rest still run
@@ -101,20 +106,39 @@ longrun: netlist layout
 	python3 -m lorband.longrun build/longrun/runs build/longrun/sweep > build/longrun/record.txt; \
 	  status=$$?; cat build/longrun/record.txt; exit $$status
 
-# the sweep at every crossing of process, supply and temperature, three runs at a time, outside CI;
-# a failed run is listed in the closing table while the rest still run
+# the sweep and the noise bench at every crossing of process, supply and temperature, with typical
+# and with high passives, outside CI; the 40 sweeps are long (about 40 minutes on three cores).
+# CROSSINGS_JOBS runs go side by side, CROSSINGS_SWEEPS narrows the sweeps to some crossings, and
+# CROSSINGS_OUT moves the runs. CROSSINGS_BUILD points them at a copy of build/netlist and build/layout,
+# which keeps a long record on one design while the build changes. A failed run is listed in the
+# closing tables while the rest still run.
 CROSSINGS := $(shell sed -n 's/^name = "\(.*_1v[79]_.*\)"$$/\1/p' corners/crossings.toml)
-CROSSINGS_LOGS := $(CROSSINGS:%=build/crossings/%.log)
+CROSSINGS_SWEEPS ?= $(CROSSINGS)
+CROSSINGS_JOBS ?= 3
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_BUILD ?= build
+CROSSINGS_NOISE_LOGS := $(CROSSINGS:%=$(CROSSINGS_OUT)/noise/%.log)
+CROSSINGS_SWEEP_LOGS := $(CROSSINGS_SWEEPS:%=$(CROSSINGS_OUT)/%.log)
+CROSSINGS_STALE := $(CROSSINGS_NOISE_LOGS) $(CROSSINGS:%=$(CROSSINGS_OUT)/%.log)
 .PHONY: crossings
 crossings: netlist layout
-	@rm -f $(CROSSINGS_LOGS) $(CROSSINGS_LOGS:%=%.part)
-	@$(MAKE) --no-print-directory -k -j3 $(CROSSINGS_LOGS); status=$$?; \
-	  python3 doc/corner_tables.py crossings; exit $$status
+	@rm -f $(CROSSINGS_STALE) $(CROSSINGS_STALE:%=%.part)
+	@$(MAKE) --no-print-directory -k -j$(CROSSINGS_JOBS) $(CROSSINGS_NOISE_LOGS) $(CROSSINGS_SWEEP_LOGS); \
+	  status=$$?; \
+	  python3 doc/corner_tables.py crossings --out $(CROSSINGS_OUT) || status=1; \
+	  PYTHONPATH=. python3 doc/corner_tables.py noise --out $(CROSSINGS_OUT) || status=1; \
+	  exit $$status
 
-build/crossings/%.log:
+$(CROSSINGS_SWEEP_LOGS): $(CROSSINGS_OUT)/%.log:
 	@mkdir -p $(@D)
-	signoff sim corners/crossings.toml sweep --corner $* --samples 0 -j 1 \
-	  --out build/crossings/$* > $@.part 2>&1 || { echo "exit $$?: $@.part"; exit 1; }
+	signoff sim corners/crossings.toml sweep --corner $* --samples 0 -j 1 -D build=$(CROSSINGS_BUILD) \
+	  --out $(CROSSINGS_OUT)/$* > $@.part 2>&1 || { echo "exit $$?: $@.part"; exit 1; }
+	@mv $@.part $@
+
+$(CROSSINGS_NOISE_LOGS): $(CROSSINGS_OUT)/noise/%.log:
+	@mkdir -p $(@D)
+	signoff sim corners/crossings.toml noise --corner $* --samples 0 -j 1 -D build=$(CROSSINGS_BUILD) \
+	  --out $(CROSSINGS_OUT)/noise/$* > $@.part 2>&1 || { echo "exit $$?: $@.part"; exit 1; }
 	@mv $@.part $@
 
 test: model

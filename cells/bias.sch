@@ -380,8 +380,8 @@ C {lab_pin.sym} 3720 1470 0 1 {name=l291 lab=run}
 C {lab_pin.sym} 3680 1500 0 0 {name=l292 lab=charge}
 C {lab_pin.sym} 3720 1530 0 1 {name=l293 lab=vss}
 C {lab_pin.sym} 3720 1500 0 1 {name=l294 lab=vss}
-T {line filters: charged before en, they keep the ibias diode's noise out of the buffer tails (200 kohm, 16 pF) and the sinks (500 kohm, 4 pF)} 4100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4100 1300 0 0 {name=R6 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+T {line filters: charged before en, they keep the ibias diode's noise out of the buffer tails (50 kohm, 16 pF and the tails' own 12 pF) and the sinks (500 kohm, 4 pF). the tails leave triode at en and kick their line up by about 25 mV, so its time constant stays near 1.4 us, which the precharge timer outlasts} 4100 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4100 1300 0 0 {name=R6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4100 1270 0 0 {name=l295 lab=ibias}
 C {lab_pin.sym} 4100 1330 0 0 {name=l296 lab=tail_gate}
 C {lab_pin.sym} 4080 1300 0 0 {name=l297 lab=vss}

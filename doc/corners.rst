@@ -565,11 +565,12 @@ The crossings were first run before the drawn cores were in the sign-off configu
 Crossings of process, supply and temperature
 --------------------------------------------
 
-corners/crossings.toml holds every crossing of the five process corners with the supply ends (1.7 and 1.9 V) and the temperature ends (-40 and 105 C), 20 in all, with typical passives. Each is named after its process, supply and temperature (fs_1v9_cold is fs at 1.9 V and -40 C). The configuration holds the sweep, settle, stability, startup, taps, poles and tank benches with the same decks, cells and SPICE settings as the sign-off configuration. Its stress row holds the nominal stress to 1.90 V, which leaves 50 mV under the project's 1.95 V bound for mismatch. ``make crossings`` builds the netlists and layouts and runs the sweep at every crossing, three runs at a time, with::
+corners/crossings.toml holds every crossing of the five process corners with the supply ends (1.7 and 1.9 V) and the temperature ends (-40 and 105 C), 20 in all, with typical passives, and the same 20 crossings with high-resistance passives (res and cap both high). Each is named after its process, supply and temperature (fs_1v9_cold is fs at 1.9 V and -40 C), and a crossing with high passives ends in _high (fs_1v9_cold_high). The configuration holds the sweep, settle, stability, startup, taps, poles, tank and noise benches with the same decks, post scripts, cells and SPICE settings as the sign-off configuration. Its stress row holds the nominal stress to 1.90 V, which leaves 50 mV under the project's 1.95 V bound for mismatch, and its noise rows are those of the sign-off configuration. ``make crossings`` builds the netlists and layouts and runs the noise bench and the sweep at all 40 crossings, three runs at a time, with::
 
+   signoff sim corners/crossings.toml noise --corner CROSSING --samples 0 -j 1
    signoff sim corners/crossings.toml sweep --corner CROSSING --samples 0 -j 1
 
-into build/crossings/CROSSING, with its log in build/crossings/CROSSING.log. A run that fails leaves its log as CROSSING.log.part and is listed as failed, and the other runs go on. When the last run ends, ``python3 doc/corner_tables.py crossings`` prints the table below from the logs (with ``--rst`` in this form). With ``--samples 0`` the f_H feedthrough row, which is judged on mismatch samples, is left out. The last column is the device and tuning point of the largest stress, from the sweep's report of each point.
+into build/crossings/noise/CROSSING and build/crossings/CROSSING, with each log beside its folder (build/crossings/CROSSING.log for the sweep). The 40 sweeps take about 40 minutes on three cores. A run that fails, or that misses a row, leaves its log as CROSSING.log.part and is listed as failed, and the other runs go on. The make variables CROSSINGS_JOBS (runs side by side, 3 by default), CROSSINGS_SWEEPS (the crossings at which the sweep is run, all by default), CROSSINGS_OUT (the folder of the runs) and CROSSINGS_BUILD (a copy of build/netlist and build/layout to run on, so that a long record stays on one design while the build changes) adjust the target. When the last run ends, ``python3 doc/corner_tables.py crossings`` prints the table below from the sweep logs (with ``--rst`` in this form), and the noise table of the next section follows. With ``--samples 0`` the f_H feedthrough row, which is judged on mismatch samples, is left out. The last column is the device and tuning point of the largest stress, from the sweep's report of each point.
 
 All 20 runs of the ``make crossings`` run on the present design completed, and every row is met at every crossing except the stretch K_E ratio, noted below.
 
@@ -748,6 +749,13 @@ All 20 runs of the ``make crossings`` run on the present design completed, and e
 Stress is highest at 1.9 V and -40 C, where the tanks swing most, and fast NMOS with slow PMOS is the worst process corner by a small step. The largest stress is 1.884 V at fs_1v9_cold, on VCO_H's varactor at vtune 1.35 V, so that crossing carries the mismatch run below. VCO_L's own largest stress, read from the waveforms of an earlier run of the same crossing before the taps were buffered, was 1.849 V on its varactor at vtune 0.30 V. The lowest swing at the divider gates is 621 mVppd (ff_1v7_hot), and the largest K_E ratio is 2.35 (fs_1v9_cold), above the 2.33 stretch ratio at six cold crossings and within the specification's 3.
 
 Before the change, development runs of the same configuration put fs_1v9_cold at 1.943 V, tt_1v9_cold at 1.911 V and ff_1v9_cold at 1.891 V. A 16-unit reference with 100 tail units left fs_1v9_cold at 1.942 V, and 90 and 88 tail units brought it to 1.894 and 1.884 V, about 5 mV for each tail unit.
+
+Tuning-path noise at the crossings
+----------------------------------
+
+``PYTHONPATH=. python3 doc/corner_tables.py noise`` prints one line for each of the 40 crossings from the noise and sweep runs of ``make crossings`` (``--rst`` gives a list-table). The line holds the three densities at 1 MHz that the noise bench prints (vco_l_noise_nv, vco_h_noise_nv and split_noise_nv, each the worst of vtune 0.30, 0.90 and 1.50 V) with the verdicts of rows noise_vco_l, noise_vco_h and noise_split, and the IF phase noise that the tuning paths set at 1 MHz. The phase noise is estimated as in section "Phase noise" of the datasheet, with both VCOs' gains from the sweep at the same crossing with the same passives. The worst of the three tuning points is printed with its point and judged against -100 dBc/Hz, and the last line names the crossing of highest phase noise.
+
+A crossing whose noise or sweep run was not made, or whose records are missing or can't be read, is listed on the standard error, and the printer exits non-zero after printing every figure that it could read. A run that missed a row still has its figures printed.
 
 Tail references and mismatch
 ----------------------------

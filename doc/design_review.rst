@@ -220,4 +220,65 @@ The built specification was reviewed in the same way, with runs outside the proj
      - costs margin
      - In 4 us runs with no start charge both taps climbed 6 to 9 mV above their operating points at vtune 0.90 V, and the IF settled about 4 MHz below the sweep's.
      - Each bank line is driven by a buffer of about 0.6 kohm output from a filtered replica node that no bank loads. The climb came from the transient solver, not from a current in the circuit (Design failures, section "Tap climb in long runs").
-     - ``make longrun``: the whole circuit for 4 us at vtune 0.30, 0.90 and 1.50 V at tt, IF against the sweep's within 0.08 MHz and both taps within 0.07 mV of their operating points at every point (run of the present design). Bench ``buffers`` holds each buffer's step overshoot between -5 and 15 % (row tap_buffer_step).
+     - ``make longrun``: the whole circuit for 4 us at vtune 0.30, 0.90 and 1.50 V at tt, IF against the sweep's within 0.08 MHz and both taps within 0.07 mV of their operating points at every point (run of the design before the bias cell's 3/3 units and the 2/0.5 tail units, not repeated since; the change leaves the taps' operating points at tt within 0.3 mV). Bench ``buffers`` holds each buffer's step overshoot between -5 and 15 % (row tap_buffer_step).
+
+
+Findings on the quiet design
+----------------------------
+
+The quiet, stiff-tap design and the plan of the closed-loop mode were reviewed in the same way, with runs outside the project (benches at crossings whose passives sit opposite to the devices, the noise and buffer benches at six crossings, 16 mismatch samples with another seed, a long run at a slow, hot crossing) and with a reading of the closed-loop plan by hand. The plan was fixed for each finding. F30 and F33 to F37 concern the closed-loop mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - F29
+     - plan error
+     - The plan said that the kit's res_high_po is noiseless in ngspice, from the older libs.ref model. The corner models that signoff loads give it plain r models, so stand-ins counted every poly resistor twice.
+     - No stand-ins (Design failures, section "Noise of the kit's poly resistors").
+     - Bench ``noise``, rows noise_poly (a lone kit resistor against 4kTR) and noise_resistors (every poly resistor of the tuning paths seen at its output), at the locked corners and at all 40 runs of ``make crossings``.
+   * - F30
+     - costs margin
+     - The 8 kohm R_in draws 67 to 83 uA from vtune at the tuning ends, which a passive charge-pump filter would carry as a static phase error that changes along the chirp.
+     - The closed-loop mode's active loop filter drives vtune.
+     - Not covered yet. The closed-loop mode is later work. The port table states the vtune current.
+   * - F31
+     - risks reliability
+     - At fs_1v9_cold, 16 mismatch samples with another seed reached 1.973 V of stress (mean 1.896 V, sigma 30 mV), under two sigma of margin at the 1.884 V nominal.
+     - The bias cell's mirrors use 3/3 units (tap feeds and sinks among them), which cut each tap's mismatch from 15 to 5 mV sigma, and the VCO tail mirrors use 2/0.5 units, which cut the tail current's from 3.9 to 1.4 % (Design failures, section "Stress margin with mismatch").
+     - ``make mismatch`` and ``make mismatch MISMATCH_SEED=2`` (32 samples each at fs_1v9_cold, the crossing of highest nominal stress): @@F31@@ ``make crossings`` holds the nominal stress within 1.90 V at all 40 crossings (Corners and mismatch).
+   * - F32
+     - costs margin
+     - At a slow, 1.7 V, 105 C crossing with high-resistance passives the control densities exceeded the budgets of 26 and 23 nV/rtHz, about -100.5 dBc/Hz on the IF.
+     - The noise bench runs at every crossing with typical and with high passives, and the IF phase noise from the tuning paths is judged there against -100 dBc/Hz at 1 MHz. The density budgets are held at the locked corners.
+     - ``make crossings`` runs bench ``noise`` and the sweep at all 40 crossings and prints each crossing's densities and IF phase noise (Corners and mismatch, section "Tuning-path noise at the crossings"): @@F32@@
+   * - F33
+     - plan error
+     - A vtune driver of gain G after a passive filter would raise the loop's crossover and cost about 9 degrees of margin at the chirp's start at ss_cold.
+     - An active loop filter with the charge pump at vref, and a PLL record with the sampling delay and the amplifiers' poles.
+     - Not covered yet. The closed-loop mode is later work.
+   * - F34
+     - risks a row
+     - A DC-coupled CML prescaler at the IF buffer's output common mode leaves its clock devices about 60 mV over threshold at ss_cold.
+     - The prescaler's clock inputs are AC-coupled through kit MIMs with their own bias, counted in the buffer's output pole.
+     - Not covered yet. The closed-loop mode is later work.
+   * - F35
+     - plan error
+     - A tri-state PFD from the kit's flip-flops is blind for about 2.6 ns after the later edge at ss, -40 C, so it cannot be linear over ±2π at 125 MHz.
+     - Linear over ±π at 125 MHz at ss_cold, with the lock record's phase error inside that range.
+     - Not covered yet. The closed-loop mode is later work.
+   * - F36
+     - costs margin
+     - The loop's cells in every whole-circuit deck would double a sweep run and take CI far over its time.
+     - Open-loop decks carry the prescaler only, a short closed-loop deck runs in CI, and the lock record is a make target.
+     - Not covered yet. The closed-loop mode is later work.
+   * - F37
+     - costs margin
+     - A 10 nV/rtHz vtune driver would set more IF frequency noise than the whole tuning-path budget.
+     - The loop-filter amplifier at most 5 nV/rtHz at 1 and 10 MHz, and a closed-loop phase-noise line in the PLL record.
+     - Not covered yet. The closed-loop mode is later work.

@@ -39,6 +39,9 @@ Tail current after enable
 Stress with mismatch
    Each VCO's tail mirror copied a single 1/0.25 reference unit, so the unit's threshold mismatch reached the tail current as a 12 % sigma, and the stress, which follows the tank swing, spread with it. Two of 32 samples at ss_cold and half of 16 at fs, 1.9 V and -40 C exceeded 1.95 V. The reference is now 16 units at the tail's current density, and VCO_H's tail went from 100 to 88 units (1.943 to 1.884 V nominal at fs_1v9_cold, about 5 mV a unit). A first layout edit reused a loop variable in the bank's loop, and both banks came out as unconnected fingers in the extraction.
 
+Stress margin with mismatch
+   With 16-unit references, 16 mismatch samples at fs_1v9_cold with a second seed still put one sample at 1.973 V (mean 1.896 V, sigma 30 mV), so the nominal 1.884 V left under two sigma. An operating-point mismatch run of the whole circuit at that crossing (32 samples, development run) found two causes of about equal weight, since the varactor stress is the tap voltage plus the gate swing. Each bank tap moved by 15 mV sigma, because its feed and its sink were single 1/1 units and their difference flows into the tap divider's 40 kohm. The tail current kept a 3.9 % sigma, 2.2 % from the bias cell's 10-unit diodes that every branch copies and 3.2 % from the 1/0.25 units of the VCO mirror. Every unit of the bias cell's two mirrors is now 3/3 (the ibias diode, its mirror, the pmos diode, every branch, the tap feeds, the sinks and the buffer tails), and the tail mirrors use 2/0.5 units at the overdrive of the former 1/0.25 ones, four times the gate area. The same run then gives 5 mV of tap sigma and 1.4 % of tail sigma. The longer tail units raised the nominal tail current by about 4 %, so VCO_H's tail went from 88 to 84 units and VCO_L's from 118 to 112. The 3.2 pF MIM on the mirror's gate line, which the L = 0.5 um units of an earlier design lacked, keeps the tail's settling after enable at 1.2 to 1.5 ns. A first cut left the buffer tails at 1/1 units on the 3/3 ibias diode, so their current moved with the unit's threshold and VCO_H's control noise rose from 10.5 to 11.2 nV/rtHz at tt (bench noise). With 3/3 buffer tails it reads 10.3 nV/rtHz, but their nine times larger channel charge, released as they leave triode at en, then kicked the tail line up by 28 mV, and its 200 kohm filter let that decay over 5.6 us, past the precharge release. Both taps rose by up to 2 mV after the release and took 11.4 us to settle at sf_1v9_hot (bench settle). The filter resistor is now 50 kohm, which changes no noise figure by more than 0.03 nV/rtHz at 1 MHz, and the taps settle as before.
+
 Cross pair drain to body
    With the cross pairs' bodies on vss, drain to body reached vdd plus the swing, 2.33 V at tt, against the 1.95 V stress goal. The pairs' bodies now sit on their common source in an isolated p-well, and the sweep's stress figure at tt fell to 1.72 V.
 

@@ -113,13 +113,13 @@ One Magic script draws vco_core_h and vco_core_l from a table of sizes at its to
    * - M3
      - 4 fingers of 6 µm with a dummy at each end, on the axis.
    * - M4, M5
-     - The tail's 88 fingers of 1 µm (118 in vco_core_l) in rows with dummies on the axis, and the reference's 16 fingers in a row of their own at the centre of those rows, so reference and tail share one centroid.
+     - The tail's 84 fingers of 2/0.5 µm (112 in vco_core_l) in rows with dummies on the axis, and the reference's 16 fingers in a row of their own at the centre of those rows, so reference and tail share one centroid.
    * - M6 to M8, R1 to R3, C3, C9
      - Single devices.
 
 Every finger of the cross pair and of the varactors is contacted at both ends, because poly gate resistance sets their Q and neither the kit's models nor the extraction include it. The pair's gate contacts are joined for each unit and run to metal 2 buses above and below the well. The varactors' contact rows carry metal 1 and metal 2 bars, which metal 3 straps from the coupling capacitor's bottom plate feed at every fourth finger.
 
-M4 and M5 are drawn as the schematic's own 1 µm units, not as a few wide fingers. At tt, eight fingers of 12.5 µm would mirror 3.02 mA from a 1 µm diode where 100 units of 1 µm mirrored 1.88 mA (an operating point with 0.45 V on the drain, with the former single-unit reference), because narrow devices have the higher threshold. The merged extraction writes the units as one line with a multiplier, so they cost no simulation time.
+M4 and M5 are drawn as the schematic's own 2 µm units, not as a few wide fingers. With the former 1 µm units at tt, eight fingers of 12.5 µm would have mirrored 3.02 mA from a 1 µm diode where 100 units of 1 µm mirrored 1.88 mA (an operating point with 0.45 V on the drain, with the former single-unit reference), because narrow devices have the higher threshold. The units are 2/0.5 µm, at the overdrive of the former 1/0.25 µm units with four times their gate area, because the tail current's mismatch sets the spread of the varactor stress (Corners and mismatch, section "Tail references and mismatch"). The merged extraction writes the units as one line with a multiplier, so they cost no simulation time.
 
 Every port and the inner nets below carry a label on metal in the top cell, so the extracted netlist keeps their names.
 

@@ -83,6 +83,16 @@ def point_gains(tuning, f_h, f_l):
     return gains
 
 
+def number(text, path):
+    try:
+        value = float(text)
+    except ValueError:
+        raise m.MeasurementError(f"{path}: not a number in {text!r}") from None
+    if not math.isfinite(value):
+        raise m.MeasurementError(f"{path}: {text} is not a finite number")
+    return value
+
+
 def read_figures(path):
     if not path.is_file():
         raise m.MeasurementError(f"{path}: no log")
@@ -90,7 +100,7 @@ def read_figures(path):
     for line in path.read_text().splitlines():
         match = re.match(r"^\s*(\w+) = (\S+)\s*$", line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            figures[match.group(1)] = number(match.group(2), path)
     return figures
 
 
@@ -100,7 +110,56 @@ def read_sweep(path):
     found = re.findall(r"^point (\S+) V: f_H (\S+) GHz, f_L (\S+) GHz", path.read_text(), re.MULTILINE)
     if len(found) != 9:
         raise m.MeasurementError(f"{path}: {len(found)} sweep points, expected 9")
-    return {label: (float(f_h) * 1e9, float(f_l) * 1e9) for label, f_h, f_l in found}
+    return {label: (number(f_h, path) * 1e9, number(f_l, path) * 1e9) for label, f_h, f_l in found}
+
+
+def sweep_gains(sweep):
+    """point_gains of a sweep as read_sweep gives it."""
+    labels = sorted(sweep, key=float)
+    return point_gains([float(label) for label in labels], [sweep[label][0] for label in labels],
+                       [sweep[label][1] for label in labels])
+
+
+def tuning_path_levels(folder, gains, label, offsets):
+    """IF phase noise in dBc/Hz from the tuning paths at one tuning point, at each offset."""
+    k_h, k_l = gains[label]
+    spectrum_h = m.read_wrdata(folder / f"noise_h_{label}", scale="frequency")
+    spectrum_l = m.read_wrdata(folder / f"noise_l_{label}", scale="frequency")
+    levels = []
+    for offset in offsets:
+        noise = if_frequency_noise(spectrum_h, spectrum_l, k_h, k_l, offset)
+        if not 0 < noise < math.inf:
+            raise m.MeasurementError(f"{folder}: IF frequency noise {noise:g} at {label} V, {offset:g} Hz")
+        levels.append(fm_dbc(noise, offset))
+    return levels
+
+
+DENSITIES = ("vco_l_noise_nv", "vco_h_noise_nv", "split_noise_nv")
+
+
+def crossing_densities(path):
+    """The noise bench's worst densities at 1 MHz over the three points, in nV/rtHz, from its post log."""
+    figures = read_figures(path)
+    missing = [name for name in DENSITIES if name not in figures]
+    if missing:
+        raise m.MeasurementError(f"{path}: no {', '.join(missing)}")
+    return {name: figures[name] for name in DENSITIES}
+
+
+def crossing_levels(noise_folder, sweep_log, offset=1e6):
+    """IF phase noise in dBc/Hz from the tuning paths at each point, with the gains of the sweep's log."""
+    gains = sweep_gains(read_sweep(sweep_log))
+    return {label: tuning_path_levels(noise_folder, gains, label, [offset])[0] for label in POINTS}
+
+
+def worst_of(levels):
+    """Key and value of the highest level."""
+    if not levels:
+        raise m.MeasurementError("no level to compare")
+    if not all(math.isfinite(level) for level in levels.values()):
+        raise m.MeasurementError(f"a level that is not a number among {levels}")
+    key = max(levels, key=levels.get)
+    return key, levels[key]
 
 
 def read_tanks(path):
@@ -142,17 +201,12 @@ def tables(run):
         noise = read_figures(run / "noise" / corner / "post.log")
         sweep = read_sweep(run / "sweep" / corner / "post.log")
         tanks = read_tanks(run / "tank" / corner / "run.log")
-        labels = sorted(sweep, key=float)
-        gains = point_gains([float(label) for label in labels], [sweep[label][0] for label in labels],
-                            [sweep[label][1] for label in labels])
+        gains = sweep_gains(sweep)
         worst_vref = math.inf
         for label in POINTS:
             name = label.replace(".", "v")
             k_h, k_l = gains[label]
-            spectrum_h = m.read_wrdata(run / "noise" / corner / f"noise_h_{label}", scale="frequency")
-            spectrum_l = m.read_wrdata(run / "noise" / corner / f"noise_l_{label}", scale="frequency")
-            levels = [fm_dbc(if_frequency_noise(spectrum_h, spectrum_l, k_h, k_l, offset), offset)
-                      for _, offset in OFFSETS]
+            levels = tuning_path_levels(run / "noise" / corner, gains, label, [offset for _, offset in OFFSETS])
             tuning_rows.append([corner, label, f"{k_h / 1e6:.0f}", f"{k_l / 1e6:.0f}",
                                 f"{noise[f'vco_h_noise_{name}_1mhz_nv']:.1f}",
                                 f"{noise[f'vco_l_noise_{name}_1mhz_nv']:.1f}"]

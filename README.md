@@ -107,7 +107,7 @@ make logic            # lorband_ctrl's Icarus testbench
 make flow             # lorband_ctrl through the OpenROAD flow on sky130hd
 ```
 
-`make signoff` runs `signoff run signoff/lorband.toml`, every bench at every corner. CI runs that and `signoff run` on each drawn cell's own configuration (signoff/vco_core_h.toml, vco_core_l.toml, mixer.toml). Runs go to build/signoff. Longer records are make targets outside CI: `make crossings` runs the sweep at all 20 crossings of process, supply and temperature, three at a time, `make -j3 crossed` runs the short benches and the sweep at five crossings with skewed passives, `make mismatch` runs the sweep with 32 mismatch samples at fs_1v9_cold, the crossing of highest nominal stress, `make longrun` runs the whole circuit for 4 us with no start charge at vtune 0.30, 0.90 and 1.50 V against the sweep, `make disturb` runs VCO_H while en_l rises, `make -j3 pll` runs the model bench at the three corners and the model in a phase-domain PLL over a full chirp, `make cosim` runs lorband_ctrl in d_cosim into the whole macro from reset at tt, and `make plots` redraws the plots.
+`make signoff` runs `signoff run signoff/lorband.toml`, every bench at every corner. CI runs that and `signoff run` on each drawn cell's own configuration (signoff/vco_core_h.toml, vco_core_l.toml, mixer.toml). Runs go to build/signoff. Longer records are make targets outside CI: `make crossings` runs the sweep and the noise bench at all 20 crossings of process, supply and temperature, with typical and with high passives, three at a time, `make -j3 crossed` runs the short benches and the sweep at five crossings with skewed passives, `make mismatch` runs the sweep with 32 mismatch samples at fs_1v9_cold, the crossing of highest nominal stress, `make longrun` runs the whole circuit for 4 us with no start charge at vtune 0.30, 0.90 and 1.50 V against the sweep, `make disturb` runs VCO_H while en_l rises, `make -j3 pll` runs the model bench at the three corners and the model in a phase-domain PLL over a full chirp, `make cosim` runs lorband_ctrl in d_cosim into the whole macro from reset at tt, and `make plots` redraws the plots.
 
 ## Ports
 
