@@ -760,67 +760,85 @@ A crossing whose noise or sweep run was not made, or whose records are missing o
 Tail references and mismatch
 ----------------------------
 
-Each VCO's tail mirror copies a reference of 16 units of 1/0.25 µm, fed 320 µA by its own branch of the bias cell (160 units of the PMOS mirror's 1/1 µm unit against the 10-unit pgate diode), into 88 units (vco_core_h) or 118 units (vco_core_l). Reference and tail run at the same 20 µA a unit. The reference units fill a row of their own at the centre of the tail's rows, with dummies on both sides, so reference and tail share one centroid. The stress across the varactors follows the tank swing and so the tail current, and a reference of a single unit passed its threshold mismatch to the tail current as a 12 % sigma. With 16 units that share falls to 12 %/√16, 3 %. VCO_H's tail was cut from 100 to 88 units so that the nominal stress stays at or under 1.90 V at every crossing (previous section), which leaves 50 mV for mismatch.
+The varactor stress is the tap voltage plus the gate swing, so it spreads with each bank tap's mismatch and with the tail current's, which sets the swing. Each VCO's tail mirror copies a reference of 16 units of 2/0.5 µm, fed 320 µA by its own branch of the bias cell, into 84 units (vco_core_h) or 112 units (vco_core_l). Reference and tail run at the same 20 µA a unit, and the reference units fill a row of their own at the centre of the tail's rows, with dummies on both sides, so reference and tail share one centroid. Every unit of the bias cell's mirrors is 3/3 µm: the ibias diode and its mirror (10 units each), the pmos diode (10 units), the branches (160 units for each VCO reference), the tap feeds and sinks (one unit each) and the bank-line buffers' tails (80 units each).
 
-``make mismatch`` runs the sweep with 32 fixed-seed samples at fs_1v9_cold, the crossing of highest nominal stress, on at most four cores::
+An operating-point mismatch run of the whole circuit at fs_1v9_cold (32 samples with the second seed, development run) shows what each change gives. With 1/1 units in the bias cell and 1/0.25 units in the tail mirrors, each tap moved by 15 mV sigma, because the feed and sink of a tap were single units whose difference flows into the tap divider's 40 kohm, and the tail current by 3.9 % sigma (2.2 % from the bias cell's diodes, which both VCOs share, and 3.2 % from the tail mirror). 3/3 units in the bias cell leave 5 mV of tap sigma and 0.7 % of the tail current's, and the 2/0.5 tail units, at the overdrive of the former 1/0.25 units with four times their gate area, 1.4 % in all. The longer tail units raised the nominal tail current by about 4 %, so VCO_H's tail went from 88 to 84 units and VCO_L's from 118 to 112, which holds the nominal stress at fs_1v9_cold at 1.883 V.
+
+``make mismatch`` runs the sweep with 32 fixed-seed samples at fs_1v9_cold, the crossing of highest nominal stress, and ``make mismatch MISMATCH_SEED=2`` draws a second set of 32 into build/mismatch_seed2, each on at most four cores::
 
    signoff sim corners/crossings.toml sweep --corner fs_1v9_cold --samples 32 -j 4 --out build/mismatch
+   signoff sim corners/crossings.toml sweep --corner fs_1v9_cold --samples 32 -j 4 --seed 2 --out build/mismatch_seed2
 
-signoff runs the nominal point and samples 1 to 32, and sample n sets ``.option seed=n``, so the draw is the same on every run. vco_core_h, vco_core_l and mixer are simulated from their extractions and the other blocks from their schematics, and each merged line of the extraction carries its finger count as mult, so the kit scales its mismatch by the whole array's area. The run below was made with ``make mismatch`` on the present design, and the table is printed by ``python3 doc/corner_tables.py mismatch fs_1v9_cold``.
+signoff runs the nominal point and 32 samples, numbered 1 to 32 with the default seed and 20001 to 20032 with the second, and each sample's draw is the same on every run. vco_core_h, vco_core_l and mixer are simulated from their extractions and the other blocks from their schematics, and each merged line of the extraction carries its finger count as mult, so the kit scales its mismatch by the whole array's area. Both runs below were made with ``make mismatch`` on the present design (``MISMATCH_JOBS=3`` and ``2`` beside ``make crossings``), and each table is printed by ``python3 doc/corner_tables.py mismatch fs_1v9_cold RUN_FOLDER`` at the end of the target, which fails when a sample exceeds 1.95 V or the stress's mean plus three sigma does.
+
+Default seed (build/mismatch):
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 14 26 20
+   :widths: 24 12 12 22 12 18
 
    * - figure
      - nominal
      - mean
      - worst (sample)
      - sigma
+     - 3 sigma from the mean, toward the worst
    * - fh_feedthrough_dbc
-     - -62.59
-     - -52.83
-     - -41.42 (5)
-     - 5.7
+     - -57.54
+     - -52.12
+     - -41.45 (5)
+     - 4.9
+     - -37.27
    * - if_swing_mvppd
-     - 1032
-     - 1012
-     - 840.8 (16)
-     - 87
+     - 1039
+     - 1017
+     - 828.3 (12)
+     - 73
+     - 797.6
    * - if_low_ghz
-     - 0.1829
-     - 0.1839
-     - 0.1974 (4)
-     - 0.0061
+     - 0.1842
+     - 0.184
+     - 0.1893 (16)
+     - 0.0023
+     - 0.1908
    * - if_high_ghz
-     - 1.264
-     - 1.263
-     - 1.239 (4)
-     - 0.0085
+     - 1.262
+     - 1.262
+     - 1.253 (4)
+     - 0.0037
+     - 1.251
    * - kvco_ratio
-     - 2.353
-     - 2.366
-     - 2.557 (30)
-     - 0.093
-   * - sideband_dbc
-     - -28.65
-     - -28.63
-     - -28.07 (16)
-     - 0.22
-   * - stress_max_v
-     - 1.884
-     - 1.884
-     - 1.938 (11)
+     - 2.349
+     - 2.345
+     - 2.386 (26)
      - 0.024
+     - 2.418
+   * - sideband_dbc
+     - -28.7
+     - -28.65
+     - -28.28 (16)
+     - 0.16
+     - -28.18
+   * - stress_max_v
+     - 1.883
+     - 1.881
+     - 1.898 (10)
+     - 0.0097
+     - 1.91
    * - tap_shift_mv
-     - 0.1302
-     - 0.132
-     - 0.1549 (4)
+     - 0.1394
+     - 0.1294
+     - 0.1654 (5)
      - 0.015
+     - 0.1754
 
-Sigma is the sample standard deviation of the 32 samples. Worst is the smallest value for the swing and the IF at 1.50 V, and the largest for the others. Every sample holds the stress within 1.95 V, the worst being 1.938 V in sample 11, on VCO_H's varactor. Every sample meets the specification's f_H feedthrough, swing, IF coverage, K_E ratio and sideband limits. The K_E ratio exceeds the stretch ratio of 2.33 in the nominal run and in 21 samples.
+Second seed (build/mismatch_seed2):
 
-In a run of the same samples before the bank taps were buffered, with the same stress spread, the spread of VCO_H's varactor stress (23 mV sigma) came from its tap voltage (11 mV sigma) and its gate swing (19 mV sigma, the tank amplitude varying by 3.2 %). The tank amplitudes of the two cores correlate (0.52 over the 32 samples), so about half of their spread is shared, which points at the bias cell's pgate diode and ibias mirror (10 units each) that feed both references. VCO_L's varactor stress reaches 1.912 V in its worst sample.
+@@MM2@@
+
+Sigma is the sample standard deviation of the 32 samples. Worst is the smallest value for the swing and the IF at 1.50 V, and the largest for the others, and the last column lies three sigma from the mean toward the worst. Every one of the 64 samples holds the stress within 1.90 V, @@STRESSWORST@@ and the stress's mean plus three sigma is @@STRESS3S@@, within the project's 1.95 V bound at both seeds. Every sample meets the specification's f_H feedthrough, swing, IF coverage, K_E ratio and sideband limits. The same tables show the taps' smaller spread in the IF at vtune 0.30 V (2.0 to 2.3 MHz sigma, against 6.1 MHz with 1/1 units in the bias cell) and in the K_E ratio (0.024 to 0.029, against 0.093).
+
+With 1/1 units in the bias cell and 1/0.25 units in the tail mirrors, ``make mismatch`` read a stress sigma of 24 mV and a worst sample of 1.938 V (sample 11) at the default seed, and 16 samples with another seed reached 1.973 V (mean 1.896 V, sigma 30 mV). In a run of the default samples before the bank taps were buffered, the spread of VCO_H's varactor stress (23 mV sigma) came from its tap voltage (11 mV sigma) and its gate swing (19 mV sigma), and the tank amplitudes of the two cores correlated (0.52), which pointed at the bias cell's diodes that feed both references.
 
 Earlier run at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~
