@@ -107,7 +107,7 @@ longrun: netlist layout
 	  status=$$?; cat build/longrun/record.txt; exit $$status
 
 # the sweep and the noise bench at every crossing of process, supply and temperature, with typical
-# and with high passives, outside CI; the 40 sweeps are long (about 40 minutes on three cores).
+# and with high passives, outside CI; the 40 sweeps are long (about 50 minutes on three cores).
 # CROSSINGS_JOBS runs go side by side, CROSSINGS_SWEEPS narrows the sweeps to some crossings, and
 # CROSSINGS_OUT moves the runs. CROSSINGS_BUILD points them at a copy of build/netlist and build/layout,
 # which keeps a long record on one design while the build changes. A failed run is listed in the

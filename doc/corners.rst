@@ -565,14 +565,14 @@ The crossings were first run before the drawn cores were in the sign-off configu
 Crossings of process, supply and temperature
 --------------------------------------------
 
-corners/crossings.toml holds every crossing of the five process corners with the supply ends (1.7 and 1.9 V) and the temperature ends (-40 and 105 C), 20 in all, with typical passives, and the same 20 crossings with high-resistance passives (res and cap both high). Each is named after its process, supply and temperature (fs_1v9_cold is fs at 1.9 V and -40 C), and a crossing with high passives ends in _high (fs_1v9_cold_high). The configuration holds the sweep, settle, stability, startup, taps, poles, tank and noise benches with the same decks, post scripts, cells and SPICE settings as the sign-off configuration. Its stress row holds the nominal stress to 1.90 V, which leaves 50 mV under the project's 1.95 V bound for mismatch, and its noise rows are those of the sign-off configuration. ``make crossings`` builds the netlists and layouts and runs the noise bench and the sweep at all 40 crossings, three runs at a time, with::
+corners/crossings.toml holds every crossing of the five process corners with the supply ends (1.7 and 1.9 V) and the temperature ends (-40 and 105 C), 20 in all, with typical passives, and the same 20 crossings with high-resistance passives (res and cap both high). Each is named after its process, supply and temperature (fs_1v9_cold is fs at 1.9 V and -40 C), and a crossing with high passives ends in _high (fs_1v9_cold_high). The configuration holds the sweep, settle, stability, startup, taps, poles, tank and noise benches with the same decks, post scripts, cells and SPICE settings as the sign-off configuration. Its stress row holds the nominal stress to 1.90 V, which leaves 50 mV under the project's 1.95 V bound for mismatch. Its noise rows are the sign-off configuration's noise_poly and noise_resistors, while the three density budgets hold at the locked corners and the crossings judge the tuning paths through the IF phase noise (next section). ``make crossings`` builds the netlists and layouts and runs the noise bench and the sweep at all 40 crossings, three runs at a time, with::
 
    signoff sim corners/crossings.toml noise --corner CROSSING --samples 0 -j 1
    signoff sim corners/crossings.toml sweep --corner CROSSING --samples 0 -j 1
 
-into build/crossings/noise/CROSSING and build/crossings/CROSSING, with each log beside its folder (build/crossings/CROSSING.log for the sweep). The 40 sweeps take about 40 minutes on three cores. A run that fails, or that misses a row, leaves its log as CROSSING.log.part and is listed as failed, and the other runs go on. The make variables CROSSINGS_JOBS (runs side by side, 3 by default), CROSSINGS_SWEEPS (the crossings at which the sweep is run, all by default), CROSSINGS_OUT (the folder of the runs) and CROSSINGS_BUILD (a copy of build/netlist and build/layout to run on, so that a long record stays on one design while the build changes) adjust the target. When the last run ends, ``python3 doc/corner_tables.py crossings`` prints the table below from the sweep logs (with ``--rst`` in this form), and the noise table of the next section follows. With ``--samples 0`` the f_H feedthrough row, which is judged on mismatch samples, is left out. The last column is the device and tuning point of the largest stress, from the sweep's report of each point.
+into build/crossings/noise/CROSSING and build/crossings/CROSSING, with each log beside its folder (build/crossings/CROSSING.log for the sweep). The 40 sweeps took about 48 minutes on three cores, beside the two mismatch runs. A run that fails, or that misses a row, leaves its log as CROSSING.log.part and is listed as failed, and the other runs go on. The make variables CROSSINGS_JOBS (runs side by side, 3 by default), CROSSINGS_SWEEPS (the crossings at which the sweep is run, all by default), CROSSINGS_OUT (the folder of the runs) and CROSSINGS_BUILD (a copy of build/netlist and build/layout to run on, so that a long record stays on one design while the build changes) adjust the target. When the last run ends, ``python3 doc/corner_tables.py crossings`` prints the table below from the sweep logs (with ``--rst`` in this form), and the noise table of the next section follows. With ``--samples 0`` the f_H feedthrough row, which is judged on mismatch samples, is left out. The last column is the device and tuning point of the largest stress, from the sweep's report of each point.
 
-All 20 runs of the ``make crossings`` run on the present design completed, and every row is met at every crossing except the stretch K_E ratio, noted below.
+All 80 runs of the ``make crossings`` run on the present design completed, and every row is met at every crossing except the stretch K_E ratio, noted below.
 
 .. list-table::
    :header-rows: 1
@@ -587,175 +587,671 @@ All 20 runs of the ``make crossings`` run on the present design completed, and e
      - largest stress
    * - tt_1v7_cold
      - complete
-     - 1.8048 met
-     - 847.02 met
-     - 0.18092 met
-     - 1.2697 met
-     - 2.3308 met
+     - 1.8195 met
+     - 885.08 met
+     - 0.18362 met
+     - 1.2669 met
+     - 2.3312 met
      - vco_h varactor n at 1.35 V
    * - tt_1v7_hot
      - complete
-     - 1.6874 met
-     - 637.35 met
-     - 0.23478 met
-     - 1.2262 met
-     - 2.1125 met
+     - 1.6835 met
+     - 633.48 met
+     - 0.2341 met
+     - 1.2265 met
+     - 2.118 met
      - vco_h varactor n at 1.50 V
    * - tt_1v9_cold
      - complete
-     - 1.8506 met
-     - 982.85 met
-     - 0.1872 met
-     - 1.2634 met
-     - 2.3316 met
+     - 1.845 met
+     - 982.68 met
+     - 0.18716 met
+     - 1.2636 met
+     - 2.3302 met
      - vco_h varactor n at 1.35 V
    * - tt_1v9_hot
      - complete
-     - 1.7253 met
-     - 710.25 met
-     - 0.23731 met
-     - 1.2228 met
-     - 2.1401 met
+     - 1.7055 met
+     - 689.07 met
+     - 0.23587 met
+     - 1.2246 met
+     - 2.1332 met
      - vco_h varactor n at 1.50 V
    * - ss_1v7_cold
      - complete
-     - 1.8271 met
-     - 851.03 met
-     - 0.17436 met
-     - 1.2839 met
-     - 2.3338 met
+     - 1.844 met
+     - 895.76 met
+     - 0.17742 met
+     - 1.2805 met
+     - 2.3331 met
      - vco_h varactor n at 1.35 V
    * - ss_1v7_hot
      - complete
-     - 1.7095 met
-     - 637.34 met
-     - 0.23085 met
-     - 1.241 met
-     - 2.1131 met
+     - 1.7096 met
+     - 637.56 met
+     - 0.23028 met
+     - 1.2409 met
+     - 2.1181 met
      - vco_h varactor n at 1.50 V
    * - ss_1v9_cold
      - complete
-     - 1.8707 met
-     - 982.21 met
-     - 0.18047 met
-     - 1.2782 met
-     - 2.3427 met
+     - 1.8697 met
+     - 991.64 met
+     - 0.18111 met
+     - 1.2772 met
+     - 2.3392 met
      - vco_h varactor n at 1.35 V
    * - ss_1v9_hot
      - complete
-     - 1.7466 met
-     - 708.38 met
-     - 0.2337 met
-     - 1.238 met
-     - 2.1389 met
+     - 1.7317 met
+     - 692.87 met
+     - 0.23233 met
+     - 1.2389 met
+     - 2.1333 met
      - vco_h varactor n at 1.50 V
    * - ff_1v7_cold
      - complete
-     - 1.7824 met
-     - 881.5 met
-     - 0.1895 met
-     - 1.2567 met
-     - 2.3148 met
+     - 1.7925 met
+     - 911.43 met
+     - 0.19147 met
+     - 1.2551 met
+     - 2.3176 met
      - vco_h varactor n at 1.35 V
    * - ff_1v7_hot
      - complete
-     - 1.6616 met
-     - 620.81 met
-     - 0.23605 met
-     - 1.213 met
-     - 2.1061 met
+     - 1.6545 met
+     - 613.05 met
+     - 0.23541 met
+     - 1.2138 met
+     - 2.1103 met
      - vco_h varactor n at 1.50 V
    * - ff_1v9_cold
      - complete
-     - 1.8308 met
-     - 1028.9 met
-     - 0.19555 met
-     - 1.2492 met
-     - 2.3096 met
+     - 1.818 met
+     - 1017.2 met
+     - 0.19457 met
+     - 1.2515 met
+     - 2.312 met
      - vco_h varactor n at 1.35 V
    * - ff_1v9_hot
      - complete
-     - 1.7021 met
-     - 703.56 met
-     - 0.23845 met
-     - 1.2091 met
-     - 2.1352 met
-     - vco_l varactor n at 0.30 V
+     - 1.6765 met
+     - 676.01 met
+     - 0.23695 met
+     - 1.2117 met
+     - 2.1263 met
+     - vco_h varactor n at 1.50 V
    * - sf_1v7_cold
      - complete
-     - 1.7691 met
-     - 784.25 met
-     - 0.1854 met
-     - 1.2694 met
-     - 2.3183 met
+     - 1.7801 met
+     - 816.93 met
+     - 0.18668 met
+     - 1.2685 met
+     - 2.3128 met
      - vco_h varactor n at 1.35 V
    * - sf_1v7_hot
      - complete
-     - 1.6543 met
-     - 622.02 met
-     - 0.23744 met
-     - 1.2262 met
-     - 2.1107 met
+     - 1.6469 met
+     - 613.28 met
+     - 0.23604 met
+     - 1.2278 met
+     - 2.1161 met
      - vco_h varactor n at 1.50 V
    * - sf_1v9_cold
      - complete
-     - 1.8167 met
-     - 921.25 met
-     - 0.19102 met
-     - 1.2628 met
-     - 2.3139 met
+     - 1.8071 met
+     - 915.31 met
+     - 0.18969 met
+     - 1.2651 met
+     - 2.3083 met
      - vco_h varactor n at 1.35 V
    * - sf_1v9_hot
      - complete
-     - 1.6964 met
-     - 698.86 met
-     - 0.23907 met
-     - 1.2227 met
-     - 2.1352 met
-     - vco_l varactor n at 0.30 V
+     - 1.6688 met
+     - 671.35 met
+     - 0.23734 met
+     - 1.2257 met
+     - 2.1358 met
+     - vco_h varactor n at 1.50 V
    * - fs_1v7_cold
      - complete
-     - 1.8392 met
-     - 900.12 met
-     - 0.17641 met
-     - 1.27 met
-     - 2.3428 met
+     - 1.8565 met
+     - 944.94 met
+     - 0.18061 met
+     - 1.2653 met
+     - 2.3402 met
      - vco_h varactor n at 1.35 V
    * - fs_1v7_hot
      - complete
-     - 1.7197 met
-     - 646.48 met
-     - 0.23129 met
-     - 1.226 met
-     - 2.1117 met
+     - 1.72 met
+     - 648.42 met
+     - 0.23152 met
+     - 1.2252 met
+     - 2.1155 met
      - vco_h varactor n at 1.50 V
    * - fs_1v9_cold
      - complete
-     - 1.8841 met
-     - 1032.4 met
-     - 0.18285 met
-     - 1.2638 met
-     - 2.353 met
+     - 1.8826 met
+     - 1039.3 met
+     - 0.18423 met
+     - 1.2622 met
+     - 2.3485 met
      - vco_h varactor n at 1.35 V
    * - fs_1v9_hot
      - complete
-     - 1.7574 met
-     - 714.86 met
-     - 0.2345 met
-     - 1.2228 met
-     - 2.1373 met
+     - 1.7421 met
+     - 700.68 met
+     - 0.23363 met
+     - 1.2233 met
+     - 2.1294 met
+     - vco_h varactor n at 1.50 V
+   * - tt_1v7_cold_high
+     - complete
+     - 1.8117 met
+     - 832.85 met
+     - 0.20786 met
+     - 1.2697 met
+     - 2.3663 met
+     - vco_h varactor n at 1.35 V
+   * - tt_1v7_hot_high
+     - complete
+     - 1.6769 met
+     - 557.87 met
+     - 0.25825 met
+     - 1.229 met
+     - 2.1413 met
+     - vco_h varactor n at 1.50 V
+   * - tt_1v9_cold_high
+     - complete
+     - 1.837 met
+     - 917.47 met
+     - 0.21099 met
+     - 1.2665 met
+     - 2.3712 met
+     - vco_h varactor n at 1.35 V
+   * - tt_1v9_hot_high
+     - complete
+     - 1.6989 met
+     - 593.41 met
+     - 0.25983 met
+     - 1.2272 met
+     - 2.1589 met
+     - vco_h varactor n at 1.50 V
+   * - ss_1v7_cold_high
+     - complete
+     - 1.8364 met
+     - 839 met
+     - 0.20233 met
+     - 1.2831 met
+     - 2.3709 met
+     - vco_h varactor n at 1.35 V
+   * - ss_1v7_hot_high
+     - complete
+     - 1.7028 met
+     - 556.91 met
+     - 0.2549 met
+     - 1.2432 met
+     - 2.1442 met
+     - vco_h varactor n at 1.50 V
+   * - ss_1v9_cold_high
+     - complete
+     - 1.862 met
+     - 922.56 met
+     - 0.20555 met
+     - 1.28 met
+     - 2.38 met
+     - vco_h varactor n at 1.35 V
+   * - ss_1v9_hot_high
+     - complete
+     - 1.7251 met
+     - 591.04 met
+     - 0.25675 met
+     - 1.2414 met
+     - 2.164 met
+     - vco_h varactor n at 1.50 V
+   * - ff_1v7_cold_high
+     - complete
+     - 1.7846 met
+     - 858.12 met
+     - 0.21532 met
+     - 1.2579 met
+     - 2.3515 met
+     - vco_h varactor n at 1.35 V
+   * - ff_1v7_hot_high
+     - complete
+     - 1.648 met
+     - 543.44 met
+     - 0.25932 met
+     - 1.2166 met
+     - 2.1358 met
+     - vco_h varactor n at 1.50 V
+   * - ff_1v9_cold_high
+     - complete
+     - 1.8103 met
+     - 949.22 met
+     - 0.218 met
+     - 1.2544 met
+     - 2.3548 met
+     - vco_h varactor n at 1.35 V
+   * - ff_1v9_hot_high
+     - complete
+     - 1.6699 met
+     - 587.21 met
+     - 0.26064 met
+     - 1.2146 met
+     - 2.1543 met
+     - vco_h varactor n at 1.50 V
+   * - sf_1v7_cold_high
+     - complete
+     - 1.7721 met
+     - 774.61 met
+     - 0.21112 met
+     - 1.2708 met
+     - 2.3537 met
+     - vco_h varactor n at 1.35 V
+   * - sf_1v7_hot_high
+     - complete
+     - 1.6403 met
+     - 546.02 met
+     - 0.26055 met
+     - 1.2301 met
+     - 2.1431 met
+     - vco_h varactor n at 1.50 V
+   * - sf_1v9_cold_high
+     - complete
+     - 1.7989 met
+     - 864.52 met
+     - 0.21376 met
+     - 1.2675 met
+     - 2.3491 met
+     - vco_h varactor n at 1.35 V
+   * - sf_1v9_hot_high
+     - complete
+     - 1.6625 met
+     - 587.63 met
+     - 0.26167 met
+     - 1.2282 met
+     - 2.1582 met
+     - vco_h varactor n at 1.50 V
+   * - fs_1v7_cold_high
+     - complete
+     - 1.8497 met
+     - 880.2 met
+     - 0.20476 met
+     - 1.2686 met
+     - 2.3782 met
+     - vco_h varactor n at 1.35 V
+   * - fs_1v7_hot_high
+     - complete
+     - 1.7133 met
+     - 564.98 met
+     - 0.25547 met
+     - 1.228 met
+     - 2.1475 met
+     - vco_h varactor n at 1.50 V
+   * - fs_1v9_cold_high
+     - complete
+     - 1.8751 met
+     - 954.39 met
+     - 0.20793 met
+     - 1.2655 met
+     - 2.3807 met
+     - vco_h varactor n at 1.35 V
+   * - fs_1v9_hot_high
+     - complete
+     - 1.7357 met
+     - 592.54 met
+     - 0.25729 met
+     - 1.2262 met
+     - 2.155 met
      - vco_h varactor n at 1.50 V
 
-Stress is highest at 1.9 V and -40 C, where the tanks swing most, and fast NMOS with slow PMOS is the worst process corner by a small step. The largest stress is 1.884 V at fs_1v9_cold, on VCO_H's varactor at vtune 1.35 V, so that crossing carries the mismatch run below. VCO_L's own largest stress, read from the waveforms of an earlier run of the same crossing before the taps were buffered, was 1.849 V on its varactor at vtune 0.30 V. The lowest swing at the divider gates is 621 mVppd (ff_1v7_hot), and the largest K_E ratio is 2.35 (fs_1v9_cold), above the 2.33 stretch ratio at six cold crossings and within the specification's 3.
+Stress is highest at 1.9 V and -40 C, where the tanks swing most, and fast NMOS with slow PMOS is the worst process corner by a small step. The largest stress is 1.883 V at fs_1v9_cold, on VCO_H's varactor at vtune 1.35 V, so that crossing carries the mismatch runs below. High passives lower the stress by 6 to 8 mV, since the larger capacitors lower the tank frequencies and with them the parallel resistance. The lowest swing at the divider gates is 543 mVppd (ff_1v7_hot_high), and the largest K_E ratio is 2.381 (fs_1v9_cold_high), above the 2.33 stretch ratio at 16 of the 20 cold crossings and within the specification's 3.
 
-Before the change, development runs of the same configuration put fs_1v9_cold at 1.943 V, tt_1v9_cold at 1.911 V and ff_1v9_cold at 1.891 V. A 16-unit reference with 100 tail units left fs_1v9_cold at 1.942 V, and 90 and 88 tail units brought it to 1.894 and 1.884 V, about 5 mV for each tail unit.
+Before the change, development runs of the same configuration put fs_1v9_cold at 1.943 V, tt_1v9_cold at 1.911 V and ff_1v9_cold at 1.891 V. A 16-unit reference with 100 tail units left fs_1v9_cold at 1.942 V, and 90 and 88 tail units brought it to 1.894 and 1.884 V, about 5 mV for each tail unit. With the 2/0.5 tail units of the present design, 84 units hold it at 1.883 V.
 
 Tuning-path noise at the crossings
 ----------------------------------
 
-``PYTHONPATH=. python3 doc/corner_tables.py noise`` prints one line for each of the 40 crossings from the noise and sweep runs of ``make crossings`` (``--rst`` gives a list-table). The line holds the three densities at 1 MHz that the noise bench prints (vco_l_noise_nv, vco_h_noise_nv and split_noise_nv, each the worst of vtune 0.30, 0.90 and 1.50 V) with the verdicts of rows noise_vco_l, noise_vco_h and noise_split, and the IF phase noise that the tuning paths set at 1 MHz. The phase noise is estimated as in section "Phase noise" of the datasheet, with both VCOs' gains from the sweep at the same crossing with the same passives. The worst of the three tuning points is printed with its point and judged against -100 dBc/Hz, and the last line names the crossing of highest phase noise.
+``PYTHONPATH=. python3 doc/corner_tables.py noise`` prints one line for each of the 40 crossings from the noise and sweep runs of ``make crossings`` (``--rst`` gives a list-table). The line holds the three densities at 1 MHz that the noise bench prints (vco_l_noise_nv, vco_h_noise_nv and split_noise_nv, each the worst of vtune 0.30, 0.90 and 1.50 V), and the IF phase noise that the tuning paths set at 1 MHz. The phase noise is estimated as in section "Phase noise" of the datasheet, with both VCOs' gains from the sweep at the same crossing with the same passives. The worst of the three tuning points is printed with its point and judged against -100 dBc/Hz, and the last line names the crossing of highest phase noise.
 
 A crossing whose noise or sweep run was not made, or whose records are missing or can't be read, is listed on the standard error, and the printer exits non-zero after printing every figure that it could read. A run that missed a row still has its figures printed.
+
+The IF phase noise from the tuning paths stays at or below -100 dBc/Hz at 1 MHz at all 40 crossings of the ``make crossings`` run on the present design, worst -100.8 dBc/Hz at ss_1v7_hot_high, and every crossing's worst point is vtune 1.50 V, where K_L is largest. The densities follow the temperature and the poly resistors' corner, and hardly the process or the supply: VCO_L's control reads 18.9 nV/rtHz at -40 C and 25.4 to 25.5 nV/rtHz at 105 C with typical passives, and 26.3 to 26.4 nV/rtHz at 105 C with high passives. At those ten hot crossings with high passives the VCO_L control and vtune_l densities exceed the budgets that hold at the locked corners (26 and 23 nV/rtHz) by up to 0.4 and 0.6 nV/rtHz, while K_L there is about 0.50 GHz/V against the 0.54 GHz/V that the budgets assume, so the IF phase noise keeps 0.8 dB of margin. The splitter's resistors and input pair set most of it, and their noise grows as the square root of resistance and temperature. noise_poly and noise_resistors are met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - noise run
+     - vco_l_noise_nv
+     - vco_h_noise_nv
+     - split_noise_nv
+     - sweep run
+     - if_1mhz_dbc
+     - at vtune
+   * - tt_1v7_cold
+     - complete
+     - 18.925
+     - 8.6978
+     - 16.88
+     - complete
+     - -102.3 met
+     - 1.50 V
+   * - tt_1v7_hot
+     - complete
+     - 25.463
+     - 12.172
+     - 22.508
+     - complete
+     - -101.0 met
+     - 1.50 V
+   * - tt_1v9_cold
+     - complete
+     - 18.906
+     - 8.7055
+     - 16.858
+     - complete
+     - -102.6 met
+     - 1.50 V
+   * - tt_1v9_hot
+     - complete
+     - 25.437
+     - 12.175
+     - 22.475
+     - complete
+     - -101.2 met
+     - 1.50 V
+   * - ss_1v7_cold
+     - complete
+     - 18.943
+     - 8.6661
+     - 16.88
+     - complete
+     - -102.1 met
+     - 1.50 V
+   * - ss_1v7_hot
+     - complete
+     - 25.507
+     - 12.23
+     - 22.513
+     - complete
+     - -100.9 met
+     - 1.50 V
+   * - ss_1v9_cold
+     - complete
+     - 18.924
+     - 8.7294
+     - 16.857
+     - complete
+     - -102.5 met
+     - 1.50 V
+   * - ss_1v9_hot
+     - complete
+     - 25.479
+     - 12.232
+     - 22.479
+     - complete
+     - -101.1 met
+     - 1.50 V
+   * - ff_1v7_cold
+     - complete
+     - 18.914
+     - 8.6834
+     - 16.882
+     - complete
+     - -102.4 met
+     - 1.50 V
+   * - ff_1v7_hot
+     - complete
+     - 25.43
+     - 12.127
+     - 22.505
+     - complete
+     - -101.0 met
+     - 1.50 V
+   * - ff_1v9_cold
+     - complete
+     - 18.895
+     - 8.6896
+     - 16.861
+     - complete
+     - -102.7 met
+     - 1.50 V
+   * - ff_1v9_hot
+     - complete
+     - 25.405
+     - 12.132
+     - 22.473
+     - complete
+     - -101.2 met
+     - 1.50 V
+   * - sf_1v7_cold
+     - complete
+     - 18.949
+     - 8.6367
+     - 16.874
+     - complete
+     - -102.2 met
+     - 1.50 V
+   * - sf_1v7_hot
+     - complete
+     - 25.494
+     - 12.225
+     - 22.501
+     - complete
+     - -100.9 met
+     - 1.50 V
+   * - sf_1v9_cold
+     - complete
+     - 18.936
+     - 8.7442
+     - 16.855
+     - complete
+     - -102.5 met
+     - 1.50 V
+   * - sf_1v9_hot
+     - complete
+     - 25.47
+     - 12.222
+     - 22.468
+     - complete
+     - -101.2 met
+     - 1.50 V
+   * - fs_1v7_cold
+     - complete
+     - 18.916
+     - 8.6618
+     - 16.887
+     - complete
+     - -102.3 met
+     - 1.50 V
+   * - fs_1v7_hot
+     - complete
+     - 25.452
+     - 12.121
+     - 22.518
+     - complete
+     - -101.0 met
+     - 1.50 V
+   * - fs_1v9_cold
+     - complete
+     - 18.897
+     - 8.6833
+     - 16.864
+     - complete
+     - -102.6 met
+     - 1.50 V
+   * - fs_1v9_hot
+     - complete
+     - 25.428
+     - 12.148
+     - 22.486
+     - complete
+     - -101.2 met
+     - 1.50 V
+   * - tt_1v7_cold_high
+     - complete
+     - 19.647
+     - 8.7836
+     - 17.684
+     - complete
+     - -102.1 met
+     - 1.50 V
+   * - tt_1v7_hot_high
+     - complete
+     - 26.341
+     - 12.191
+     - 23.562
+     - complete
+     - -101.0 met
+     - 1.50 V
+   * - tt_1v9_cold_high
+     - complete
+     - 19.63
+     - 8.792
+     - 17.664
+     - complete
+     - -102.4 met
+     - 1.50 V
+   * - tt_1v9_hot_high
+     - complete
+     - 26.32
+     - 12.196
+     - 23.531
+     - complete
+     - -101.2 met
+     - 1.50 V
+   * - ss_1v7_cold_high
+     - complete
+     - 19.662
+     - 8.7501
+     - 17.681
+     - complete
+     - -102.0 met
+     - 1.50 V
+   * - ss_1v7_hot_high
+     - complete
+     - 26.38
+     - 12.247
+     - 23.563
+     - complete
+     - -100.8 met
+     - 1.50 V
+   * - ss_1v9_cold_high
+     - complete
+     - 19.644
+     - 8.8144
+     - 17.66
+     - complete
+     - -102.4 met
+     - 1.50 V
+   * - ss_1v9_hot_high
+     - complete
+     - 26.358
+     - 12.251
+     - 23.531
+     - complete
+     - -101.1 met
+     - 1.50 V
+   * - ff_1v7_cold_high
+     - complete
+     - 19.638
+     - 8.7703
+     - 17.688
+     - complete
+     - -102.2 met
+     - 1.50 V
+   * - ff_1v7_hot_high
+     - complete
+     - 26.311
+     - 12.148
+     - 23.563
+     - complete
+     - -101.0 met
+     - 1.50 V
+   * - ff_1v9_cold_high
+     - complete
+     - 19.621
+     - 8.7769
+     - 17.669
+     - complete
+     - -102.6 met
+     - 1.50 V
+   * - ff_1v9_hot_high
+     - complete
+     - 26.292
+     - 12.154
+     - 23.533
+     - complete
+     - -101.2 met
+     - 1.50 V
+   * - sf_1v7_cold_high
+     - complete
+     - 19.669
+     - 8.7134
+     - 17.678
+     - complete
+     - -102.1 met
+     - 1.50 V
+   * - sf_1v7_hot_high
+     - complete
+     - 26.369
+     - 12.242
+     - 23.555
+     - complete
+     - -100.9 met
+     - 1.50 V
+   * - sf_1v9_cold_high
+     - complete
+     - 19.657
+     - 8.829
+     - 17.66
+     - complete
+     - -102.4 met
+     - 1.50 V
+   * - sf_1v9_hot_high
+     - complete
+     - 26.35
+     - 12.242
+     - 23.524
+     - complete
+     - -101.1 met
+     - 1.50 V
+   * - fs_1v7_cold_high
+     - complete
+     - 19.639
+     - 8.7488
+     - 17.69
+     - complete
+     - -102.1 met
+     - 1.50 V
+   * - fs_1v7_hot_high
+     - complete
+     - 26.33
+     - 12.141
+     - 23.572
+     - complete
+     - -101.0 met
+     - 1.50 V
+   * - fs_1v9_cold_high
+     - complete
+     - 19.621
+     - 8.7705
+     - 17.669
+     - complete
+     - -102.5 met
+     - 1.50 V
+   * - fs_1v9_hot_high
+     - complete
+     - 26.311
+     - 12.169
+     - 23.541
+     - complete
+     - -101.2 met
+     - 1.50 V
+
+Worst crossing: ss_1v7_hot_high, -100.8 dBc/Hz at 1 MHz at vtune 1.50 V, against -100 dBc/Hz.
 
 Tail references and mismatch
 ----------------------------
@@ -834,9 +1330,66 @@ Default seed (build/mismatch):
 
 Second seed (build/mismatch_seed2):
 
-@@MM2@@
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 22 12 18
 
-Sigma is the sample standard deviation of the 32 samples. Worst is the smallest value for the swing and the IF at 1.50 V, and the largest for the others, and the last column lies three sigma from the mean toward the worst. Every one of the 64 samples holds the stress within 1.90 V, @@STRESSWORST@@ and the stress's mean plus three sigma is @@STRESS3S@@, within the project's 1.95 V bound at both seeds. Every sample meets the specification's f_H feedthrough, swing, IF coverage, K_E ratio and sideband limits. The same tables show the taps' smaller spread in the IF at vtune 0.30 V (2.0 to 2.3 MHz sigma, against 6.1 MHz with 1/1 units in the bias cell) and in the K_E ratio (0.024 to 0.029, against 0.093).
+   * - figure
+     - nominal
+     - mean
+     - worst (sample)
+     - sigma
+     - 3 sigma from the mean, toward the worst
+   * - fh_feedthrough_dbc
+     - -57.54
+     - -52.93
+     - -43.43 (20029)
+     - 6.3
+     - -33.89
+   * - if_swing_mvppd
+     - 1039
+     - 1008
+     - 706.8 (20004)
+     - 97
+     - 718.6
+   * - if_low_ghz
+     - 0.1842
+     - 0.1833
+     - 0.1873 (20009)
+     - 0.002
+     - 0.1892
+   * - if_high_ghz
+     - 1.262
+     - 1.263
+     - 1.256 (20032)
+     - 0.0028
+     - 1.255
+   * - kvco_ratio
+     - 2.349
+     - 2.362
+     - 2.412 (20016)
+     - 0.029
+     - 2.45
+   * - sideband_dbc
+     - -28.7
+     - -28.64
+     - -28.09 (20002)
+     - 0.19
+     - -28.07
+   * - stress_max_v
+     - 1.883
+     - 1.881
+     - 1.896 (20021)
+     - 0.0072
+     - 1.903
+   * - tap_shift_mv
+     - 0.1394
+     - 0.1334
+     - 0.1592 (20012)
+     - 0.013
+     - 0.1728
+
+Sigma is the sample standard deviation of the 32 samples. Worst is the smallest value for the swing and the IF at 1.50 V, and the largest for the others, and the last column lies three sigma from the mean toward the worst. Every one of the 64 samples holds the stress within 1.90 V, the worst being 1.898 V in sample 10 and 1.896 V in sample 20021, both on VCO_H's varactor, and the stress's mean plus three sigma is 1.910 V at the default seed and 1.903 V at the second (sigma 9.7 and 7.2 mV), within the project's 1.95 V bound at both seeds. Every sample meets the specification's f_H feedthrough, swing, IF coverage, K_E ratio and sideband limits. The same tables show the taps' smaller spread in the IF at vtune 0.30 V (2.0 to 2.3 MHz sigma, against 6.1 MHz with 1/1 units in the bias cell) and in the K_E ratio (0.024 to 0.029, against 0.093).
 
 With 1/1 units in the bias cell and 1/0.25 units in the tail mirrors, ``make mismatch`` read a stress sigma of 24 mV and a worst sample of 1.938 V (sample 11) at the default seed, and 16 samples with another seed reached 1.973 V (mean 1.896 V, sigma 30 mV). In a run of the default samples before the bank taps were buffered, the spread of VCO_H's varactor stress (23 mV sigma) came from its tap voltage (11 mV sigma) and its gate swing (19 mV sigma), and the tank amplitudes of the two cores correlated (0.52), which pointed at the bias cell's diodes that feed both references.
 

@@ -39,7 +39,7 @@ Ports
      - tuning voltage from the loop filter
    * - vref
      - in
-     - 0.90 V, noise at most 3.9 nV/√Hz at 1 MHz
+     - 0.90 V, noise at most 4.0 nV/√Hz at 1 MHz
      - splitter and bank-tap reference
    * - ibias
      - in
@@ -59,7 +59,7 @@ Ports
      - mixer and IF buffer
    * - if_p, if_n
      - out
-     - 741 mVppd or more over the band
+     - 707 mVppd or more over the band
      - IF to the divider input
 
 vtune drives the splitter's input resistor R_in (res_high_po, 8.0 kΩ nominal) to vref. It therefore sources 67 to 82 µA into the loop filter at vtune 0.30 V and sinks 68 to 83 µA at 1.50 V over the three locked corners (bench stability, sign-off run). The loop filter must have a low-impedance output, or this current leaves a static phase error that changes along the chirp. vref feeds the splitter's input pair and the bank-tap dividers of the bias cell, which draw 4.5 to 5.1 µA from it (bench taps, three corners). Noise on vref reaches both VCOs, because vtune_l is 2·vref − vtune and both taps divide vref, and the bound in the table keeps vref's share of the IF phase noise 10 dB under the tuning paths' budget (section "Phase noise"). The testbenches drive vtune through 100 Ω, vref through 1 kΩ with 10 pF (4.1 nV/√Hz), ibias from a source with 1 MΩ beside it, and each enable through a sky130_fd_sc_hd__buf_2.
@@ -80,13 +80,13 @@ The blocks are enabled in order. The bank taps must settle before the VCOs start
      - reason
    * - en_bias to en_h and en_l
      - 25 µs
-     - Each bank line is driven by a buffer that follows a filtered replica, released by a timer about 4 µs after en_bias. Both taps are within 2 mV after 2.07, 2.14 and 1.81 µs at tt, ss_cold and ff_hot (bench settle, sign-off run), and after at most 2.59 µs at any of the 20 crossings of process, supply and temperature (sf, 1.9 V, 105 C). At the two slowest crossings they stay under 4.4 µs for ibias from 6 to 30 µA (development runs of bench settle with the reference current's error swept). The wait therefore keeps about ten times the slowest settling.
+     - Each bank line is driven by a buffer that follows a filtered replica, released by a timer about 4 µs after en_bias. Both taps are within 2 mV after 2.39, 2.56 and 2.08 µs at tt, ss_cold and ff_hot (bench settle, sign-off run), and after at most 2.89 µs at any of the 20 crossings of process, supply and temperature with typical passives (sf, 1.9 V, 105 C). At the two slowest crossings they stay under 5.3 µs for ibias from 6 to 30 µA (development runs of bench settle with the reference current's error swept). The wait therefore keeps about nine times the slowest settling at 20 µA.
    * - en_h and en_l to en_if
      - none
      - Both VCOs reach 90 % of their settled amplitude within 7.4 ns at every corner (bench startup).
    * - en_if to ready
      - 35 ns
-     - The mixer and buffer tail mirrors charge their gate lines from 20 µA. At vtune 0.90 V the IF is within 1.5, 2.2 and 0.8 MHz of its settled value 33 ns after en_if at tt, ss_cold and ff_hot (bench chain, sign-off run).
+     - The mixer and buffer tail mirrors charge their gate lines from 20 µA. At vtune 0.90 V the IF is within 1.6, 2.2 and 0.9 MHz of its settled value 33 ns after en_if at tt, ss_cold and ff_hot (bench chain, sign-off run).
 
 The controller lorband_ctrl gives these waits. It is synthesisable SystemVerilog clocked by the 100 MHz reference, with an active-low reset released through a two-stage synchroniser. It holds en_h and en_l for 2560 cycles (25.6 us) after en_bias, raises en_if one cycle after the VCO enables and ready four cycles (40 ns) after en_if. The counts come from one table, rtl/lorband_waits.svh, which the chain bench reads too. A change of mode passes through the disabled state of every block that the new mode turns off: ready falls first, then en_if, then the VCO enables, and en_bias last.
 
@@ -127,7 +127,7 @@ The controller lorband_ctrl gives these waits. It is synthesisable SystemVerilog
 
 The controller's Icarus testbench checks every mode, every mode change and reset inside every wait against a model of the macro's enables (5054 checks, no failure), and it passes the stock OpenROAD flow on sky130hd with 3.52 ns of setup slack and 0.12 ns of hold slack at the slow and fast corners with a 5 % derate, and no violation. In a co-simulation of the controller with the whole macro from reset at tt (``make cosim``), ready rose 40 ns after en_if with the IF 1.6 MHz from its settled value at vtune 0.90 V. That run predates the present splitter, bank taps and tail references and was not repeated. The controller notes hold its ports and these runs.
 
-When a VCO starts, its oscillation shifts both varactor gates of its bank together, and the shift drains through the 5.2 kΩ gate resistors into the buffered tap. At vtune 0.90 V the shifts of the two banks move the IF by only the few megahertz given above. No run measures the IF after enable at other tuning voltages, where one bank's shift acts alone, so the loop must pull in that error after enable. Settled, the macro holds the frequencies of the sweep: 4 µs runs of the whole circuit with no start charge at vtune 0.30, 0.90 and 1.50 V (``make longrun``, tt) read the IF within 0.08 MHz of the sweep's and both taps within 0.07 mV of their operating points.
+When a VCO starts, its oscillation shifts both varactor gates of its bank together, and the shift drains through the 5.2 kΩ gate resistors into the buffered tap. At vtune 0.90 V the shifts of the two banks move the IF by only the few megahertz given above. No run measures the IF after enable at other tuning voltages, where one bank's shift acts alone, so the loop must pull in that error after enable. Settled, the macro holds the frequencies of the sweep: 4 µs runs of the whole circuit with no start charge at vtune 0.30, 0.90 and 1.50 V (``make longrun``, tt, made before the bias cell's 3/3 units and the 2/0.5 tail units and not repeated since) read the IF within 0.08 MHz of the sweep's and both taps within 0.07 mV of their operating points.
 
 Electrical characteristics
 --------------------------
@@ -174,49 +174,49 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
      - view
      - run
    * - IF at vtune 0.30 V
-     - 0.200
+     - 0.202
      - 0.210
-     - 0.216
+     - 0.214
      - GHz
      - at most 0.35
      - extracted
      - sign-off
    * - IF at vtune 1.50 V
-     - 1.204
+     - 1.207
      - 1.245
-     - 1.287
+     - 1.283
      - GHz
      - at least 1.0
      - extracted
      - sign-off
    * - relative bandwidth of the IF
-     - 139.2
-     - 142.3
-     - 146.3
+     - 139.8
+     - 142.4
+     - 145.5
      - %
      - at least 110, stretch
      - extracted
      - sign-off
    * - K_E, largest over smallest of the eight steps
-     - 2.12
-     - 2.22
+     - 2.10
+     - 2.21
      - 2.37
      - 
      - 1 to 3 (2.33 stretch)
      - extracted
      - sign-off
    * - IF swing at the divider gates, smallest of the nine points
-     - 741
-     - 792
-     - 798
+     - 707
+     - 791
+     - 839
      - mVppd
      - at least 300
      - extracted
      - sign-off
    * - IF swing at vtune 0.90 V, 33 to 48 ns after en_if
-     - 1200
-     - 1253
-     - 1253
+     - 1208
+     - 1240
+     - 1241
      - mVppd
      - at least 300
      - extracted
@@ -230,25 +230,25 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
      - extracted
      - sign-off
    * - f_H feedthrough at the buffer output, worst of eight mismatch samples
-     - -41.1
-     - -41.1
-     - -31.9
+     - -41.0
+     - -41.0
+     - -32.7
      - dBc
      - at most -20
      - extracted
      - sign-off
    * - f_H at vtune 0.30 V
-     - 2.350
+     - 2.352
      - 2.404
-     - 2.453
+     - 2.454
      - GHz
      - at most 2.45 at tt
      - extracted
      - sign-off
    * - f_H at vtune 1.50 V
-     - 3.104
-     - 3.111
-     - 3.117
+     - 3.100
+     - 3.112
+     - 3.120
      - GHz
      - at least 3.05 at tt
      - extracted
@@ -256,79 +256,79 @@ Min and max are taken over the three corners, and typ is the tt figure. The view
    * - f_L at vtune 1.50 V
      - 1.817
      - 1.866
-     - 1.912
+     - 1.913
      - GHz
      - at most 1.90 at tt
      - extracted
      - sign-off
    * - f_L at vtune 0.30 V
-     - 2.151
-     - 2.194
-     - 2.238
+     - 2.149
+     - 2.195
+     - 2.240
      - GHz
      - at least 2.15 at tt
      - extracted
      - sign-off
    * - VCO_H start-up, enable to 90 % amplitude, worse end
-     - 6.1
-     - 6.4
+     - 5.9
+     - 6.2
      - 6.9
      - ns
      - at most 20 at ss_cold
      - extracted
      - sign-off
    * - VCO_L start-up, enable to 90 % amplitude, worse end
-     - 6.8
-     - 6.8
+     - 6.5
+     - 6.5
      - 7.3
      - ns
      - at most 20 at ss_cold
      - extracted
      - sign-off
    * - power, every block enabled
-     - 20.0
-     - 22.3
-     - 24.8
+     - 20.5
+     - 22.4
+     - 24.2
      - mW
      - at most 40 at tt
      - extracted
      - sign-off
    * - splitter phase margin, worse tuning end
-     - 56.2
-     - 59.9
-     - 64.8
+     - 56.1
+     - 60.0
+     - 65.1
      - deg
      - at least 45
      - extracted
      - sign-off
    * - device stress over the nine points
-     - 1.72
+     - 1.69
      - 1.77
-     - 1.82
+     - 1.84
      - V
      - at most 1.95, project bound
      - extracted
      - sign-off
    * - VCO_L's control noise at 1 MHz, worst of three points
-     - 20.0
-     - 22.2
-     - 24.5
+     - 19.7
+     - 22.0
+     - 24.4
      - nV/√Hz
      - at most 26, project bound
      - extracted
      - sign-off
    * - VCO_H's control noise at 1 MHz, worst of three points
-     - 9.0
-     - 10.5
-     - 12.2
+     - 8.8
+     - 10.3
+     - 12.0
      - nV/√Hz
      - at most 13, project bound
      - extracted
      - sign-off
    * - model f_IF against the whole circuit, worst of the eight midpoints
      - 3.3
-     - 5.8
-     - 8.6
+     - 5.7
+     - 8.7
      - MHz
      - at most 20
      - model against extracted
@@ -357,75 +357,75 @@ The sweep bench runs the whole circuit at the nine tuning points 0.30 to 1.50 V,
      - swing (mVppd)
      - sideband (dBc)
    * - 0.30
-     - 2.4039
-     - 2.1941
-     - 0.2099
-     - 797
-     - 1929
-     - -37.8
+     - 2.4041
+     - 2.1945
+     - 0.2096
+     - 794
+     - 1916
+     - -37.9
    * - 0.45
-     - 2.5223
-     - 2.1929
-     - 0.3294
+     - 2.5220
+     - 2.1934
+     - 0.3287
      - 1233
-     - 1874
+     - 1861
      - -38.1
    * - 0.60
-     - 2.7028
-     - 2.1885
-     - 0.5144
-     - 1201
-     - 1741
+     - 2.7027
+     - 2.1891
+     - 0.5136
+     - 1204
+     - 1731
      - -37.5
    * - 0.75
-     - 2.8693
-     - 2.1747
-     - 0.6945
-     - 1008
-     - 1577
+     - 2.8699
+     - 2.1756
+     - 0.6942
+     - 1010
+     - 1568
      - -36.5
    * - 0.90
-     - 2.9907
-     - 2.1449
+     - 2.9917
+     - 2.1461
      - 0.8457
-     - 815
-     - 1407
+     - 812
+     - 1400
      - -35.3
    * - 1.05
-     - 3.0638
-     - 2.0959
-     - 0.9679
+     - 3.0646
+     - 2.0971
+     - 0.9675
      - 679
-     - 1237
+     - 1233
      - -33.8
    * - 1.20
-     - 3.0975
-     - 2.0278
-     - 1.0698
-     - 613
-     - 1072
+     - 3.0980
+     - 2.0286
+     - 1.0694
+     - 615
+     - 1069
      - -32.1
    * - 1.35
-     - 3.1084
-     - 1.9467
+     - 3.1086
+     - 1.9469
      - 1.1617
-     - 556
-     - 918
+     - 557
+     - 916
      - -30.4
    * - 1.50
-     - 3.1113
+     - 3.1115
      - 1.8662
-     - 1.2451
+     - 1.2452
      - 
-     - 792
+     - 791
      - -28.9
 
-K_E runs from 556 to 1233 MHz/V at tt. Interpolated linearly in this table, the IF crosses 0.35 GHz near vtune 0.47 V and 1.0 GHz near 1.10 V at tt, so the chirp uses about 0.63 V of the tuning range and leaves margin at both ends for the corners. The sweep's steps of at most 4 ps read each tank's frequency 0.05 % low at 3.1 GHz by the trapezoidal rule's own error, which moves the IF by under 1 MHz.
+K_E runs from 557 to 1233 MHz/V at tt. Interpolated linearly in this table, the IF crosses 0.35 GHz near vtune 0.47 V and 1.0 GHz near 1.10 V at tt, so the chirp uses about 0.63 V of the tuning range and leaves margin at both ends for the corners. The sweep's steps of at most 4 ps read each tank's frequency 0.05 % low at 3.1 GHz by the trapezoidal rule's own error, which moves the IF by under 1 MHz.
 
 IF swing and spectrum
 ---------------------
 
-The swing falls from about 2 Vppd at the bottom of the band to 792 mVppd at the top at tt, because the mixer's two-section RC ladder and the buffer's output pole put three real poles between 0.95 and 1.35 GHz (bench poles, tt). The same poles hold the f_H + f_L line (4.6 to 5.1 GHz at tt) at -26.9 dBc or below at the three locked corners.
+The swing falls from about 2 Vppd at the bottom of the band to 791 mVppd at the top at tt, because the mixer's two-section RC ladder and the buffer's output pole put three real poles between 0.95 and 1.35 GHz (bench poles, tt). The same poles hold the f_H + f_L line (4.6 to 5.1 GHz at tt) at -26.9 dBc or below at the three locked corners.
 
 .. figure:: spectrum.png
    :width: 80 %
@@ -451,19 +451,19 @@ The chirp's phase noise is set by the tuning paths, not by the tanks. Noise on a
      - ff_hot
      - bound (project)
    * - VCO_L's control
-     - 22.2
-     - 20.0
-     - 24.5
+     - 22.0
+     - 19.7
+     - 24.4
      - at most 26
    * - VCO_H's control
-     - 10.5
-     - 9.0
-     - 12.2
+     - 10.3
+     - 8.8
+     - 12.0
      - at most 13
    * - vtune_l, the splitter's share with vref's source
-     - 19.6
-     - 17.8
-     - 21.4
+     - 19.5
+     - 17.7
+     - 21.3
      - at most 23
 
 The tables below estimate the phase noise from these densities and the sweep's gains of the same sign-off run. ngspice has no periodic noise analysis, so every figure here is an estimate from .noise and hand formulas. A frequency-noise density S (Hz/√Hz) at offset f_m gives L(f_m) = 10 log(S² / 2f_m²) dBc/Hz, and S is K_H times VCO_H's density and K_L times VCO_L's, taken noise source by noise source from the bench's record. Separate sources add as powers, and a source that reaches both VCOs (vref, the bias cell's shared mirrors) adds its two shares in amplitude, a bound whatever their signs. K is each VCO's finite difference of the sweep's frequencies over the neighbouring points (the first and last step at the ends), and vtune's own noise, the loop filter's, is left out. The 1 MHz offset lies inside the PLL record's loop bandwidth, so these are the free-running figures, and outside the loop the same white density gives about 20 dB less at 10 MHz. The tables are printed by ``python3 -m lorband.phasenoise`` from the noise, sweep and tank benches of the sign-off run.
@@ -482,85 +482,85 @@ The tables below estimate the phase noise from these densities and the sweep's g
      - IF at 10 MHz (dBc/Hz)
    * - tt
      - 0.30
-     - 789
-     - 8
-     - 10.4
-     - 22.2
-     - -69.1
-     - -104.7
-     - -133.5
+     - 786
+     - 7
+     - 10.2
+     - 22.0
+     - -72.3
+     - -105.0
+     - -133.6
    * - tt
      - 0.90
-     - 648
-     - 263
-     - 10.5
-     - 22.2
-     - -68.1
-     - -103.7
-     - -127.7
+     - 649
+     - 262
+     - 10.3
+     - 22.0
+     - -71.4
+     - -103.9
+     - -127.8
    * - tt
      - 1.50
      - 19
-     - 537
-     - 10.5
-     - 21.8
-     - -71.6
-     - -101.6
-     - -123.9
+     - 538
+     - 10.3
+     - 21.6
+     - -74.5
+     - -101.7
+     - -124.0
    * - ss_cold
      - 0.30
-     - 813
+     - 808
      - 2
-     - 8.9
-     - 19.9
-     - -69.0
-     - -105.8
-     - -134.9
+     - 8.6
+     - 19.6
+     - -72.8
+     - -106.2
+     - -135.1
    * - ss_cold
      - 0.90
-     - 655
-     - 240
-     - 9.0
-     - 20.0
-     - -68.3
-     - -105.1
-     - -129.4
+     - 664
+     - 247
+     - 8.7
+     - 19.7
+     - -72.0
+     - -105.2
+     - -129.2
    * - ss_cold
      - 1.50
      - 7
-     - 601
-     - 9.0
-     - 19.6
-     - -70.8
-     - -101.6
-     - -123.9
+     - 583
+     - 8.8
+     - 19.3
+     - -74.4
+     - -102.0
+     - -124.2
    * - ff_hot
      - 0.30
-     - 714
-     - 20
-     - 12.1
-     - 24.5
-     - -69.8
+     - 721
+     - 17
+     - 11.9
+     - 24.4
+     - -72.5
      - -104.3
-     - -132.5
+     - -132.4
    * - ff_hot
      - 0.90
-     - 634
-     - 275
-     - 12.2
-     - 24.5
-     - -68.1
-     - -102.6
-     - -126.5
+     - 633
+     - 271
+     - 12.0
+     - 24.4
+     - -71.1
+     - -102.8
+     - -126.6
    * - ff_hot
      - 1.50
-     - 40
-     - 489
-     - 12.2
-     - 24.2
-     - -72.1
-     - -101.5
-     - -123.9
+     - 35
+     - 501
+     - 12.0
+     - 24.1
+     - -74.4
+     - -101.4
+     - -123.7
 
 Each VCO's own phase noise is estimated beside it by Leeson's formula, L(f_m) = 10 log(2FkT/P_s · (1 + (f_0/2Q f_m)²)), with P_s = V²/2R_p from the tank's parallel resistance R_p (bench tank, pairs disabled), its loaded Q = R_p / 2πf_0 L at the tank bench's resonance, the peak differential swing V of the sweep's waveforms and the sweep's f_0. The noise factor F of the active devices is taken as 3. The IF carries both VCOs' noise, which adds as powers, 3 dB over one tank's where the two are equal. Both lie well below the tuning paths' figures at 1 MHz.
 
@@ -583,39 +583,39 @@ Each VCO's own phase noise is estimated beside it by Leeson's formula, L(f_m) = 
      - 2.404
      - 592
      - 8.3
-     - 0.72
+     - 0.71
      - -99.2
      - -119.2
-     - -139.2
+     - -139.1
    * - tt
      - VCO_L
      - 0.30
-     - 2.194
+     - 2.195
      - 917
      - 10.1
-     - 1.39
+     - 1.38
      - -105.5
      - -125.5
-     - -145.5
+     - -145.4
    * - tt
      - VCO_H
      - 0.90
-     - 2.991
+     - 2.992
      - 954
      - 10.3
-     - 1.08
-     - -100.7
-     - -120.7
-     - -140.7
+     - 1.07
+     - -100.6
+     - -120.6
+     - -140.6
    * - tt
      - VCO_L
      - 0.90
-     - 2.145
+     - 2.146
      - 912
      - 10.0
-     - 1.32
-     - -105.3
-     - -125.3
+     - 1.31
+     - -105.2
+     - -125.2
      - -145.2
    * - tt
      - VCO_H
@@ -623,10 +623,10 @@ Each VCO's own phase noise is estimated beside it by Leeson's formula, L(f_m) = 
      - 3.111
      - 975
      - 10.4
-     - 1.18
-     - -101.1
-     - -121.1
-     - -141.1
+     - 1.17
+     - -101.0
+     - -121.0
+     - -141.0
    * - tt
      - VCO_L
      - 1.50
@@ -634,129 +634,129 @@ Each VCO's own phase noise is estimated beside it by Leeson's formula, L(f_m) = 
      - 651
      - 8.6
      - 1.04
-     - -104.6
-     - -124.6
-     - -144.6
+     - -104.5
+     - -124.5
+     - -144.5
    * - ss_cold
      - VCO_H
      - 0.30
-     - 2.350
+     - 2.352
      - 570
      - 8.2
-     - 0.63
-     - -99.4
-     - -119.4
-     - -139.4
+     - 0.66
+     - -99.7
+     - -119.7
+     - -139.7
    * - ss_cold
      - VCO_L
      - 0.30
-     - 2.151
+     - 2.149
      - 879
      - 9.9
-     - 1.26
+     - 1.30
+     - -106.2
+     - -126.2
+     - -146.2
+   * - ss_cold
+     - VCO_H
+     - 0.90
+     - 2.994
+     - 954
+     - 10.3
+     - 1.06
+     - -101.6
+     - -121.6
+     - -141.6
+   * - ss_cold
+     - VCO_L
+     - 0.90
+     - 2.112
+     - 876
+     - 9.9
+     - 1.24
      - -106.0
      - -126.0
      - -146.0
    * - ss_cold
      - VCO_H
-     - 0.90
-     - 3.003
-     - 954
-     - 10.3
-     - 1.04
-     - -101.4
-     - -121.4
-     - -141.4
-   * - ss_cold
-     - VCO_L
-     - 0.90
-     - 2.117
-     - 876
-     - 9.9
-     - 1.21
-     - -105.8
-     - -125.8
-     - -145.8
-   * - ss_cold
-     - VCO_H
      - 1.50
-     - 3.104
-     - 964
+     - 3.100
+     - 965
      - 10.4
-     - 1.13
-     - -101.8
-     - -121.8
-     - -141.8
+     - 1.15
+     - -102.1
+     - -122.1
+     - -142.0
    * - ss_cold
      - VCO_L
      - 1.50
      - 1.817
-     - 613
+     - 612
      - 8.4
-     - 0.93
-     - -104.9
-     - -124.9
-     - -144.9
+     - 0.96
+     - -105.2
+     - -125.2
+     - -145.2
    * - ff_hot
      - VCO_H
      - 0.30
-     - 2.453
+     - 2.454
      - 619
      - 8.5
-     - 0.79
-     - -98.8
-     - -118.8
-     - -138.8
+     - 0.75
+     - -98.4
+     - -118.4
+     - -138.4
    * - ff_hot
      - VCO_L
      - 0.30
-     - 2.238
+     - 2.240
      - 957
      - 10.2
-     - 1.50
-     - -105.0
-     - -125.0
-     - -144.9
+     - 1.44
+     - -104.6
+     - -124.6
+     - -144.6
    * - ff_hot
      - VCO_H
      - 0.90
-     - 2.978
-     - 948
+     - 2.987
+     - 949
      - 10.3
-     - 1.11
-     - -99.9
-     - -119.9
-     - -139.9
+     - 1.07
+     - -99.6
+     - -119.6
+     - -139.6
    * - ff_hot
      - VCO_L
      - 0.90
-     - 2.175
+     - 2.181
      - 944
      - 10.2
-     - 1.41
-     - -104.7
-     - -124.7
-     - -144.7
+     - 1.36
+     - -104.3
+     - -124.3
+     - -144.3
    * - ff_hot
      - VCO_H
      - 1.50
-     - 3.117
+     - 3.120
      - 986
      - 10.4
-     - 1.22
-     - -100.3
-     - -120.3
-     - -140.3
+     - 1.17
+     - -100.0
+     - -120.0
+     - -140.0
    * - ff_hot
      - VCO_L
      - 1.50
-     - 1.912
-     - 692
+     - 1.913
+     - 693
      - 8.9
-     - 1.14
-     - -104.1
-     - -124.1
-     - -144.1
+     - 1.10
+     - -103.8
+     - -123.8
+     - -143.7
 
 vref's noise reaches the IF through the gain from vref to each VCO's control, which bench noise prints at 1 MHz (vtune_l carries 2·vref, and the taps divide it). The largest vref noise that keeps vref's share 10 dB under the -100 dBc/Hz budget, over the three tuning points, is:
 
@@ -768,10 +768,9 @@ vref's noise reaches the IF through the gain from vref to each VCO's control, wh
    * - tt
      - 4.3
    * - ss_cold
-     - 3.9
+     - 4.0
    * - ff_hot
-     - 4.7
-
+     - 4.6
 Start-up
 --------
 
@@ -780,12 +779,12 @@ Start-up
 
    Tank envelopes of VCO_H and VCO_L from the enable edge at ss_cold (1.7 V, -40 C), vtune 0.30 and 1.50 V, with en_h and en_l together and a 1 mV imbalance on each tank at the edge. The envelope is the peak of each half cycle of the differential tank voltage. Dots mark 90 % of the settled envelope, which is the start-up figure. Drawn by doc/plot_startup.py from the files startup_0.30 and startup_1.50 of the sign-off run at ss_cold, extracted view.
 
-In the sign-off run at ss_cold VCO_H reaches 90 % in 6.08 ns at vtune 0.30 V and 3.85 ns at 1.50 V, and VCO_L in 5.18 and 7.18 ns. The settled envelopes are 0.63 and 1.13 V for VCO_H and 1.26 and 0.93 V for VCO_L. Each VCO is slowest at the end where its tank frequency is lowest. The tail currents come within 10 % of their final values in 0.47 to 0.58 ns at the three corners.
+In the sign-off run at ss_cold VCO_H reaches 90 % in 5.86 ns at vtune 0.30 V and 3.53 ns at 1.50 V, and VCO_L in 4.95 and 6.90 ns. The settled envelopes are 0.66 and 1.15 V for VCO_H and 1.30 and 0.96 V for VCO_L. Each VCO is slowest at the end where its tank frequency is lowest. The tail currents come within 10 % of their final values in 0.85 to 1.44 ns at the three corners.
 
 Power
 -----
 
-The macro draws 12.39 mA at tt (bench power, every block enabled at vtune 0.90 V, supply current averaged over 20 ns), which is 22.3 mW. Power is 20.0 mW at ss_cold and 24.8 mW at ff_hot (sign-off run). The divider-input pair of the testbench runs from its own supply and is not counted. There is no power-down figure, because no bench measures the macro with every enable low.
+The macro draws 12.43 mA at tt (bench power, every block enabled at vtune 0.90 V, supply current averaged over 20 ns), which is 22.4 mW. Power is 20.5 mW at ss_cold and 24.2 mW at ff_hot (sign-off run). The divider-input pair of the testbench runs from its own supply and is not counted. There is no power-down figure, because no bench measures the macro with every enable low.
 
 .. list-table::
    :header-rows: 1
@@ -795,11 +794,11 @@ The macro draws 12.39 mA at tt (bench power, every block enabled at vtune 0.90 V
      - current at tt
      - source
    * - VCO_H
-     - 1.75 mA
-     - settled tail current, bench startup
+     - 1.73 mA
+     - tail current, development operating point of the whole circuit
    * - VCO_L
-     - 2.4 mA
-     - settled tail current, bench startup
+     - 2.29 mA
+     - tail current, development operating point of the whole circuit
    * - SPLIT
      - 1.31 mA
      - development operating point of the cell at vtune 0.90 V (schematic)
@@ -810,7 +809,7 @@ The macro draws 12.39 mA at tt (bench power, every block enabled at vtune 0.90 V
      - 3.0 mA
      - development operating point of the cell (schematic)
    * - BIAS
-     - 1.09 mA, of which 0.66 mA feeds the VCO references
+     - 1.11 mA, of which 0.67 mA feeds the VCO references
      - bench taps
 
 Splitter stability
@@ -828,29 +827,29 @@ The splitter is a two-stage Miller op-amp with an NMOS input pair and a nulling 
      - ff_hot
      - limit
    * - phase margin, worse of the two tuning ends (deg)
-     - 59.9
-     - 64.8
-     - 56.2
+     - 60.0
+     - 65.1
+     - 56.1
      - at least 45
    * - loop-gain margin against the step's margin (deg)
      - 0.2
-     - 1.5
+     - 1.7
      - 0.5
      - at most 3, project bound
    * - crossover (MHz)
-     - 35.4
-     - 34.3
-     - 36.2
+     - 35.6
+     - 35.1
+     - 35.9
      -
    * - closed-loop bandwidth (MHz)
-     - 56.1
-     - 50.5
-     - 61.3
+     - 56.3
+     - 51.3
+     - 61.0
      - at least 40, project bound
    * - output device Vds − Vdsat, worse end (mV)
      - 198
-     - 113
-     - 283
+     - 112
+     - 284
      - at least 50, project bound
    * - vtune_l's dc error against 2·v(vref) − v(vtune), larger end (mV)
      - -1.6
@@ -858,51 +857,57 @@ The splitter is a two-stage Miller op-amp with an NMOS input pair and a nulling 
      - -1.5
      -
 
-Figures are from the sign-off run, extracted view, with the splitter itself from its schematic. R_in and R_fb are 8.0 kΩ, and the first stage is a low-threshold pair on 700 µA, for the noise budget of section "Phase noise". A 180 Ω nulling resistor keeps its zero far above the crossover, and 0.21 pF at the inverting input puts a feedback pole on the zero of VCO_L's bank's series resistance. At all 20 crossings of process, supply and temperature the phase margin is 58.8 to 62.2 degrees, the two margins part by at most 0.75 degrees and the closed-loop bandwidth is at least 49.4 MHz, and at 1.7 V, slow and hot the output device keeps 79.7 mV over its saturation voltage (development runs of bench stability at each crossing). The splitter's offset is untrimmed.
+Figures are from the sign-off run, extracted view, with the splitter itself from its schematic. R_in and R_fb are 8.0 kΩ, and the first stage is a low-threshold pair on 700 µA, for the noise budget of section "Phase noise". A 180 Ω nulling resistor keeps its zero far above the crossover, and 0.21 pF at the inverting input puts a feedback pole on the zero of VCO_L's bank's series resistance. At all 20 crossings of process, supply and temperature with typical passives the phase margin is 58.9 to 62.3 degrees, the two margins part by at most 0.91 degrees and the closed-loop bandwidth is at least 49.6 MHz, and at 1.7 V, slow and hot the output device keeps 79.1 mV over its saturation voltage (development runs of bench stability at each crossing). The splitter's offset is untrimmed.
 
 Mismatch
 --------
 
-The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at each corner. ``make mismatch`` runs the sweep with 32 fixed-seed samples at fs_1v9_cold (fs, 1.9 V, -40 C, typical passives), the crossing where the nominal stress is highest (extracted view, each merged device's mismatch scaled by its finger count)::
+The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at each corner. ``make mismatch`` runs the sweep with 32 fixed-seed samples at fs_1v9_cold (fs, 1.9 V, -40 C, typical passives), the crossing where the nominal stress is highest, and ``make mismatch MISMATCH_SEED=2`` runs 32 samples of a second seed (extracted view, each merged device's mismatch scaled by its finger count)::
 
    signoff sim corners/crossings.toml sweep --corner fs_1v9_cold --samples 32 -j 4 --out build/mismatch
+   signoff sim corners/crossings.toml sweep --corner fs_1v9_cold --samples 32 -j 4 --seed 2 --out build/mismatch_seed2
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 14 22 22
+   :widths: 22 11 15 24 14 14
 
    * - figure
      - nominal
-     - mean
-     - worst (sample)
+     - mean, seeds 1 and 2
+     - worst, seeds 1 and 2 (sample)
+     - sigma, seeds 1 and 2
      - limit
    * - f_H feedthrough (dBc)
-     - -62.6
-     - -52.8
-     - -41.4 (5)
+     - -57.5
+     - -52.1, -52.9
+     - -41.5 (5), -43.4 (20029)
+     - 4.9, 6.3
      - at most -20
    * - IF swing (mVppd)
-     - 1032
-     - 1012
-     - 841 (16)
+     - 1039
+     - 1017, 1008
+     - 828 (12), 707 (20004)
+     - 73, 97
      - at least 300
    * - K_E ratio
      - 2.35
-     - 2.37
-     - 2.56 (30)
+     - 2.35, 2.36
+     - 2.39 (26), 2.41 (20016)
+     - 0.024, 0.029
      - at most 3
    * - stress (V)
-     - 1.884
-     - 1.884
-     - 1.938 (11)
+     - 1.883
+     - 1.881, 1.881
+     - 1.898 (10), 1.896 (20021)
+     - 0.0097, 0.0072
      - at most 1.95, project bound
 
-Every sample meets the specification's rows and the project's stress bound. Each VCO's tail mirror copies a reference of 16 units at the tail's current density, so the reference's threshold mismatch reaches the tail current as a 3 % sigma, where a single reference unit gave 12 % and put two of 32 samples at ss_cold over 1.95 V. The run's figures and their sigmas are in Corners and mismatch, section "Tail references and mismatch".
+Every sample meets the specification's rows and the project's stress bound, and the stress's mean plus three sigma is 1.910 V at the first seed and 1.903 V at the second. The varactor stress is the tap voltage plus the gate swing. The bias cell's mirrors use 3/3 units, so each tap's feed and sink match to about 5 mV of tap sigma, and the VCO tail mirrors use 2/0.5 units, so the tail current carries about 1.4 % sigma. The run's figures and their sigmas are in Corners and mismatch, section "Tail references and mismatch".
 
 Crossings
 ---------
 
-``make crossings`` runs the sweep at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, 20 in all with typical passives, on the extracted view without mismatch samples. Every row that judges them is met, and the stretch K_E ratio of 2.33 is exceeded at six cold crossings.
+``make crossings`` runs the sweep and the noise bench at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, each with typical and with high passives, 40 in all, on the extracted view without mismatch samples. Every row that judges them is met, and the stretch K_E ratio of 2.33 is exceeded at 16 of the 20 cold crossings.
 
 .. list-table::
    :header-rows: 1
@@ -912,22 +917,25 @@ Crossings
      - worst
      - at
    * - device stress (V)
-     - 1.884
-     - fs, 1.9 V, -40 C, VCO_H's varactor at vtune 1.35 V
+     - 1.883
+     - fs, 1.9 V, -40 C, typical passives, VCO_H's varactor at vtune 1.35 V
    * - IF swing (mVppd)
-     - 621
-     - ff, 1.7 V, 105 C
+     - 543
+     - ff, 1.7 V, 105 C, high passives
    * - IF at vtune 0.30 V (GHz)
-     - 0.239
-     - sf, 1.9 V, 105 C
+     - 0.262
+     - sf, 1.9 V, 105 C, high passives
    * - IF at vtune 1.50 V (GHz)
-     - 1.209
-     - ff, 1.9 V, 105 C
+     - 1.212
+     - ff, 1.9 V, 105 C, typical passives
    * - K_E ratio
-     - 2.35
-     - fs, 1.9 V, -40 C
+     - 2.38
+     - fs, 1.9 V, -40 C, high passives
+   * - IF phase noise from the tuning paths at 1 MHz (dBc/Hz)
+     - -100.8
+     - ss, 1.7 V, 105 C, high passives, vtune 1.50 V
 
-The stress stays at or under 1.90 V at every crossing, which leaves 50 mV for mismatch under the project's 1.95 V bound. Five older crossings with skewed passives (``make -j3 crossed``) were last run before the 16-unit references and the buffered taps, and met every row then. Every figure of these runs is in Corners and mismatch.
+The stress stays at or under 1.90 V at every crossing, and with mismatch its mean plus three sigma stays within 1.95 V (section "Mismatch"). At the ten hot crossings with high passives VCO_L's control and vtune_l exceed the density budgets of the locked corners by up to 0.6 nV/rtHz at 1 MHz, but K_L is lower there (about 0.50 GHz/V at vtune 1.50 V), so the IF phase noise stays within -100 dBc/Hz. Development runs of the settle, startup, stability and taps benches at the 20 crossings with typical passives meet every row there. Five older crossings with skewed passives (``make -j3 crossed``) were last run before the 16-unit references and the buffered taps, and met every row then. Every figure of these runs is in Corners and mismatch.
 
 Behavioural model
 -----------------
@@ -952,27 +960,27 @@ f_H and f_L are monotone cubic interpolations of nine-point tables. The model be
      - ff_hot
      - limit
    * - f_IF error at the midpoints (MHz)
-     - 5.8
-     - 8.6
+     - 5.7
+     - 8.7
      - 3.3
      - at most 20
    * - f_H and f_L errors (MHz)
-     - 5.9, 1.9
-     - 8.7, 2.7
-     - 3.4, 1.2
+     - 5.8, 1.9
+     - 8.8, 2.6
+     - 3.4, 1.3
      -
    * - IF swing error (mVppd)
      - 6
-     - 9
-     - 3
+     - 10
+     - 2
      -
    * - model's K_E ratio
-     - 2.22
-     - 2.37
+     - 2.21
+     - 2.36
      - 2.12
      - 1 to 3
 
-The largest error is f_H's at vtune 0.375 V, where VCO_H's curve bends most between table points. With the model evaluated at the measured pins, f_L's error is what the splitter's untrimmed offset and finite gain leave, under 3 MHz. The figures are from the model bench runs of ``make -j3 pll`` on this state of the project.
+The largest error is f_H's at vtune 0.375 V, where VCO_H's curve bends most between table points. With the model evaluated at the measured pins, f_L's error is what the splitter's untrimmed offset and finite gain leave, under 3 MHz. The figures are from the model bench of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -1035,42 +1043,42 @@ The loop is designed once for K_E = 1.0 GHz/V and is the same for both VCOs and 
      - largest phase error (deg)
    * - tt
      - equivalent
-     - 1.45 to 2.55
+     - 1.45 to 2.56
      - 1.77
      - 58.8
      - 20.2
    * - tt
      - VCO_H alone
-     - 0.67 to 2.50
-     - 3.71
-     - 46.4
-     - 41.4
+     - 0.67 to 2.51
+     - 3.75
+     - 46.2
+     - 41.9
    * - ss_cold
      - equivalent
-     - 1.35 to 2.99
-     - 2.21
-     - 58.2
-     - 21.1
+     - 1.37 to 2.90
+     - 2.11
+     - 58.4
+     - 20.7
    * - ss_cold
      - VCO_H alone
-     - 0.66 to 2.97
-     - 4.49
-     - 46.0
-     - 40.1
+     - 0.68 to 2.88
+     - 4.23
+     - 46.6
+     - 38.8
    * - ff_hot
      - equivalent
-     - 1.45 to 2.26
-     - 1.55
-     - 58.9
+     - 1.45 to 2.29
+     - 1.58
+     - 58.8
      - 19.8
    * - ff_hot
      - VCO_H alone
-     - 0.63 to 2.15
-     - 3.39
-     - 44.9
-     - 41.1
+     - 0.61 to 2.19
+     - 3.59
+     - 44.1
+     - 43.2
 
-The loop holds lock over the chirp at every corner with both VCOs. The loop bandwidth is the open-loop unity-gain frequency at 21 points along the chirp, from the model's own K_E. Without the buffer, the charge pump would carry R_in's current as a static phase error of up to about 140 degrees that changes along the chirp. The figures are from ``make -j3 pll``, and the bench and the loop's design are in Phase-domain PLL chirp record.
+The loop holds lock over the chirp at every corner with both VCOs. The loop bandwidth is the open-loop unity-gain frequency at 21 points along the chirp, from the model's own K_E. Without the buffer, the charge pump would carry R_in's current as a static phase error of up to about 140 degrees that changes along the chirp. The figures are from ``make pll`` on the model tables of the sign-off run, and the bench and the loop's design are in Phase-domain PLL chirp record.
 
 .. figure:: pll.png
    :width: 80 %
@@ -1096,14 +1104,14 @@ vco_core_h, vco_core_l and mixer are drawn in Magic, each by one script that pla
      - 130.5 × 139.0
      - 0 errors
      - match
-     - 1361
-     - f_H 2.423 to 3.162 GHz with its coil
+     - 1379
+     - f_H 2.422 to 3.164 GHz with its coil
    * - vco_core_l
      - 185.9 × 138.75
      - 0 errors
      - match
-     - 1499
-     - f_L 1.881 to 2.215 GHz with its coil
+     - 1521
+     - f_L 1.880 to 2.216 GHz with its coil
    * - mixer
      - 48.8 × 69.7
      - 0 errors
@@ -1142,13 +1150,16 @@ Runs
      - ``make crossings`` on this state of the project
      - crossings
    * - mismatch
-     - ``make mismatch`` at fs_1v9_cold on this state of the project
+     - ``make mismatch`` and ``make mismatch MISMATCH_SEED=2`` at fs_1v9_cold on this state of the project
      - mismatch table
+   * - crossing benches
+     - ``signoff sim corners/crossings.toml settle startup stability taps`` at the 20 crossings with typical passives, on this state of the project
+     - settling, start-up and stability at the crossings
    * - long run
-     - ``make longrun`` on this state of the project
+     - ``make longrun``, before the bias cell's 3/3 units and the 2/0.5 tail units
      - settled IF and taps in the enable section
    * - PLL record
-     - ``make -j3 pll`` on this state of the project
+     - ``make pll`` on the model tables of the sign-off run
      - PLL chirp record and its plot
    * - crossed
      - ``make -j3 crossed``, before the 16-unit references and the buffered taps
@@ -1157,7 +1168,7 @@ Runs
      - ``make cosim``, before the present splitter, taps and tail references
      - controller with the macro from reset
    * - development cell runs
-     - operating points of the split, mixer and ifbuf cells, and bench settle with the reference current's error swept, at the corners named
+     - operating points of the split, mixer and ifbuf cells and of the whole circuit, and bench settle with the reference current's error swept, at the corners named
      - block currents, ibias range of the enable waits
 
 ``make plots`` redraws the tuning, spectrum and start-up plots from the sign-off run's folders (build/signoff/lorband/spec/sweep/tt and build/signoff/lorband/spec/startup/ss_cold), and the layout plots from the built GDS. The spectrum and start-up scripts take a run folder as their first argument and the output file as their second.
@@ -1180,4 +1191,4 @@ The project's pending list (signoff/pending) holds this item with its measured f
      - 1.2 to 1.4 GHz
      - A two-section passive ladder loaded by the buffer cannot put both real poles in the window. Three ladders were run, recorded as the row's out_of_reach attempts, and the sideband and swing rows are met.
 
-The stretch K_E ratio of 2.33 is exceeded at ss_cold (sign-off run) and at six cold crossings, since VCO_H's tail was trimmed for the stress ceiling. It gates nothing.
+The stretch K_E ratio of 2.33 is exceeded at ss_cold (sign-off run) and at 16 of the 20 cold crossings, since VCO_H's tail was trimmed for the stress ceiling. It gates nothing.

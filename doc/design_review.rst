@@ -214,8 +214,8 @@ The built specification was reviewed in the same way, with runs outside the proj
    * - F27
      - costs margin
      - Taps settled in 23.3 us at a slow, hot crossing against the controller's 25.6 us wait, a tail in 4.7 ns against 5 ns at a fast, cold one, and the loop-gain and step margins parted by 3.2 degrees at a cold fs crossing. The reference current's tolerance was stated nowhere.
-     - The buffered taps settle in a few microseconds, so the wait keeps about ten times the slowest settling. The parting came from the splitter's nulling zero and the bank's series-resistance zero near its crossover (Design failures, section "Margin parting at fs and cold").
-     - Bench ``settle`` at all 20 crossings of corners/crossings.toml, held to 21.3 us (20 % under the wait) by a row there: slowest 2.59 us at sf_1v9_hot, and under 4.4 us at the two slowest crossings for ibias from 6 to 30 uA (development runs with the bench's ibias_error parameter). Bench ``stability`` at all 20 crossings: the two margins part by at most 0.75 degrees (development runs). The port table states the ibias range.
+     - The buffered taps settle in a few microseconds, so the wait keeps about nine times the slowest settling. The parting came from the splitter's nulling zero and the bank's series-resistance zero near its crossover (Design failures, section "Margin parting at fs and cold").
+     - Bench ``settle`` at all 20 crossings of corners/crossings.toml with typical passives, held to 21.3 us (20 % under the wait) by a row there: slowest 2.89 us at sf_1v9_hot, and under 5.3 us at the two slowest crossings for ibias from 6 to 30 uA (development runs of the present design with the bench's ibias_error parameter). Bench ``stability`` at the same crossings: the two margins part by at most 0.91 degrees. Bench ``startup``: every tail within 10 % after at most 1.48 ns (fs_1v9_cold). The port table states the ibias range.
    * - F28
      - costs margin
      - In 4 us runs with no start charge both taps climbed 6 to 9 mV above their operating points at vtune 0.90 V, and the IF settled about 4 MHz below the sweep's.
@@ -251,12 +251,12 @@ The quiet, stiff-tap design and the plan of the closed-loop mode were reviewed i
      - risks reliability
      - At fs_1v9_cold, 16 mismatch samples with another seed reached 1.973 V of stress (mean 1.896 V, sigma 30 mV), under two sigma of margin at the 1.884 V nominal.
      - The bias cell's mirrors use 3/3 units (tap feeds and sinks among them), which cut each tap's mismatch from 15 to 5 mV sigma, and the VCO tail mirrors use 2/0.5 units, which cut the tail current's from 3.9 to 1.4 % (Design failures, section "Stress margin with mismatch").
-     - ``make mismatch`` and ``make mismatch MISMATCH_SEED=2`` (32 samples each at fs_1v9_cold, the crossing of highest nominal stress): @@F31@@ ``make crossings`` holds the nominal stress within 1.90 V at all 40 crossings (Corners and mismatch).
+     - ``make mismatch`` and ``make mismatch MISMATCH_SEED=2`` (32 samples each at fs_1v9_cold, the crossing of highest nominal stress): stress sigma 9.7 and 7.2 mV, worst 1.898 and 1.896 V, mean plus three sigma 1.910 and 1.903 V, every sample within 1.95 V. ``make crossings`` holds the nominal stress within 1.90 V at all 40 crossings (Corners and mismatch).
    * - F32
      - costs margin
      - At a slow, 1.7 V, 105 C crossing with high-resistance passives the control densities exceeded the budgets of 26 and 23 nV/rtHz, about -100.5 dBc/Hz on the IF.
      - The noise bench runs at every crossing with typical and with high passives, and the IF phase noise from the tuning paths is judged there against -100 dBc/Hz at 1 MHz. The density budgets are held at the locked corners.
-     - ``make crossings`` runs bench ``noise`` and the sweep at all 40 crossings and prints each crossing's densities and IF phase noise (Corners and mismatch, section "Tuning-path noise at the crossings"): @@F32@@
+     - ``make crossings`` runs bench ``noise`` and the sweep at all 40 crossings and prints each crossing's densities and IF phase noise (Corners and mismatch, section "Tuning-path noise at the crossings"): at most -100.8 dBc/Hz at 1 MHz (ss_1v7_hot_high, vtune 1.50 V). The control densities exceed the locked-corner budgets by up to 0.6 nV/rtHz at the ten hot crossings with high passives, where K_L is lower. Bench ``noise`` at the locked corners keeps rows noise_vco_l, noise_vco_h and noise_split.
    * - F33
      - plan error
      - A vtune driver of gain G after a passive filter would raise the loop's crossover and cost about 9 degrees of margin at the chirp's start at ss_cold.

@@ -134,7 +134,7 @@ Every port and the inner nets below carry a label on metal in the top cell, so t
    * - inner nets
      - gate_p, gate_n, src, sd, tail, en_b
 
-``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. The kit scales each device's mismatch by its mult parameter, not by the multiplier, so the extraction writes each merged line's count as mult too, and a merged array draws the mismatch of its whole area (Design failures, section "Mismatch of merged devices"). Dummies with all four terminals on one net carry no charge, so the extraction leaves them out, which took 25 s off a sweep run. vco_core_h extracts as 26 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and the dummies of the varactor rows and of the switch, whose bodies lie on vss. There is one substrate net, vss. A sweep run at tt with both cores and the mixer extracted takes 192 CPU-s with steps of at most 4 ps, timed with ``signoff sim`` on a loaded machine.
+``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. The kit scales each device's mismatch by its mult parameter, not by the multiplier, so the extraction writes each merged line's count as mult too, and a merged array draws the mismatch of its whole area (Design failures, section "Mismatch of merged devices"). Dummies with all four terminals on one net carry no charge, so the extraction leaves them out, which took 25 s off a sweep run. vco_core_h extracts as 26 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and the dummies of the varactor rows and of the switch, whose bodies lie on vss. There is one substrate net, vss. A sweep run at tt with both cores and the mixer extracted takes 164 CPU-s with steps of at most 4 ps, timed with ``signoff sim`` alone on the machine after CI.
 
 The extracted wiring capacitance of each side's nets is listed below against the schematic's estimates. The gate's capacitance to vss is mostly the coupling capacitor's bottom plate. The gate's capacitance to sd and the tank's to the other tank and to src are mostly fringe capacitance between the fingers' gates and their diffusion contacts, which the estimates left out. Magic also counts metal 4 over metal 3 inside every MIM, although the MIM's own top plate lies between them, which adds about 335 fF (380 fF in vco_core_l) between each tank and its gate net, 5 % of C1. Setting those two capacitors to 50 fF moved f_H by less than 0.3 % in the cell testbench below.
 
@@ -212,7 +212,7 @@ Contacted at one end only, the same fingers would have four times the resistance
 Tuning ends of the cell alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each core has its own testbench, which runs the core with its lumped coil, vctl at 0.30 and 1.50 V, vbias and ib from ideal sources at the bias cell's typical values (1.2127 V for vco_core_h, 1.0848 V for vco_core_l and 20.66 µA, bench taps at tt), and en at vdd. vco_core_h drives two quad gates of the mixer on each tank, each quad pair on its own 1.25 mA tail. vco_core_l drives the mixer's RF port as the mixer's schematic draws it, the coupling and shunt MIMs (4.1 and 5.9 µm), the gate bias resistor and an RF pair gate. A 100 ps current kick across the tank starts the oscillation, and the frequency is taken over whole cycles of the differential tank voltage from 130 to 150 ns, after the gate bias network has settled. vco_core_l's rows are written for its own control, vctl, which is vtune_l, so f_L at vtune 1.50 V is the figure at vctl 0.30 V.
+Each core has its own testbench, which runs the core with its lumped coil, vctl at 0.30 and 1.50 V, vbias and ib from ideal sources at the bias cell's typical values (1.2122 V for vco_core_h, 1.0846 V for vco_core_l and 330 µA into the 16-unit reference, bench taps at tt), and en at vdd. vco_core_h drives two quad gates of the mixer on each tank, each quad pair on its own 1.25 mA tail. vco_core_l drives the mixer's RF port as the mixer's schematic draws it, the coupling and shunt MIMs (4.1 and 5.9 µm), the gate bias resistor and an RF pair gate. A 100 ps current kick across the tank starts the oscillation, and the frequency is taken over whole cycles of the differential tank voltage from 130 to 150 ns, after the gate bias network has settled. vco_core_l's rows are written for its own control, vctl, which is vtune_l, so f_L at vtune 1.50 V is the figure at vctl 0.30 V.
 
 .. list-table::
    :header-rows: 1
@@ -225,23 +225,23 @@ Each core has its own testbench, which runs the core with its lumped coil, vctl 
      - met
    * - f_H at vctl 0.30 V
      - at most 2.45
-     - 2.559
-     - 2.429
+     - 2.550
+     - 2.422
      - yes
    * - f_H at vctl 1.50 V
      - at least 3.05
-     - 3.465
-     - 3.150
+     - 3.483
+     - 3.164
      - yes
    * - f_L at vctl 0.30 V
      - at most 1.90
-     - 1.983
-     - 1.881
+     - 1.982
+     - 1.880
      - yes
    * - f_L at vctl 1.50 V
      - at least 2.15
-     - 2.388
-     - 2.215
+     - 2.389
+     - 2.216
      - yes
 
-Both columns are `signoff sim` runs of the cell testbench at tt, the schematic one with ``--schematic``. A drawn cell's schematic carries no wire loads or gate estimates, so the extracted cells run 5 to 10 % below it, most at the top of each band, where the fixed capacitance weighs most. With the schematic's former estimates (20 fF on each tank, 80 fF on each gate), the extracted cores first ran 2.8 to 4.5 % low and missed both band tops (3.010 and 2.128 GHz), which set VCO_H's 113 varactor units and the trimmed fixed capacitors (C4 6.7 µm and 12.8 µm square). One extracted run of the testbench takes 39 s of CPU time for vco_core_h and 33 s for vco_core_l, with signoff's own start-up of about 2 s.
+Both columns are `signoff sim` runs of the cell testbench at tt on the present design, the schematic one with ``--schematic``. A drawn cell's schematic carries no wire loads or gate estimates, so the extracted cells run 5 to 10 % below it, most at the top of each band, where the fixed capacitance weighs most. With the schematic's former estimates (20 fF on each tank, 80 fF on each gate), the extracted cores first ran 2.8 to 4.5 % low and missed both band tops (3.010 and 2.128 GHz), which set VCO_H's 113 varactor units and the trimmed fixed capacitors (C4 6.7 µm and 12.8 µm square). One extracted run of the testbench takes 39 s of CPU time for vco_core_h and 33 s for vco_core_l, with signoff's own start-up of about 2 s.

@@ -127,47 +127,47 @@ The bench prints fif_error_mhz, the largest difference of the model's f_IF from 
      - ff_hot
      - limit
    * - f_IF error at the midpoints (MHz)
-     - 5.8
-     - 8.6
+     - 5.7
+     - 8.7
      - 3.3
      - at most 20
    * - f_H error (MHz)
-     - 5.9
-     - 8.7
+     - 5.8
+     - 8.8
      - 3.4
      -
    * - f_L error (MHz)
      - 1.9
-     - 2.7
-     - 1.2
+     - 2.6
+     - 1.3
      -
    * - IF swing error (mVppd)
      - 6
-     - 9
-     - 3
+     - 10
+     - 2
      -
    * - model's IF at 0.30 V (GHz)
      - 0.206
-     - 0.197
-     - 0.212
+     - 0.200
+     - 0.210
      - at most 0.35
    * - model's IF at 1.50 V (GHz)
-     - 1.248
-     - 1.290
-     - 1.208
+     - 1.249
+     - 1.286
+     - 1.211
      - at least 1.0
    * - model's K_E ratio
-     - 2.22
-     - 2.37
+     - 2.21
+     - 2.36
      - 2.12
      - 1 to 3
    * - tap shift (mV)
-     - 0.22
-     - 0.16
-     - 0.24
+     - 0.20
+     - 0.21
+     - 0.23
      - at most 1
 
-The figures are from the model bench runs of ``make -j3 pll`` on the present design. f_H's error dominates and is largest at 0.375 V (3 to 9 MHz), where VCO_H's curve bends most sharply between two table points. f_L's error is what the real splitter's untrimmed offset and finite gain leave once the model sees the measured pins, under 3 MHz. Before the model was evaluated at the measured pins, the fixture's drops on vtune and vref moved vtune_l by 9 to 10 mV against the tables, and f_L's error reached about 8 MHz at the top of vtune. The table runs' drift across their 10 ns windows reaches 3.6 MHz at ss_cold (0.60 V), and half of it enters the table.
+The figures are from the model bench of the sign-off run named in the README, on the present design. f_H's error dominates and is largest at 0.375 V (3 to 9 MHz), where VCO_H's curve bends most sharply between two table points. f_L's error is what the real splitter's untrimmed offset and finite gain leave once the model sees the measured pins, under 3 MHz. Before the model was evaluated at the measured pins, the fixture's drops on vtune and vref moved vtune_l by 9 to 10 mV against the tables, and f_L's error reached about 8 MHz at the top of vtune. The table runs' drift across their 10 ns windows reaches 3.6 MHz at ss_cold (0.60 V), and half of it enters the table.
 
 The planted fault tap_divider enters the tap divider's bottom resistor at a tenth of its length. Both bank taps fall, the banks' steep regions leave their places, and the model's K_E ratio, from its tables at tt, rises to 6.7 (table runs of a development run with the patch applied), so row model_kvco_ratio catches it. Two milder slips of the same divider were tried first and stayed inside the limit at tt: the middle resistor at a tenth of its length, which cuts the taps' spacing from about 107 to 12 mV, gave 2.18, and the two lower resistors' lengths swapped, which drops VCO_L's tap by about a third of vref, gave 2.99 with the IF at 1.50 V falling to 1.06 GHz.
 

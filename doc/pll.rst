@@ -93,7 +93,7 @@ The loop bandwidth is taken as the open-loop unity-gain frequency. The model is 
 Results
 -------
 
-The record below is from ``make -j3 pll`` at the end of the work, which ran the model bench at tt, ss_cold and ff_hot (VCO cores and mixer extracted, the other blocks schematic) and the record on the three tables that it wrote. The vtune column is the range that vtune covered over the run, the phase error is the largest over the run, and the frequency error the largest over the ramp and the top.
+The record below is from ``make pll TABLES="..."`` on the three tables that the model bench of the sign-off run named in the README wrote at tt, ss_cold and ff_hot (VCO cores and mixer extracted, the other blocks schematic). ``make -j3 pll`` runs the same model benches itself and gives the same tables. The vtune column is the range that vtune covered over the run, the phase error is the largest over the run, and the frequency error the largest over the ramp and the top.
 
 .. list-table::
    :header-rows: 1
@@ -112,9 +112,9 @@ The record below is from ``make -j3 pll`` at the end of the work, which ran the 
    * - tt
      - equivalent
      - 0.350 to 1.000
-     - 0.475 to 1.096
+     - 0.475 to 1.097
      - 1.45
-     - 2.55
+     - 2.56
      - 1.77
      - 58.8
      - 20.2
@@ -122,61 +122,61 @@ The record below is from ``make -j3 pll`` at the end of the work, which ran the 
      - yes
    * - tt
      - VCO_H alone
-     - 2.543 to 3.077
-     - 0.475 to 1.101
+     - 2.543 to 3.078
+     - 0.475 to 1.102
      - 0.67
-     - 2.50
-     - 3.71
-     - 46.4
-     - 41.4
-     - 1.77
+     - 2.51
+     - 3.75
+     - 46.2
+     - 41.9
+     - 1.79
      - yes
    * - ss_cold
      - equivalent
      - 0.350 to 1.000
-     - 0.478 to 1.047
-     - 1.35
-     - 2.99
-     - 2.21
-     - 58.2
-     - 21.1
-     - 1.16
+     - 0.477 to 1.049
+     - 1.37
+     - 2.90
+     - 2.11
+     - 58.4
+     - 20.7
+     - 1.14
      - yes
    * - ss_cold
      - VCO_H alone
-     - 2.500 to 3.071
-     - 0.478 to 1.052
-     - 0.66
-     - 2.97
-     - 4.49
-     - 46.0
-     - 40.1
-     - 1.68
+     - 2.499 to 3.065
+     - 0.477 to 1.054
+     - 0.68
+     - 2.88
+     - 4.23
+     - 46.6
+     - 38.8
+     - 1.66
      - yes
    * - ff_hot
      - equivalent
      - 0.350 to 1.000
-     - 0.481 to 1.149
+     - 0.482 to 1.147
      - 1.45
-     - 2.26
-     - 1.55
-     - 58.9
+     - 2.29
+     - 1.58
+     - 58.8
      - 19.8
      - 1.11
      - yes
    * - ff_hot
      - VCO_H alone
-     - 2.584 to 3.084
-     - 0.481 to 1.154
-     - 0.63
-     - 2.15
-     - 3.39
-     - 44.9
-     - 41.1
-     - 1.71
+     - 2.587 to 3.090
+     - 0.482 to 1.153
+     - 0.61
+     - 2.19
+     - 3.59
+     - 44.1
+     - 43.2
+     - 1.77
      - yes
 
-The loop holds lock through the chirp at every corner with both VCOs. With the equivalent VCO the bandwidth moves by at most 2.21:1 and the phase margin stays within 1.8 degrees of its design value. VCO_H alone over the same vtune span moves it by up to 4.49:1, and its margin falls to 44.9 degrees at the top of the band, where its varactors flatten. The bandwidth spreads less than K_E does (0.65 to 1.60 GHz/V along the chirp at ss_cold, 2.48:1), because near the crossover the zero makes the loop gain fall more slowly than the square of frequency.
+The loop holds lock through the chirp at every corner with both VCOs. With the equivalent VCO the bandwidth moves by at most 2.11:1 and the phase margin stays within 1.8 degrees of its design value. VCO_H alone over the same vtune span moves it by up to 4.23:1, and its margin falls to 44.1 degrees at the top of the band, where its varactors flatten. The bandwidth spreads less than K_E does (0.66 to 1.55 GHz/V along the chirp at ss_cold, 2.35:1), because near the crossover the zero makes the loop gain fall more slowly than the square of frequency.
 
 .. figure:: pll.png
 

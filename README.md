@@ -19,26 +19,26 @@ The IF is f_H − f_L, and the equivalent gain is K_E(vtune) = K_H(vtune) + K_L(
 
 The whole circuit is built at transistor level, and the two VCO cores and the mixer are drawn in Magic, pass DRC and LVS, and are extracted. Every whole-circuit bench simulates those three cells from their extractions and the splitter, the IF buffer and the bias cell from their schematics with estimated wire loads. The Verilog-A model is compared with the transistors at every corner, the controller lorband_ctrl passes its Icarus testbench and the OpenROAD flow, and the four planted faults are caught. Every locked row is met at the three locked corners.
 
-The tuning paths are designed for phase noise. The splitter's 8 kohm resistors and wide input pair, and the buffered bank taps, keep the IF phase noise that the tuning paths set at or below -100 dBc/Hz at 1 MHz offset at the three corners, an estimate from .noise and the sweep's gains (Tuning-path noise, below). Each VCO tail mirror has a 16-unit reference, so the thin-oxide stress stays within 1.90 V nominal at all 20 crossings of process, supply and temperature and within 1.95 V in all 32 mismatch samples at the worst one. signoff/pending holds one row of the project's own, the first ladder pole, whose three attempts stand in its out_of_reach record.
+The tuning paths are designed for phase noise. The splitter's 8 kohm resistors and wide input pair, and the buffered bank taps, keep the IF phase noise that the tuning paths set at or below -100 dBc/Hz at 1 MHz offset at the three corners and at all 20 crossings of process, supply and temperature with typical and with high passives (-100.8 dBc/Hz worst), an estimate from .noise and the sweep's gains (Tuning-path noise, below). The bias cell's mirrors are built of 3/3 units and the VCO tail mirrors of 2/0.5 units, so the bank taps and the tail currents carry little mismatch. The thin-oxide stress stays within 1.90 V nominal at all 40 crossings, and at the worst one every sample of 32 at each of two seeds stays within 1.90 V, with the mean plus three sigma at 1.910 V at most against the project's 1.95 V. signoff/pending holds one row of the project's own, the first ladder pole, whose three attempts stand in its out_of_reach record.
 
 Figures below are from `signoff run signoff/lorband.toml`, as CI runs it, at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). The view is the same in every row: vco_core_h, vco_core_l and mixer extracted (capacitance only), the other blocks schematic. Where the specification judges a row at one corner, the other corners are printed because the bench runs there for another row.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| IF at vtune 0.30 V (GHz) | sweep | at most 0.35 | 0.210 | 0.200 | 0.216 |
-| IF at vtune 1.50 V (GHz) | sweep | at least 1.0 | 1.245 | 1.287 | 1.204 |
-| K_E largest over smallest step | sweep | 1 to 3 | 2.22 | 2.37 | 2.12 |
-| relative bandwidth of the IF (%) | sweep | at least 110 (stretch) | 142.3 | 146.3 | 139.2 |
-| IF swing at the divider gates, smallest point (mVppd) | sweep | at least 300 | 792 | 798 | 741 |
+| IF at vtune 0.30 V (GHz) | sweep | at most 0.35 | 0.210 | 0.202 | 0.214 |
+| IF at vtune 1.50 V (GHz) | sweep | at least 1.0 | 1.245 | 1.283 | 1.207 |
+| K_E largest over smallest step | sweep | 1 to 3 | 2.21 | 2.37 | 2.10 |
+| relative bandwidth of the IF (%) | sweep | at least 110 (stretch) | 142.4 | 145.5 | 139.8 |
+| IF swing at the divider gates, smallest point (mVppd) | sweep | at least 300 | 791 | 839 | 707 |
 | f_H + f_L sideband, largest point (dBc) | sweep | at most -12 | -28.9 | -30.5 | -26.9 |
-| f_H feedthrough, worst of eight mismatch samples (dBc) | sweep | at most -20 | -41.1 | -32.4 | -31.9 |
-| f_H at 0.30 and 1.50 V (GHz) | sweep | 2.45 and 3.05 covered | 2.404 to 3.111 | 2.350 to 3.104 | 2.453 to 3.117 |
-| f_L at 1.50 and 0.30 V (GHz) | sweep | 1.90 and 2.15 covered | 1.866 to 2.194 | 1.817 to 2.151 | 1.912 to 2.238 |
-| IF swing at 0.90 V from enable (mVppd) | chain | at least 300 | 1253 | 1200 | 1253 |
-| start-up to 90 %, VCO_H and VCO_L (ns) | startup | at most 20 at ss_cold | 6.4 and 6.8 | 6.1 and 7.2 | 6.9 and 7.3 |
-| power (mW) | power | at most 40 at tt | 22.3 | 20.0 | 24.8 |
-| splitter phase margin (deg) | stability | at least 45 | 59.9 | 64.8 | 56.2 |
-| model f_IF against the whole circuit, worst midpoint (MHz) | model | at most 20 | 5.8 | 8.6 | 3.3 |
+| f_H feedthrough, worst of eight mismatch samples (dBc) | sweep | at most -20 | -41.0 | -32.7 | -33.9 |
+| f_H at 0.30 and 1.50 V (GHz) | sweep | 2.45 and 3.05 covered | 2.404 to 3.112 | 2.352 to 3.100 | 2.454 to 3.120 |
+| f_L at 1.50 and 0.30 V (GHz) | sweep | 1.90 and 2.15 covered | 1.866 to 2.195 | 1.817 to 2.149 | 1.913 to 2.240 |
+| IF swing at 0.90 V from enable (mVppd) | chain | at least 300 | 1240 | 1241 | 1208 |
+| start-up to 90 %, VCO_H and VCO_L (ns) | startup | at most 20 at ss_cold | 6.2 and 6.5 | 5.9 and 6.9 | 6.9 and 7.3 |
+| power (mW) | power | at most 40 at tt | 22.4 | 20.5 | 24.2 |
+| splitter phase margin (deg) | stability | at least 45 | 60.0 | 65.1 | 56.1 |
+| model f_IF against the whole circuit, worst midpoint (MHz) | model | at most 20 | 5.7 | 8.7 | 3.3 |
 | lorband_ctrl testbench failures and checks | logic | 0 failures, at least 20 checks | 0 of 5054 | | |
 | lorband_ctrl setup and hold slack (ns), violations | flow | at least 0, 0 | 3.52, 0.12, 0 | | |
 
@@ -49,46 +49,46 @@ Rows of the project's own, from the same run:
 | row | bench | bound | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | extra edges at the divider gates | sweep | 0 | 0 | 0 | 0 |
-| IF drift across a point's window (MHz) | sweep | at most 2 | 0.46 | 0.36 | 0.52 |
-| varactor gate mean against its tap's operating point (mV) | sweep | at most 2 | 0.50 | 0.38 | 0.50 |
-| tap shift from its operating point over the window (mV) | sweep | at most 1 | 0.16 | 0.12 | 0.16 |
-| device stress over the nine points (V) | sweep | at most 1.95 | 1.77 | 1.82 | 1.72 |
+| IF drift across a point's window (MHz) | sweep | at most 2 | 0.43 | 0.34 | 0.52 |
+| varactor gate mean against its tap's operating point (mV) | sweep | at most 2 | 0.38 | 0.36 | 0.44 |
+| tap shift from its operating point over the window (mV) | sweep | at most 1 | 0.12 | 0.11 | 0.14 |
+| device stress over the nine points (V) | sweep | at most 1.95 | 1.77 | 1.84 | 1.69 |
 | tank parallel resistance taken by the gate bias network (%) | tank | at most 20 | 7.8 | 7.2 | 8.4 |
-| IF error after enable against the settled IF (MHz) | chain | within 5 | 1.5 | 2.2 | 0.8 |
-| tap shift over the chain's settled reference (mV) | chain | at most 1 | 0.04 | 0.01 | 0.04 |
-| device stress in the chain (V) | chain | at most 1.95 | 1.67 | 1.72 | 1.61 |
-| taps settled within 2 mV after en_bias (us) | settle | at most 25 | 2.07 | 2.14 | 1.81 |
-| tap minus replica threshold, VCO_H and VCO_L (mV) | taps | 20 mV windows | 453 and 346 | 448 and 341 | 458 and 351 |
-| bank-line buffer step overshoot (%) | buffers | -5 to 15 | 2.3 | 0.6 | 1.5 |
-| loop-gain margin against the step's margin (deg) | stability | at most 3 | 0.2 | 1.5 | 0.5 |
-| splitter output device Vds − Vdsat, worse end (mV) | stability | at least 50 | 198 | 113 | 283 |
-| splitter closed-loop bandwidth (MHz) | stability | at least 40 | 56.1 | 50.5 | 61.3 |
-| tail current within 10 % after enable (ns) | startup | at most 5 | 0.51 | 0.58 | 0.47 |
+| IF error after enable against the settled IF (MHz) | chain | within 5 | 1.6 | 2.2 | 0.9 |
+| tap shift over the chain's settled reference (mV) | chain | at most 1 | 0.03 | 0.02 | 0.04 |
+| device stress in the chain (V) | chain | at most 1.95 | 1.66 | 1.73 | 1.58 |
+| taps settled within 2 mV after en_bias (us) | settle | at most 25 | 2.39 | 2.56 | 2.08 |
+| tap minus replica threshold, VCO_H and VCO_L (mV) | taps | 20 mV windows | 453 and 346 | 452 and 344 | 455 and 348 |
+| bank-line buffer step overshoot (%) | buffers | -5 to 15 | 2.5 | 1.4 | 1.6 |
+| loop-gain margin against the step's margin (deg) | stability | at most 3 | 0.2 | 1.7 | 0.5 |
+| splitter output device Vds − Vdsat, worse end (mV) | stability | at least 50 | 198 | 112 | 284 |
+| splitter closed-loop bandwidth (MHz) | stability | at least 40 | 56.3 | 51.3 | 61.0 |
+| tail current within 10 % after enable (ns) | startup | at most 5 | 1.20 | 1.23 | 1.44 |
 | ladder poles and buffer pole (GHz) | poles | 1.2 to 1.4 at tt | 0.95, 1.35, 1.22 | 1.31, 1.31, 1.01 | 0.82, 2.45, 1.47 |
 | buffer gain at low frequency | poles | at least 4 | 6.4 | 7.6 | 5.6 |
-| power at every corner (mW) | power | at most 40 | 22.3 | 20.0 | 24.8 |
-| VCO_L's control noise at 1 MHz (nV/rtHz) | noise | at most 26 | 22.2 | 20.0 | 24.5 |
-| VCO_H's control noise at 1 MHz (nV/rtHz) | noise | at most 13 | 10.5 | 9.0 | 12.2 |
-| vtune_l noise at 1 MHz (nV/rtHz) | noise | at most 23 | 19.6 | 17.8 | 21.4 |
+| power at every corner (mW) | power | at most 40 | 22.4 | 20.5 | 24.2 |
+| VCO_L's control noise at 1 MHz (nV/rtHz) | noise | at most 26 | 22.0 | 19.7 | 24.4 |
+| VCO_H's control noise at 1 MHz (nV/rtHz) | noise | at most 13 | 10.3 | 8.8 | 12.0 |
+| vtune_l noise at 1 MHz (nV/rtHz) | noise | at most 23 | 19.5 | 17.7 | 21.3 |
 | a lone kit poly resistor's noise over 4kTR | noise | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
 | poly resistors silent at their output | noise | 0 | 0 | 0 | 0 |
-| model's IF at 0.30 and 1.50 V (GHz) | model | at most 0.35, at least 1.0 | 0.206, 1.248 | 0.197, 1.290 | 0.212, 1.208 |
-| model's K_E ratio | model | 1 to 3 | 2.22 | 2.37 | 2.12 |
-| tap shift in the model bench's runs (mV) | model | at most 1 | 0.22 | 0.16 | 0.24 |
+| model's IF at 0.30 and 1.50 V (GHz) | model | at most 0.35, at least 1.0 | 0.206, 1.249 | 0.200, 1.286 | 0.210, 1.211 |
+| model's K_E ratio | model | 1 to 3 | 2.21 | 2.36 | 2.12 |
+| tap shift in the model bench's runs (mV) | model | at most 1 | 0.20 | 0.21 | 0.23 |
 
-The first ladder pole is missed and stands in signoff/pending, with its three recorded attempts as the row's out_of_reach record. At tt the nine-point sweep gives:
+The first ladder pole is missed and stands in signoff/pending, with its three recorded attempts as the row's out_of_reach record. At tt the nine-point sweep gives (`make sweep` prints the same table, and `python3 -m lorband.sweep_table RUN_FOLDER` prints it from any sweep run):
 
-| vtune (V) | f_H (GHz) | f_L (GHz) | IF (GHz) | K_E to the next point (MHz/V) | swing (mVppd) | sideband (dBc) |
-| --- | --- | --- | --- | --- | --- | --- |
-| 0.30 | 2.4039 | 2.1941 | 0.2099 | 797 | 1929 | -37.8 |
-| 0.45 | 2.5223 | 2.1929 | 0.3294 | 1233 | 1874 | -38.1 |
-| 0.60 | 2.7028 | 2.1885 | 0.5144 | 1201 | 1741 | -37.5 |
-| 0.75 | 2.8693 | 2.1747 | 0.6945 | 1008 | 1577 | -36.5 |
-| 0.90 | 2.9907 | 2.1449 | 0.8457 | 815 | 1407 | -35.3 |
-| 1.05 | 3.0638 | 2.0959 | 0.9679 | 679 | 1237 | -33.8 |
-| 1.20 | 3.0975 | 2.0278 | 1.0698 | 613 | 1072 | -32.1 |
-| 1.35 | 3.1084 | 1.9467 | 1.1617 | 556 | 918 | -30.4 |
-| 1.50 | 3.1113 | 1.8662 | 1.2451 |  | 792 | -28.9 |
+| vtune (V) | f_H (GHz) | f_L (GHz) | IF (GHz) | K_E to the next point (MHz/V) | swing (mVppd) | sideband (dBc) | stress (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.30 | 2.4041 | 2.1945 | 0.2096 | 794 | 1916 | -37.9 | 1.742 |
+| 0.45 | 2.5220 | 2.1934 | 0.3287 | 1233 | 1861 | -38.1 | 1.739 |
+| 0.60 | 2.7027 | 2.1891 | 0.5136 | 1204 | 1731 | -37.5 | 1.728 |
+| 0.75 | 2.8699 | 2.1756 | 0.6942 | 1010 | 1568 | -36.5 | 1.698 |
+| 0.90 | 2.9917 | 2.1461 | 0.8457 | 812 | 1400 | -35.3 | 1.665 |
+| 1.05 | 3.0646 | 2.0971 | 0.9675 | 679 | 1233 | -33.8 | 1.718 |
+| 1.20 | 3.0980 | 2.0286 | 1.0694 | 615 | 1069 | -32.1 | 1.753 |
+| 1.35 | 3.1086 | 1.9469 | 1.1617 | 557 | 916 | -30.4 | 1.767 |
+| 1.50 | 3.1115 | 1.8662 | 1.2452 |  | 791 | -28.9 | 1.765 |
 
 ![IF and K_E against vtune at the three corners](doc/tuning.png)
 
@@ -115,7 +115,7 @@ make flow             # lorband_ctrl through the OpenROAD flow on sky130hd
 | --- | --- | --- | --- |
 | vdd, vss | supply | 1.7 to 1.9 V | one supply domain |
 | vtune | in | 0.30 to 1.50 V | tuning voltage from the loop filter |
-| vref | in | 0.90 V, at most 3.9 nV/rtHz at 1 MHz | splitter and bank-tap reference; the bias cell draws 4.5 to 5.1 uA from it (bench taps, three corners) |
+| vref | in | 0.90 V, at most 4.0 nV/rtHz at 1 MHz | splitter and bank-tap reference; the bias cell draws 4.5 to 5.1 uA from it (bench taps, three corners) |
 | ibias | in | 20 uA into the macro | reference current for the bias cell; the enable waits hold from 6 to 30 uA |
 | en_bias | in | CMOS 1.8 V | bias cell and splitter |
 | en_h, en_l | in | CMOS 1.8 V | VCO_H and VCO_L |
@@ -130,28 +130,28 @@ vtune_l is 2·vref − vtune, and both bank taps divide vref, so noise on vref r
 
 | step | minimum wait | reason |
 | --- | --- | --- |
-| en_bias to en_h and en_l | 25 us | the bank taps and the splitter settle; the taps are within 2 mV after at most 2.14 us at the three corners and 2.59 us at any of the 20 crossings (bench settle) |
+| en_bias to en_h and en_l | 25 us | the bank taps and the splitter settle; the taps are within 2 mV after at most 2.56 us at the three corners and 2.89 us at any of the 20 crossings with typical passives (bench settle) |
 | en_h and en_l to en_if | none | the VCOs reach 90 % amplitude within 7.4 ns at every corner (bench startup) |
 | en_if to a valid IF | 35 ns | the mixer and buffer tail mirrors charge their gate lines from 20 uA; at vtune 0.90 V the IF is within 2.3 MHz of its settled value 33 ns after en_if at every corner (bench chain) |
 
-The controller lorband_ctrl gives these waits from the 100 MHz reference: 2560 cycles (25.6 us) from en_bias to en_h and en_l, one cycle to en_if, and four cycles (40 ns) to ready, from one table (rtl/lorband_waits.svh) that the chain bench reads too. `make cosim` ran it in d_cosim into the whole macro from reset at tt: ready rose 40 ns after en_if with the IF 1.6 MHz from its settled value at vtune 0.90 V (the controller notes, doc/controller.rst).
+The controller lorband_ctrl gives these waits from the 100 MHz reference: 2560 cycles (25.6 us) from en_bias to en_h and en_l, one cycle to en_if, and four cycles (40 ns) to ready, from one table (rtl/lorband_waits.svh) that the chain bench reads too. `make cosim` ran it in d_cosim into the whole macro from reset at tt, on an earlier design of the splitter, taps and tail mirrors: ready rose 40 ns after en_if with the IF 1.6 MHz from its settled value at vtune 0.90 V (the controller notes, doc/controller.rst).
 
-The wait before the VCO enables keeps about ten times the slowest tap settling, because each bank line is now driven by a buffer. It stays at 25.6 us in the controller, and ibias may then lie anywhere from 6 to 30 uA (bench settle at the two slowest crossings with the reference current's error swept).
+The wait before the VCO enables keeps about nine times the slowest tap settling, because each bank line is driven by a buffer. It stays at 25.6 us in the controller, and ibias may then lie anywhere from 6 to 30 uA, for which the taps settle within 5.3 us (bench settle at the two slowest crossings with the reference current's error swept, development runs).
 
-When a VCO starts, its oscillation shifts both varactor gates of its bank together, and the shift drains through the 5.2 kohm gate resistors into the buffered tap. At vtune 0.90 V the two VCOs' shifts move the IF by only a few megahertz, as the chain bench shows, but nothing here measures the IF after enable at other tuning voltages, where one bank's shift acts alone. The loop must pull in that error after enable. Runs of 4 us with no start charge (`make longrun`, tt) settle within 0.08 MHz of the sweep's IF at vtune 0.30, 0.90 and 1.50 V, with both taps within 0.07 mV of their operating points, so the sweep's start charge stands for the settled circuit at those points.
+When a VCO starts, its oscillation shifts both varactor gates of its bank together, and the shift drains through the 5.2 kohm gate resistors into the buffered tap. At vtune 0.90 V the two VCOs' shifts move the IF by only a few megahertz, as the chain bench shows, but nothing here measures the IF after enable at other tuning voltages, where one bank's shift acts alone. The loop must pull in that error after enable. Runs of 4 us with no start charge (`make longrun`, tt, made before the bias cell's 3/3 units and the 2/0.5 tail units and not repeated since) settle within 0.08 MHz of the sweep's IF at vtune 0.30, 0.90 and 1.50 V, with both taps within 0.07 mV of their operating points, so the sweep's start charge stands for the settled circuit at those points.
 
 ## Blocks
 
 | block | cell | function | current at tt |
 | --- | --- | --- | --- |
-| VCO_H | vco_core_h + coil (4.8 nH) | NMOS cross-coupled pair, enable switch above the tail source, nfet_01v8 inversion-mode varactor bank | 1.75 mA |
-| VCO_L | vco_core_l + coil (6.6 nH) | the same topology, larger coil and bank | 2.4 mA |
+| VCO_H | vco_core_h + coil (4.8 nH) | NMOS cross-coupled pair, enable switch above the tail source, nfet_01v8 inversion-mode varactor bank | 1.73 mA |
+| VCO_L | vco_core_l + coil (6.6 nH) | the same topology, larger coil and bank | 2.29 mA |
 | SPLIT | split | two-stage Miller op-amp, NMOS input pair, nulling resistor, inverting with R_in = R_fb = 8.0 kohm | 1.31 mA |
 | MIXER | mixer | NMOS Gilbert cell, f_H on the quad, f_L on the RF pair through a MIM attenuator, two-section RC ladder load | 2.5 mA |
 | IFBUF | ifbuf | NMOS differential pair with resistive load, third pole at its output | 3.0 mA |
-| BIAS | bias | a reference branch per block from ibias, replica-referenced bank taps, each bank line driven by a buffer | 1.09 mA, of which 0.66 mA feeds the VCO references |
+| BIAS | bias | a reference branch per block from ibias, replica-referenced bank taps, each bank line driven by a buffer | 1.11 mA, of which 0.67 mA feeds the VCO references |
 
-The VCO currents are the settled tail currents of bench startup at tt, and VCO_L's is unchanged by the 16-unit reference. The others come from development operating-point runs of each cell at tt (the splitter's at vtune 0.90 V), and the bias cell's from bench taps. The whole macro draws 12.39 mA at tt (bench power).
+The VCO currents are the tail currents of a development operating-point run of the whole circuit at tt, with the tanks balanced. The others come from development operating-point runs of each cell at tt (the splitter's at vtune 0.90 V), and the bias cell's from bench taps. The whole macro draws 12.43 mA at tt (bench power).
 
 Each varactor gate is biased from its bank's tap through 5.2 kohm of res_high_po, so the gate network takes 3.3 to 8.4 % of the tank's parallel resistance (bench tank, both VCOs at vtune 0.30, 0.90 and 1.50 V and the three corners). The kit's res_high_po makes its own thermal noise in the corner models that signoff loads, so the noise bench sees these resistors without any stand-in, and checks that it does (Tuning-path noise). Coils are lumped models (spice/coil.spice): two halves with series R for Q = 10 at the VCO's centre frequency and 30 fF to vss at each end. The top level spice/lorband.spice is hand-written SPICE above the xschem leaf cells in cells/, with estimated wire loads on the nets between blocks.
 
@@ -161,11 +161,11 @@ The chirp's phase noise is set by the tuning paths, because K_H reaches 1.1 GHz/
 
 | density at 1 MHz, worst of the three points (nV/rtHz) | bound | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| VCO_L's control | at most 26 | 22.2 | 20.0 | 24.5 |
-| VCO_H's control | at most 13 | 10.5 | 9.0 | 12.2 |
-| vtune_l, the splitter with vref's source | at most 23 | 19.6 | 17.8 | 21.4 |
+| VCO_L's control | at most 26 | 22.0 | 19.7 | 24.4 |
+| VCO_H's control | at most 13 | 10.3 | 8.8 | 12.0 |
+| vtune_l, the splitter with vref's source | at most 23 | 19.5 | 17.7 | 21.3 |
 
-With the sweep's gains these give the IF phase noise that the tuning paths set, at most -101.5 dBc/Hz at 1 MHz offset at every point and corner (worst at vtune 1.50 V, ff_hot), -123.9 dBc/Hz or less at 10 MHz and -68.1 to -72.1 dBc/Hz at 100 kHz, where the gate resistors and the buffers' flicker noise rise. Separate noise sources add as powers, and a source that reaches both VCOs (vref, the shared bias) adds its two shares in amplitude, a bound whatever their signs. Each VCO's own noise by Leeson's formula, from bench tank's parallel resistance and the sweep's swing with a noise factor of 3, lies near -119 to -126 dBc/Hz at 1 MHz. ngspice has no periodic noise analysis, so these are estimates from .noise and hand formulas. The datasheet's phase-noise section has the tables at 100 kHz, 1 MHz and 10 MHz, printed by `python3 -m lorband.phasenoise` from the sign-off run.
+With the sweep's gains these give the IF phase noise that the tuning paths set, at most -101.4 dBc/Hz at 1 MHz offset at every point and corner (worst at vtune 1.50 V, ff_hot), -123.7 dBc/Hz or less at 10 MHz and -71.1 to -74.5 dBc/Hz at 100 kHz, where the gate resistors and the buffers' flicker noise rise. Separate noise sources add as powers, and a source that reaches both VCOs (vref, the shared bias) adds its two shares in amplitude, a bound whatever their signs. Each VCO's own noise by Leeson's formula, from bench tank's parallel resistance and the sweep's swing with a noise factor of 3, lies near -118 to -126 dBc/Hz at 1 MHz. ngspice has no periodic noise analysis, so these are estimates from .noise and hand formulas. The datasheet's phase-noise section has the tables at 100 kHz, 1 MHz and 10 MHz, printed by `python3 -m lorband.phasenoise` from the sign-off run. `make crossings` holds the IF phase noise from the tuning paths within -100 dBc/Hz at 1 MHz at all 40 crossings too (Corners and mismatch).
 
 ## Layout
 
@@ -173,15 +173,15 @@ vco_core_h, vco_core_l and mixer are drawn by one Magic script each (layout/vco_
 
 | cell | size (um) | DRC (Magic, KLayout) | LVS | extracted device lines | wiring capacitance (fF) | cell row at tt, extracted |
 | --- | --- | --- | --- | --- | --- | --- |
-| vco_core_h | 130.5 x 139.0 | 0 errors | match | 26 | 1361 | f_H 2.423 to 3.162 GHz with its coil (band 2.45 to 3.05 covered) |
-| vco_core_l | 185.9 x 138.75 | 0 errors | match | 28 | 1499 | f_L 1.881 to 2.215 GHz with its coil (band 1.90 to 2.15 covered) |
+| vco_core_h | 130.5 x 139.0 | 0 errors | match | 26 | 1379 | f_H 2.422 to 3.164 GHz with its coil (band 2.45 to 3.05 covered) |
+| vco_core_l | 185.9 x 138.75 | 0 errors | match | 28 | 1521 | f_L 1.880 to 2.216 GHz with its coil (band 1.90 to 2.15 covered) |
 | mixer | 48.8 x 69.7 | 0 errors | match | 30 | 370.6 | conversion gain -15.2 dB (at least -20 at every corner, -12.6 to -17.6 dB over the corners) |
 
 Each cell's own configuration runs DRC, LVS, the extraction check and its cell testbench, and ends SIGNOFF PASS in the same CI run.
 
 ![vco_core_h](doc/vco_core_h.png) ![vco_core_l](doc/vco_core_l.png) ![mixer](doc/mixer.png)
 
-The cross pairs sit in an isolated p-well on their common source, and each pair of the quad in its own isolated p-well on its sources. The varactors and cross pairs keep 5 and 6 um fingers contacted at both ends. The VCO tail mirrors and their 16-unit references are drawn as the schematic's 1 um units, the reference in a row of its own at the centre of the tail's rows, because wide fingers mirror a 1 um reference diode about 60 % high (narrow-width threshold). The drawn cores carry about 50 fF of gate-to-sd wiring per side that the schematic did not have, so VCO_H's bank has 113 units and both fixed tank capacitors were trimmed against the extracted cell benches.
+The cross pairs sit in an isolated p-well on their common source, and each pair of the quad in its own isolated p-well on its sources. The varactors and cross pairs keep 5 and 6 um fingers contacted at both ends. The VCO tail mirrors and their 16-unit references are drawn as the schematic's 2/0.5 um units, the reference in a row of its own at the centre of the tail's rows, because wide fingers would mirror a narrow reference diode high (narrow-width threshold, about 60 % with the former 1 um units). The drawn cores carry about 50 fF of gate-to-sd wiring per side that the schematic did not have, so VCO_H's bank has 113 units and both fixed tank capacitors were trimmed against the extracted cell benches.
 
 Four planted faults run in CI, each a patch in tests/faults applied to a copy:
 
@@ -208,24 +208,24 @@ rtl/lorband_ctrl.sv is synthesisable SystemVerilog clocked by the 100 MHz refere
 
 ## PLL chirp record
 
-`make -j3 pll` drives the model in a phase-domain PLL (chirped reference, N = 8, 200 uA charge pump, passive filter behind a buffer, R_in to vref on vtune) over the full 0.35 to 1.0 GHz chirp at the three corners, and records the open-loop unity-gain frequency along it. R_in is the splitter's 8.0 kohm, so the buffer carries up to about 80 uA. The loop holds lock at every corner. With the equivalent VCO the bandwidth moves by at most 2.21:1 (ss_cold; 1.77 at tt, 1.55 at ff_hot), and with VCO_H alone over the same tuning span by up to 4.49:1 (model tables of the present design, `make -j3 pll`). The bench and its figures are in the PLL record (doc/pll.rst).
+`make -j3 pll` drives the model in a phase-domain PLL (chirped reference, N = 8, 200 uA charge pump, passive filter behind a buffer, R_in to vref on vtune) over the full 0.35 to 1.0 GHz chirp at the three corners, and records the open-loop unity-gain frequency along it. R_in is the splitter's 8.0 kohm, so the buffer carries up to about 80 uA. The loop holds lock at every corner. With the equivalent VCO the bandwidth moves by at most 2.11:1 (ss_cold; 1.77 at tt, 1.58 at ff_hot), and with VCO_H alone over the same tuning span by up to 4.23:1 (the record on the model tables of the sign-off run above). The bench and its figures are in the PLL record (doc/pll.rst).
 
 ![loop bandwidth along the chirp](doc/pll.png)
 
 ## Corners and mismatch
 
-`make crossings` runs the sweep at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, 20 in all with typical passives (corners/crossings.toml), on the same views as sign-off. Every specification row and the project's bounds are met at every crossing. The nominal stress stays at or under 1.90 V, which leaves 50 mV for mismatch, with its largest value 1.884 V at fs_1v9_cold (fast NMOS and slow PMOS at 1.9 V and -40 C). The lowest swing is 621 mVppd (ff_1v7_hot) and the largest K_E ratio 2.35 (fs_1v9_cold). `make -j3 crossed` runs five older crossings with skewed passives, last run before the 16-unit references and the buffered taps. doc/corners.rst holds every figure and the runs.
+`make crossings` runs the sweep and the noise bench at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, each with typical and with high passives, 40 in all (corners/crossings.toml), on the same views as sign-off. Every specification row and the project's bounds are met at every crossing. The nominal stress stays at or under 1.90 V, with its largest value 1.883 V at fs_1v9_cold (fast NMOS and slow PMOS at 1.9 V and -40 C). The lowest swing is 543 mVppd (ff_1v7_hot_high) and the largest K_E ratio 2.381 (fs_1v9_cold_high). The IF phase noise from the tuning paths is at most -100.8 dBc/Hz at 1 MHz (ss_1v7_hot_high, vtune 1.50 V), although VCO_L's control and vtune_l exceed the density budgets of the locked corners by up to 0.6 nV/rtHz at the ten hot crossings with high passives, where K_L is lower. Development runs of the settle, startup, stability and taps benches at the 20 crossings with typical passives meet every row there. `make -j3 crossed` runs five older crossings with skewed passives, last run before the 16-unit references and the buffered taps. doc/corners.rst holds every figure and the runs.
 
-`make mismatch` runs the sweep at fs_1v9_cold with 32 fixed-seed mismatch samples (cores and mixer extracted, each merged device's mismatch scaled by its finger count):
+`make mismatch` runs the sweep at fs_1v9_cold with 32 fixed-seed mismatch samples, and `make mismatch MISMATCH_SEED=2` with 32 more of a second seed (cores and mixer extracted, each merged device's mismatch scaled by its finger count). Each ends with its table and fails if a sample's stress exceeds 1.95 V or the mean plus three sigma does.
 
-| figure | nominal | mean | worst (sample) | limit |
-| --- | --- | --- | --- | --- |
-| f_H feedthrough (dBc) | -62.6 | -52.8 | -41.4 (5) | at most -20 |
-| IF swing (mVppd) | 1032 | 1012 | 841 (16) | at least 300 |
-| K_E ratio | 2.35 | 2.37 | 2.56 (30) | at most 3 |
-| stress (V) | 1.884 | 1.884 | 1.938 (11) | project bound 1.95 |
+| figure | nominal | mean, seeds 1 and 2 | worst, seeds 1 and 2 (sample) | sigma, seeds 1 and 2 | limit |
+| --- | --- | --- | --- | --- | --- |
+| f_H feedthrough (dBc) | -57.5 | -52.1, -52.9 | -41.5 (5), -43.4 (20029) | 4.9, 6.3 | at most -20 |
+| IF swing (mVppd) | 1039 | 1017, 1008 | 828 (12), 707 (20004) | 73, 97 | at least 300 |
+| K_E ratio | 2.35 | 2.35, 2.36 | 2.39 (26), 2.41 (20016) | 0.024, 0.029 | at most 3 |
+| stress (V) | 1.883 | 1.881, 1.881 | 1.898 (10), 1.896 (20021) | 0.0097, 0.0072 | project bound 1.95 |
 
-signoff judges only the feedthrough row on samples. Every sample meets the specification's rows and the project's stress bound. Before each tail mirror had a 16-unit reference, the same run at ss_cold put two samples over 1.95 V (2.094 V worst), because the single reference unit's threshold mismatch reached the tail current as a 12 % sigma (Design failures, section "Stress with mismatch").
+signoff judges only the feedthrough row on samples. Every sample meets the specification's rows and the project's stress bound, and the stress's mean plus three sigma is 1.910 and 1.903 V. With 1/1 units in the bias cell and 1/0.25 units in the tail mirrors, each tap carried 15 mV of mismatch sigma and the tail current 3.9 %, and 16 samples with another seed reached 1.973 V (Design failures, section "Stress margin with mismatch").
 
 ## Benches
 
@@ -256,7 +256,7 @@ Each sweep point starts from its operating point with a 100 ps kick across each 
 
 Frequencies are interpolated zero crossings of the differential tank voltages over whole cycles, so f_IF is f_H − f_L from the tanks. The IF, sideband, feedthrough and spur lines at the buffer output are least-squares fits at those known frequencies, together with the IF's second to fifth harmonics wherever the window resolves them, because a harmonic left out of the fit leaks into its neighbours. The IF swing is twice the fitted IF amplitude at the divider gates. The spur is the 2·f_L − f_H line, reported at the points where the window resolves it from the other lines. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device over the record. Gate offset and tap shift are taken over whole tank cycles against the tap's operating point.
 
-Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt took 252 CPU-s (user and system time of `signoff sim`, run after CI with only the last cell sign-off beside it), against the 4 CPU-min that the plan allows, and the item stands in signoff/pending. `.ci/run` on a fresh clone with an empty HOME took 2117 s (35.3 minutes, 181.5 CPU-min) alone on the 8-core machine for this state, against the 30 minutes aimed at, of which the four planted faults took 665 s. The buffered taps and the larger bias cell made every whole-circuit run slower, and the item stands in signoff/pending.
+Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt took 164 CPU-s (user and system time of `signoff sim`, run alone after CI), against the 4 CPU-min that the plan allows. `.ci/run` on a fresh clone with an empty HOME took 1335 s (22.3 minutes, 111.8 CPU-min of user and system time) alone on the 8-core machine for this state, against the 30 minutes and 160 CPU-min aimed at, of which the four planted faults took 421 s and the sign-off's own benches 827 s.
 
 | bench | runs in `signoff run` |
 | --- | --- |
