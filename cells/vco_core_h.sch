@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {cross pair: 48/0.15 in 8 fingers, gm/Id near 11 at 0.87 mA each, so the small-signal start-up gain at the bottom of the band (2.35 GHz) is 2.4 to 2.8 over the locked corners and 2.26 at the lowest crossing (ff, 1.7 V, 105 C)} -60 60 0 0 0.2 0.2 {}
+T {cross pair: 48/0.15 in 8 fingers, gm/Id near 11 at 0.87 mA each, so the small-signal start-up gain at the bottom of the band (2.35 GHz) is 2.4 to 2.8 over the locked corners and about 2.2 at the lowest crossing (ff, 1.7 V, 105 C), where the 2/0.5 tail units give about 4 % less current than the former 1/0.25 units} -60 60 0 0 0.2 0.2 {}
 T {pair body on its own sources in an isolated p-well: with the body on vss the drain would see vdd plus the swing, 2.3 V, to the body} -60 90 0 0 0.2 0.2 {}
-T {enable switch: 24/0.15 drops about 0.32 V at the 1.75 mA tail and leaves the tail 0.69 V of drain (tt)} 200 220 0 0 0.2 0.2 {}
+T {enable switch: 24/0.15 drops about 0.32 V at the 1.73 mA tail and leaves the tail 0.69 V of drain (tt)} 200 220 0 0 0.2 0.2 {}
 T {tail 84 x 2/0.5 on the 16-unit reference: 1.73 mA at tt. 84 units hold the device stress near 1.88 V nominal at the worst crossing (fs, 1.9 V, -40 C), which leaves three sigma of mismatch under 1.95 V} 200 420 0 0 0.2 0.2 {}
 T {holds the tail drain at ground while disabled so the tail keeps its channel. minimum size, as it carries no current} 450 420 0 0 0.2 0.2 {}
 T {enable inverter: minimum size, it drives the grounding device gate alone} 650 380 0 0 0.2 0.2 {}

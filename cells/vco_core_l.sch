@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cross pair: 40/0.15 in 8 fingers, gm/Id near 10 at 1.15 mA each, so the small-signal start-up gain at the bottom of the band (1.81 GHz) is 3.0 to 3.4 over the locked corners and 2.8 at the lowest crossing (ff, 1.7 V, 105 C)} -60 60 0 0 0.2 0.2 {}
+T {cross pair: 40/0.15 in 8 fingers, gm/Id near 10 at 1.15 mA each, so the small-signal start-up gain at the bottom of the band (1.81 GHz) is 3.0 to 3.4 over the locked corners and about 2.7 at the lowest crossing (ff, 1.7 V, 105 C), where the 2/0.5 tail units give about 4 % less current than the former 1/0.25 units} -60 60 0 0 0.2 0.2 {}
 T {pair body on its own sources in an isolated p-well: with the body on vss the drain would see vdd plus the swing, 2.3 V, to the body} -60 90 0 0 0.2 0.2 {}
 T {enable switch: 24/0.15 drops about 0.32 V at the 2.3 mA tail and leaves the tail 0.62 V of drain (tt)} 200 220 0 0 0.2 0.2 {}
 T {tail 112 x 2/0.5 on the 16-unit reference: 2.3 mA at tt, which holds the stress of this core near 1.85 V nominal at the worst crossing (fs, 1.9 V, -40 C)} 200 420 0 0 0.2 0.2 {}
