@@ -5,13 +5,13 @@ CELLS := vco_core_h vco_core_l split mixer ifbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/lorband.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := vco_core_h vco_core_l mixer
+DRAWN := vco_core_h vco_core_l mixer split ifbuf bias lorband_core
 
 .PHONY: all netlist layout sweep disturb test signoff plots clean logic flow
 
 all: netlist layout
 
-netlist: $(NETLISTS) build/waits.spice
+netlist: $(NETLISTS) build/netlist/lorband_core.spice build/waits.spice
 
 # xschem needs its user folder, and several runs in one second need the memory undo
 build/netlist/%.spice: cells/%.sch
@@ -37,6 +37,33 @@ build/layout/mixer.gds: layout/mixer.tcl layout/extract.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mixer.tcl > mixer.log 2>&1
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl mixer > mixer_extract.log 2>&1
 	@test -s $@ && test -s build/layout/mixer.spice || { tail -n 20 build/layout/mixer.log build/layout/mixer_extract.log; exit 1; }
+
+# split, ifbuf and bias draw and extract like the mixer, each from its own script
+build/layout/split.gds build/layout/ifbuf.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl layout/extract.tcl
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl $* > $*_extract.log 2>&1
+	@test -s $@ && test -s build/layout/$*.spice || { tail -n 20 build/layout/$*.log build/layout/$*_extract.log; exit 1; }
+
+# the core's LVS netlist: its six cells with the instances and nets between them
+build/netlist/lorband_core.spice: $(NETLISTS) spice/lorband_core.spice
+	cat $^ > $@
+
+# the top cell places the six drawn cells and writes its LEF; its flat merged extraction serves the
+# core's own bench, and its hierarchical one gives lorband_core_wiring.spice, the core that the
+# whole-circuit benches simulate
+build/layout/lorband_core.gds: layout/lorband_core.tcl layout/extract.tcl layout/wiring.tcl lorband/wiring.py \
+		spice/lorband_core.spice $(filter-out build/layout/lorband_core.gds,$(DRAWN:%=build/layout/%.gds))
+	@rm -f $@ build/layout/lorband_core.spice build/layout/lorband_core_wiring.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lorband_core.tcl > lorband_core.log 2>&1
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl lorband_core > lorband_core_extract.log 2>&1
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/wiring.tcl > lorband_core_wiring.log 2>&1
+	@test -s $@ && test -s build/layout/lorband_core.spice && test -s build/layout/lorband_core.lef \
+		&& test -s build/layout/lorband_core/hierarchy.spice \
+		|| { tail -n 20 build/layout/lorband_core.log build/layout/lorband_core_extract.log build/layout/lorband_core_wiring.log; rm -f $@; exit 1; }
+	python3 -m lorband.wiring build/layout/lorband_core/hierarchy.spice spice/lorband_core.spice \
+		build/layout/lorband_core_wiring.spice || { rm -f $@; exit 1; }
 
 # the controller's waits as parameters for the chain bench, its Icarus bench, and its OpenROAD flow
 build/waits.spice: rtl/lorband_waits.svh lorband/logic.py

@@ -16,16 +16,16 @@ xdut vdd 0 vtune vref ibias en_bias en_h en_l en_if if_p if_n lorband
 
 * a 2 mV step on each buffer's input: 28 fC into the 14 pF filter capacitor in 1 ns,
 * which then leaks back through 500 kohm over microseconds
-istep_h 0 xdut.xbias.filt_h pulse(0 28u 20n 100p 100p 1n 1)
-istep_l 0 xdut.xbias.filt_l pulse(0 28u 20n 100p 100p 1n 1)
+istep_h 0 xdut.xcore.xbias.filt_h pulse(0 28u 20n 100p 100p 1n 1)
+istep_l 0 xdut.xcore.xbias.filt_l pulse(0 28u 20n 100p 100p 1n 1)
 
 .control
-save v(xdut.vbias_h) v(xdut.vbias_l) v(xdut.xbias.filt_h) v(xdut.xbias.filt_l)
+save v(xdut.xcore.vbias_h) v(xdut.xcore.vbias_l) v(xdut.xcore.xbias.filt_h) v(xdut.xcore.xbias.filt_l)
 tran 0.2n 400n 0 0.2n
 let worst = -100
 foreach bank h l
-  let input = v(xdut.xbias.filt_$bank)
-  let output = v(xdut.vbias_$bank)
+  let input = v(xdut.xcore.xbias.filt_$bank)
+  let output = v(xdut.xcore.vbias_$bank)
   meas tran in_before find input at=19n
   meas tran out_before find output at=19n
   meas tran in_after find input at=22n

@@ -27,22 +27,23 @@ ikick_l xdut.tank_l_n xdut.tank_l_p pulse(0 {kick} {t_kick} 20p 20p 80p 1)
 
 * the reference's start charge on the varactor gates, as in the sweep
 .param charge_h=0 charge_l=0
-igate_hp 0 xdut.xvcoh.xcore.gate_p exp(0 {charge_h/2n} 50p 50p 100p 2n)
-igate_hn 0 xdut.xvcoh.xcore.gate_n exp(0 {charge_h/2n} 50p 50p 100p 2n)
-igate_lp 0 xdut.xvcol.xcore.gate_p exp(0 {charge_l/2n} 50p 50p 100p 2n)
-igate_ln 0 xdut.xvcol.xcore.gate_n exp(0 {charge_l/2n} 50p 50p 100p 2n)
+igate_hp 0 xdut.xcore.xvcoh.gate_p exp(0 {charge_h/2n} 50p 50p 100p 2n)
+igate_hn 0 xdut.xcore.xvcoh.gate_n exp(0 {charge_h/2n} 50p 50p 100p 2n)
+igate_lp 0 xdut.xcore.xvcol.gate_p exp(0 {charge_l/2n} 50p 50p 100p 2n)
+igate_ln 0 xdut.xcore.xvcol.gate_n exp(0 {charge_l/2n} 50p 50p 100p 2n)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set probes = ( v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) v(if_p) v(if_n)
-+ v(xdut.xvcoh.xcore.gate_p) v(xdut.xvcoh.xcore.gate_n) v(xdut.vbias_h) v(xdut.xvcol.xcore.gate_p)
-+ v(xdut.xvcol.xcore.gate_n) v(xdut.vbias_l) v(xdut.xvcoh.xcore.src) v(xdut.xvcoh.xcore.sd)
-+ v(xdut.xvcol.xcore.src) v(xdut.xvcol.xcore.sd) v(xdut.xmixer.drain_p) v(xdut.xmixer.drain_n)
-+ v(xdut.xmixer.source_p) v(xdut.xmixer.source_n) v(xdut.xmixer.gate_p) v(xdut.xmixer.gate_n)
-+ v(xdut.xmixer.tail) )
++ v(xdut.xcore.xvcoh.gate_p) v(xdut.xcore.xvcoh.gate_n) v(xdut.xcore.vbias_h) v(xdut.xcore.xvcol.gate_p)
++ v(xdut.xcore.xvcol.gate_n) v(xdut.xcore.vbias_l) v(xdut.xcore.xvcoh.src) v(xdut.xcore.xvcoh.sd)
++ v(xdut.xcore.xvcol.src) v(xdut.xcore.xvcol.sd) v(xdut.xcore.xmixer.drain_p) v(xdut.xcore.xmixer.drain_n)
++ v(xdut.xcore.xmixer.source_p) v(xdut.xcore.xmixer.source_n) v(xdut.xcore.xmixer.gate_p) v(xdut.xcore.xmixer.gate_n)
++ v(xdut.xcore.xmixer.tail) )
 save $probes
-tran 2p 60n 45n 2p
+* the window opens 7 ns before lorband_ctrl raises ready, 80 ns after en_if
+tran 2p 100n 85n 2p
 wrdata chain $probes
 destroy all
 alterparam settled = 1
@@ -55,10 +56,10 @@ foreach charge 0 0.1p
   alterparam charge_l = $charge
   reset
   tran 2p 8n 0 2p
-  let tap_h = v(xdut.vbias_h)[0]
-  let tap_l = v(xdut.vbias_l)[0]
-  let common_h = $gates_weight * (v(xdut.xvcoh.xcore.gate_p) + v(xdut.xvcoh.xcore.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.vbias_h) - tap_h
-  let common_l = $gates_weight * (v(xdut.xvcol.xcore.gate_p) + v(xdut.xvcol.xcore.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.vbias_l) - tap_l
+  let tap_h = v(xdut.xcore.vbias_h)[0]
+  let tap_l = v(xdut.xcore.vbias_l)[0]
+  let common_h = $gates_weight * (v(xdut.xcore.xvcoh.gate_p) + v(xdut.xcore.xvcoh.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.xcore.vbias_h) - tap_h
+  let common_l = $gates_weight * (v(xdut.xcore.xvcol.gate_p) + v(xdut.xcore.xvcol.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.xcore.vbias_l) - tap_l
   let tank_h = v(xdut.tank_h_p) - v(xdut.tank_h_n)
   let tank_l = v(xdut.tank_l_p) - v(xdut.tank_l_n)
   meas tran first_h when tank_h = 0 rise = 1 from = 6n
@@ -70,8 +71,8 @@ foreach charge 0 0.1p
   if $charge = 0
     set shift_h = "$&shift_h"
     set shift_l = "$&shift_l"
-    echo "v(xdut.vbias_h) $&tap_h" > start
-    echo "v(xdut.vbias_l) $&tap_l" >> start
+    echo "v(xdut.xcore.vbias_h) $&tap_h" > start
+    echo "v(xdut.xcore.vbias_l) $&tap_l" >> start
   else
     let start_h = -0.1p * $shift_h / ($&shift_h - $shift_h)
     let start_l = -0.1p * $shift_l / ($&shift_l - $shift_l)

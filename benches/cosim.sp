@@ -42,7 +42,7 @@ bkick_l xdut.tank_l_n xdut.tank_l_p i={kick_charge/vdd}*ddt(v(en_l_in))
 set wr_singlescale
 set wr_vecnames
 set probes = ( v(vdd) v(reset_src) v(en_bias_in) v(en_h_in) v(en_l_in) v(en_if_in) v(ready)
-+ v(xdut.vbias_h) v(xdut.vbias_l) v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) )
++ v(xdut.xcore.vbias_h) v(xdut.xcore.vbias_l) v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) )
 save $probes
 tran 1n $&t_stop 0 1n
 wrdata sequence $probes

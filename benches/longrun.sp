@@ -23,13 +23,13 @@ ikick_l xdut.tank_l_n xdut.tank_l_p pulse(0 4m 50p 20p 20p 80p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-set probes = ( v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) v(xdut.vbias_h) v(xdut.vbias_l) )
+set probes = ( v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) v(xdut.xcore.vbias_h) v(xdut.xcore.vbias_l) )
 save $probes
 op
-let tap_h = v(xdut.vbias_h)
-let tap_l = v(xdut.vbias_l)
-echo "v(xdut.vbias_h) $&tap_h" > start
-echo "v(xdut.vbias_l) $&tap_l" >> start
+let tap_h = v(xdut.xcore.vbias_h)
+let tap_l = v(xdut.xcore.vbias_l)
+echo "v(xdut.xcore.vbias_h) $&tap_h" > start
+echo "v(xdut.xcore.vbias_l) $&tap_l" >> start
 destroy all
 tran 4p 4u 3.5u 4p
 wrdata longrun $probes

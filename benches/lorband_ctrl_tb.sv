@@ -17,7 +17,7 @@ module lorband_macro_model (
   // tap settling before a VCO enable, the chain's IF delay, settling before ready
   localparam real TAP_SETTLE_NS = 25000.0;
   localparam real IF_DELAY_NS = 10.0;
-  localparam real READY_DELAY_NS = 35.0;
+  localparam real READY_DELAY_NS = 75.0;
   localparam real SLACK_NS = 0.001;
 
   localparam int BIAS = 0;

@@ -15,10 +15,10 @@ xfixture vdd vtune_src vref_src en_bias_in en_h_in en_l_in en_if_in
 xdut vdd 0 vtune vref ibias en_bias en_h en_l en_if if_p if_n lorband
 
 * gate common modes, as noiseless sums
-ecm_h_half cm_h_half 0 xdut.xvcoh.xcore.gate_p 0 0.5
-ecm_h cm_h cm_h_half xdut.xvcoh.xcore.gate_n 0 0.5
-ecm_l_half cm_l_half 0 xdut.xvcol.xcore.gate_p 0 0.5
-ecm_l cm_l cm_l_half xdut.xvcol.xcore.gate_n 0 0.5
+ecm_h_half cm_h_half 0 xdut.xcore.xvcoh.gate_p 0 0.5
+ecm_h cm_h cm_h_half xdut.xcore.xvcoh.gate_n 0 0.5
+ecm_l_half cm_l_half 0 xdut.xcore.xvcol.gate_p 0 0.5
+ecm_l cm_l cm_l_half xdut.xcore.xvcol.gate_n 0 0.5
 
 * The kit's res_high_po makes its own thermal noise in the corner models loaded here, so no stand-in
 * is added, which would count it twice. A lone kit resistor's noise is checked against 4kTR instead,
@@ -47,15 +47,15 @@ destroy all
 * vref is the input, so onoise over inoise is each output's gain from vref
 foreach point 0.30 0.90 1.50
   alter vtune dc = $point
-  noise v(xdut.xvcol.xcore.sd, cm_l) vref dec 10 100k 10meg 1
+  noise v(xdut.xcore.xvcol.sd, cm_l) vref dec 10 100k 10meg 1
   setplot previous
   wrdata noise_l_$point all
   destroy all
-  noise v(cm_h, xdut.xvcoh.xcore.sd) vref dec 10 100k 10meg 1
+  noise v(cm_h, xdut.xcore.xvcoh.sd) vref dec 10 100k 10meg 1
   setplot previous
   wrdata noise_h_$point all
   destroy all
-  noise v(xdut.vtune_l) vref dec 10 100k 10meg 1
+  noise v(xdut.xcore.vtune_l) vref dec 10 100k 10meg 1
   setplot previous
   wrdata noise_split_$point all
   destroy all

@@ -1,25 +1,24 @@
-mixer load, ladder and buffer poles
+mixer load, ladder and buffer poles in the drawn core, with the VCOs off
+.include spice/lorband.spice
+
 vsup vdd 0 {vdd}
-vgnd vss 0 0
 
-* bias and enable
-ibm vdd ib_mix 20u
-rbm vdd ib_mix 1meg
-ibb vdd ib_if 20u
-rbb vdd ib_if 1meg
-ven en_drive 0 {vdd}
-xen en_drive vss vss vdd vdd en_if sky130_fd_sc_hd__buf_1
+* reference, pins and enables; the VCOs stay off, so the tanks sit at vdd through their coils
+iref vdd ibias 20u
+rref_shunt vdd ibias 1meg
+vtune vtune 0 0.9
+vref_source vref_source 0 0.9
+rvref vref_source vref 1k
+cvref vref 0 10p
+vlogic vdd_logic 0 {vdd}
+ven on_drive 0 {vdd}
+voff off_drive 0 0
+xen_bias on_drive 0 0 vdd_logic vdd_logic en_bias sky130_fd_sc_hd__buf_2
+xen_if on_drive 0 0 vdd_logic vdd_logic en_if sky130_fd_sc_hd__buf_2
+xen_h off_drive 0 0 vdd_logic vdd_logic en_h sky130_fd_sc_hd__buf_2
+xen_l off_drive 0 0 vdd_logic vdd_logic en_l sky130_fd_sc_hd__buf_2
 
-* tank nodes at their dc level through the vco source resistance
-vlo lo_dc 0 {vdd}
-rlop lo_dc lo_p 50
-rlon lo_dc lo_n 50
-vrf rf_dc 0 {vdd}
-rrfp rf_dc rf_p 50
-rrfn rf_dc rf_n 50
-
-xmix vdd vss ib_mix en_if lo_p lo_n rf_p rf_n mix_p mix_n mixer
-xbuf vdd vss ib_if en_if mix_p mix_n if_p if_n ifbuf
+xdut vdd 0 vtune vref ibias en_bias en_h en_l en_if if_p if_n lorband
 
 * divider-input pair on its own supply
 vdiv div_supply 0 {vdd}
@@ -30,7 +29,7 @@ rdivp div_supply div_p 800
 rdivn div_supply div_n 800
 
 * test current into the quad drains
-iinj xmix.drain_n xmix.drain_p dc 0 ac 1
+iinj xdut.xcore.xmixer.drain_n xdut.xcore.xmixer.drain_p dc 0 ac 1
 
 * .pz returns spurious right-half-plane poles on this netlist, so each pole comes from a
 * least-squares fit of |H(0)/H(f)|^2 - 1, a polynomial in f^2, over 1 MHz to 2 GHz
@@ -39,7 +38,7 @@ ac lin 41 1meg 2.001g
 let u = (real(frequency)/1e9)^2
 
 * ladder: transimpedance from the quad drains to the buffer input, two real poles
-let zl = v(mix_p, mix_n)
+let zl = v(xdut.xcore.mix_p, xdut.xcore.mix_n)
 let yl = mag(zl[0]/zl)^2 - 1
 let s2 = mean(u*u)
 let s3 = mean(u*u*u)
@@ -60,7 +59,7 @@ let pole1 = 1/sqrt((c1 + root)/2)
 let pole2 = 1/sqrt((c1 - root)/2)
 
 * buffer: one real pole at its output
-let hb = v(if_p, if_n)/v(mix_p, mix_n)
+let hb = v(if_p, if_n)/v(xdut.xcore.mix_p, xdut.xcore.mix_n)
 let yb = mag(hb[0]/hb)^2 - 1
 let pole3 = sqrt(mean(u*u)/mean(yb*u))
 

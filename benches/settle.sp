@@ -21,8 +21,8 @@ itrim vdd ibias {20u*ibias_error}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en_bias) v(xdut.vbias_h) v(xdut.vbias_l) v(xdut.vtune_l)
+save v(en_bias) v(xdut.xcore.vbias_h) v(xdut.xcore.vbias_l) v(xdut.xcore.vtune_l)
 tran 5n 60u 0 5n
-wrdata settle v(en_bias) v(xdut.vbias_h) v(xdut.vbias_l) v(xdut.vtune_l)
+wrdata settle v(en_bias) v(xdut.xcore.vbias_h) v(xdut.xcore.vbias_l) v(xdut.xcore.vtune_l)
 .endc
 .end

@@ -28,7 +28,14 @@ cref vref 0 10p
 xbias vdd 0 ibias en_bias vref ib_h ib_l ib_split ib_mix ib_if vbias_h vbias_l bias
 xsplit vdd 0 ib_split en_bias vin vref vout vfb split
 xvco vdd 0 ib_l en_l vfb vbias_l tank_p tank_n vco_l
-cw_vtune_l vfb 0 20f
+* vtune_l's wiring in the drawn core, 42.8 fF to vss and its neighbours (make layout, lorband.wiring)
+cw_vtune_l vfb 0 43f
+
+* replica of the splitter's output device M7 at the labelled nets' voltages, for its headroom:
+* extraction renumbers the splitter's devices, so M7's own operating point can't be read
+erep_gate rep_gate 0 xsplit.stage1 0 1
+erep_drain rep_drain 0 vout 0 1
+xrep rep_drain rep_gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=12 nf=1 m=52 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242
 
 * loop broken at the op-amp output, bank on the vfb side
 vprobe vfb vout dc 0 ac 0
@@ -50,7 +57,7 @@ dowhile end < 2
 
   * output device headroom and dc error at this end
   op
-  let headroom = 1e3*(abs(@m.xsplit.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsplit.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
+  let headroom = 1e3*(abs(@m.xrep.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrep.msky130_fd_pr__pfet_01v8[vdsat]))
   let error = 1e3*(v(vfb) - 2*v(vref) + v(vin))
   let pin_current = 1e6*(v(tune_src) - v(vin))/100
   if end = 0

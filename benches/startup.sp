@@ -23,14 +23,14 @@ ikick_l xdut.tank_l_n xdut.tank_l_p pulse(0 15u {t_vco} 20p 20p 80p 1)
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) v(en_h) v(en_l)
-+ l.xdut.xvcoh.xcoil.lp#branch l.xdut.xvcoh.xcoil.ln#branch
-+ l.xdut.xvcol.xcoil.lp#branch l.xdut.xvcol.xcoil.ln#branch
++ l.xdut.xcoilh.lp#branch l.xdut.xcoilh.ln#branch
++ l.xdut.xcoill.lp#branch l.xdut.xcoill.ln#branch
 foreach vt 0.30 1.50
   alterparam vt = $vt
   reset
   tran 2p 45n 0 2p
-  let tail_h = l.xdut.xvcoh.xcoil.lp#branch + l.xdut.xvcoh.xcoil.ln#branch
-  let tail_l = l.xdut.xvcol.xcoil.lp#branch + l.xdut.xvcol.xcoil.ln#branch
+  let tail_h = l.xdut.xcoilh.lp#branch + l.xdut.xcoilh.ln#branch
+  let tail_l = l.xdut.xcoill.lp#branch + l.xdut.xcoill.ln#branch
   wrdata startup_$vt v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) v(en_h) v(en_l) tail_h tail_l
   destroy all
 end

@@ -24,10 +24,10 @@ ikick_l xdut.tank_l_n xdut.tank_l_p pulse(0 4m 50p 20p 20p 80p 1)
 * and the shift drains through the gate resistors and the tap over a microsecond, so each
 * point puts the opposite charge on the gates as the shift forms, over about 2 ns
 .param charge_h=0 charge_l=0
-igate_hp 0 xdut.xvcoh.xcore.gate_p exp(0 {charge_h/2n} 50p 50p 100p 2n)
-igate_hn 0 xdut.xvcoh.xcore.gate_n exp(0 {charge_h/2n} 50p 50p 100p 2n)
-igate_lp 0 xdut.xvcol.xcore.gate_p exp(0 {charge_l/2n} 50p 50p 100p 2n)
-igate_ln 0 xdut.xvcol.xcore.gate_n exp(0 {charge_l/2n} 50p 50p 100p 2n)
+igate_hp 0 xdut.xcore.xvcoh.gate_p exp(0 {charge_h/2n} 50p 50p 100p 2n)
+igate_hn 0 xdut.xcore.xvcoh.gate_n exp(0 {charge_h/2n} 50p 50p 100p 2n)
+igate_lp 0 xdut.xcore.xvcol.gate_p exp(0 {charge_l/2n} 50p 50p 100p 2n)
+igate_ln 0 xdut.xcore.xvcol.gate_n exp(0 {charge_l/2n} 50p 50p 100p 2n)
 
 * steps of at most 4 ps: the trapezoidal rule reads a tank's frequency low by (w h)^2 / 12,
 * 0.05 % (1.5 MHz) at 3.1 GHz, which moves the IF by under 1 MHz and halves the run's time
@@ -35,11 +35,11 @@ igate_ln 0 xdut.xvcol.xcore.gate_n exp(0 {charge_l/2n} 50p 50p 100p 2n)
 set wr_singlescale
 set wr_vecnames
 set probes = ( v(xdut.tank_h_p) v(xdut.tank_h_n) v(xdut.tank_l_p) v(xdut.tank_l_n) v(if_p) v(if_n)
-+ v(xdut.xvcoh.xcore.gate_p) v(xdut.xvcoh.xcore.gate_n) v(xdut.vbias_h) v(xdut.xvcol.xcore.gate_p)
-+ v(xdut.xvcol.xcore.gate_n) v(xdut.vbias_l) v(xdut.xvcoh.xcore.src) v(xdut.xvcoh.xcore.sd)
-+ v(xdut.xvcol.xcore.src) v(xdut.xvcol.xcore.sd) v(xdut.xmixer.drain_p) v(xdut.xmixer.drain_n)
-+ v(xdut.xmixer.source_p) v(xdut.xmixer.source_n) v(xdut.xmixer.gate_p) v(xdut.xmixer.gate_n)
-+ v(xdut.xmixer.tail) )
++ v(xdut.xcore.xvcoh.gate_p) v(xdut.xcore.xvcoh.gate_n) v(xdut.xcore.vbias_h) v(xdut.xcore.xvcol.gate_p)
++ v(xdut.xcore.xvcol.gate_n) v(xdut.xcore.vbias_l) v(xdut.xcore.xvcoh.src) v(xdut.xcore.xvcoh.sd)
++ v(xdut.xcore.xvcol.src) v(xdut.xcore.xvcol.sd) v(xdut.xcore.xmixer.drain_p) v(xdut.xcore.xmixer.drain_n)
++ v(xdut.xcore.xmixer.source_p) v(xdut.xcore.xmixer.source_n) v(xdut.xcore.xmixer.gate_p) v(xdut.xcore.xmixer.gate_n)
++ v(xdut.xcore.xmixer.tail) )
 save $probes
 * the gates hold about 82 % of a bank network's capacitance and the tap's decoupling the rest,
 * so this mean of both is where they meet once the charge has spread between them
@@ -62,10 +62,10 @@ foreach vt 0.30 1.50 0.45 0.60 0.75 0.90 1.05 1.20 1.35
       alterparam charge_l = $charge
       reset
       tran 2p 8n 0 4p
-      let tap_h = v(xdut.vbias_h)[0]
-      let tap_l = v(xdut.vbias_l)[0]
-      let common_h = $gates_weight * (v(xdut.xvcoh.xcore.gate_p) + v(xdut.xvcoh.xcore.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.vbias_h) - tap_h
-      let common_l = $gates_weight * (v(xdut.xvcol.xcore.gate_p) + v(xdut.xvcol.xcore.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.vbias_l) - tap_l
+      let tap_h = v(xdut.xcore.vbias_h)[0]
+      let tap_l = v(xdut.xcore.vbias_l)[0]
+      let common_h = $gates_weight * (v(xdut.xcore.xvcoh.gate_p) + v(xdut.xcore.xvcoh.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.xcore.vbias_h) - tap_h
+      let common_l = $gates_weight * (v(xdut.xcore.xvcol.gate_p) + v(xdut.xcore.xvcol.gate_n)) / 2 + (1 - $gates_weight) * v(xdut.xcore.vbias_l) - tap_l
       let tank_h = v(xdut.tank_h_p) - v(xdut.tank_h_n)
       let tank_l = v(xdut.tank_l_p) - v(xdut.tank_l_n)
       meas tran first_h when tank_h = 0 rise = 1 from = 6n
@@ -77,8 +77,8 @@ foreach vt 0.30 1.50 0.45 0.60 0.75 0.90 1.05 1.20 1.35
       if $trial = 0
         set shift_h = "$&shift_h"
         set shift_l = "$&shift_l"
-        echo "v(xdut.vbias_h) $&tap_h" > start_$vt
-        echo "v(xdut.vbias_l) $&tap_l" >> start_$vt
+        echo "v(xdut.xcore.vbias_h) $&tap_h" > start_$vt
+        echo "v(xdut.xcore.vbias_l) $&tap_l" >> start_$vt
       else
         let slope_h = ($&shift_h - $shift_h) / 0.1p
         let slope_l = ($&shift_l - $shift_l) / 0.1p

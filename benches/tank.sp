@@ -20,8 +20,8 @@ iinj_h xdut.tank_h_n xdut.tank_h_p dc 0 ac 1
 iinj_l xdut.tank_l_n xdut.tank_l_p dc 0 ac 1
 
 * the gate has no dc path but its bias resistor, so a small dc current reads that resistor
-iprobe_h 0 xdut.xvcoh.xcore.gate_p dc 100n
-iprobe_l 0 xdut.xvcol.xcore.gate_p dc 100n
+iprobe_h 0 xdut.xcore.xvcoh.gate_p dc 100n
+iprobe_l 0 xdut.xcore.xvcol.gate_p dc 100n
 
 .control
 set worst = 0
@@ -29,8 +29,8 @@ foreach vt 0.30 0.90 1.50
   alterparam vt = $vt
   reset
   op
-  let r_h = (v(xdut.xvcoh.xcore.gate_p) - v(xdut.vbias_h)) / 100n
-  let r_l = (v(xdut.xvcol.xcore.gate_p) - v(xdut.vbias_l)) / 100n
+  let r_h = (v(xdut.xcore.xvcoh.gate_p) - v(xdut.xcore.vbias_h)) / 100n
+  let r_l = (v(xdut.xcore.xvcol.gate_p) - v(xdut.xcore.vbias_l)) / 100n
   set r_h = "$&r_h"
   set r_l = "$&r_l"
   echo "gate bias resistors at vtune $vt: $r_h and $r_l ohm"
@@ -43,14 +43,14 @@ foreach vt 0.30 0.90 1.50
       alter iinj_h acmag = 1
       ac lin 4001 1.5g 4.5g
       let tank = v(xdut.tank_h_p) - v(xdut.tank_h_n)
-      let gates = mag(v(xdut.xvcoh.xcore.gate_p) - v(xdut.vbias_h))^2 + mag(v(xdut.xvcoh.xcore.gate_n) - v(xdut.vbias_h))^2
+      let gates = mag(v(xdut.xcore.xvcoh.gate_p) - v(xdut.xcore.vbias_h))^2 + mag(v(xdut.xcore.xvcoh.gate_n) - v(xdut.xcore.vbias_h))^2
       let bias_power = gates / $r_h
     else
       alter iinj_h acmag = 0
       alter iinj_l acmag = 1
       ac lin 4001 1.0g 3.5g
       let tank = v(xdut.tank_l_p) - v(xdut.tank_l_n)
-      let gates = mag(v(xdut.xvcol.xcore.gate_p) - v(xdut.vbias_l))^2 + mag(v(xdut.xvcol.xcore.gate_n) - v(xdut.vbias_l))^2
+      let gates = mag(v(xdut.xcore.xvcol.gate_p) - v(xdut.xcore.vbias_l))^2 + mag(v(xdut.xcore.xvcol.gate_n) - v(xdut.xcore.vbias_l))^2
       let bias_power = gates / $r_l
     end
     * with 1 A injected, the power into the tank is Re(Z); both sides carry peak amplitudes

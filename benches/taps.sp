@@ -18,10 +18,18 @@ xds ib_split ib_split 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58
 xdm ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
 xdi ib_if ib_if 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
 
+* the replicas' threshold, read from copies held at their labelled nets, since extraction renumbers the cell's devices
+erep_h_gate rep_h_gate 0 xbias.ref_h 0 1
+erep_h_source rep_h_source 0 xbias.source_h 0 1
+erep_l_gate rep_l_gate 0 xbias.ref_l 0 1
+erep_l_source rep_l_source 0 xbias.source_l 0 1
+xrep_h rep_h_gate rep_h_gate rep_h_source 0 sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 m=1
+xrep_l rep_l_gate rep_l_gate rep_l_source 0 sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 m=1
+
 .control
 op
-let vth_h = @m.xbias.xm13.msky130_fd_pr__nfet_01v8[vth]
-let vth_l = @m.xbias.xm14.msky130_fd_pr__nfet_01v8[vth]
+let vth_h = @m.xrep_h.msky130_fd_pr__nfet_01v8[vth]
+let vth_l = @m.xrep_l.msky130_fd_pr__nfet_01v8[vth]
 let tap_h = v(vbias_h)
 let tap_l = v(vbias_l)
 let source_h = v(xbias.source_h)

@@ -13,7 +13,6 @@ T {replicas: 4 x 5/0.35, the bank unit, at 0.5 uA per unit, where the overdrive 
 T {sinks take the replica current back out of the divider, so only the mirror error reaches it. 3/3 units, as the ibias diode and its mirror} 1100 800 0 0 0.2 0.2 {}
 T {divider on vref: about 5 uA, holds the replica sources at 0.62 and 0.50 of vref} 1650 120 0 0 0.2 0.2 {}
 T {bank line decoupling, also the buffer's load at high frequency} 1860 120 0 0 0.2 0.2 {}
-T {estimated wire loads} 2060 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=3 W=3 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pgate}
@@ -122,12 +121,6 @@ C {lab_pin.sym} 1900 230 0 0 {name=l83 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 400 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1900 370 0 0 {name=l84 lab=vbias_l}
 C {lab_pin.sym} 1900 430 0 0 {name=l85 lab=vss}
-C {capa.sym} 2100 200 0 0 {name=C3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 170 0 0 {name=l86 lab=vbias_h}
-C {lab_pin.sym} 2100 230 0 0 {name=l87 lab=vss}
-C {capa.sym} 2100 400 0 0 {name=C4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 370 0 0 {name=l88 lab=vbias_l}
-C {lab_pin.sym} 2100 430 0 0 {name=l89 lab=vss}
 T {bank line buffers: 0.6 kohm out, where the replica alone gave 75 kohm, so the bank network's dc under oscillation (about 0.15 uA in a 4 ps transient) moves a tap by under 0.1 mV} 2500 -250 0 0 0.2 0.2 {}
 T {filter: 500 kohm and 14 pF (17 x 10/10) hold the buffer input about 35 dB under the noise of ref at 1 MHz, which the sinks, feeds and divider set} 2500 -220 0 0 0.2 0.2 {}
 T {input pair: 640/2 at 80 uA each in weak inversion, 1.7 mS. the pair adds about 6 nV/rtHz at 1 MHz, and its area keeps 1/f noise under the thermal floor there} 2500 -190 0 0 0.2 0.2 {}

@@ -56,26 +56,18 @@ C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=Rn W=5.73 L=8.25 model=res_hi
 C {lab_pin.sym} 800 570 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 800 630 0 1 {name=l33 lab=out_n}
 C {lab_pin.sym} 780 600 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=Cout model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=Cout model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 1 {name=l35 lab=out_p}
 C {lab_pin.sym} 1000 630 0 1 {name=l36 lab=out_n}
-T {530 ohm and the divider gates put the third pole near 1.25 GHz} 560 680 0 0 0.2 0.2 {}
+T {530 ohm, the drawn outputs and the divider gates put the third pole near 1.26 GHz} 560 680 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=Cnp model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=Cnp model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=l41 lab=in_p}
 C {lab_pin.sym} 1200 630 0 1 {name=l42 lab=out_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=Cnn model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=Cnn model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 1 {name=l43 lab=in_n}
 C {lab_pin.sym} 1400 630 0 1 {name=l44 lab=out_n}
-T {cross-coupled caps cancel the pair's gate-drain overlap, which would otherwise load the ladder with about 190 fF of miller capacitance} 1160 720 0 0 0.2 0.2 {}
-
-T {estimated wire loads} 560 780 0 0 0.3 0.3 {}
-C {capa.sym} 600 900 0 0 {name=Cw1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 870 0 1 {name=l37 lab=out_p}
-C {lab_pin.sym} 600 930 0 1 {name=l38 lab=vss}
-C {capa.sym} 800 900 0 0 {name=Cw2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 870 0 1 {name=l39 lab=out_n}
-C {lab_pin.sym} 800 930 0 1 {name=l40 lab=vss}
+T {cross-coupled caps cancel the pair's gate-drain overlap and its drawn finger coupling, which would otherwise load the ladder with about 190 fF of miller capacitance} 1160 720 0 0 0.2 0.2 {}
 
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}

@@ -82,7 +82,7 @@ C {lab_pin.sym} 1080 550 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 1120 580 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1120 550 0 1 {name=l52 lab=vss}
 T {sink of 600 uA, sixty reference units, so M7 keeps 5 mS or more at either tuning end and the output pole stays well above the crossover into the bank (2.2 to 5.7 pF). 0.16 V vdsat at most for 0.30 V out} 1160 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 850 420 0 0 {name=R1 W=2.85 L=0.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 850 420 0 0 {name=R1 W=5.73 L=1.87 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 850 390 0 1 {name=l53 lab=stage1}
 C {lab_pin.sym} 850 450 0 1 {name=l54 lab=comp}
 C {lab_pin.sym} 830 420 0 0 {name=l55 lab=vss}
@@ -105,16 +105,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 500 0 0 {name=C2 model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 1700 470 0 1 {name=l71 lab=vminus}
 C {lab_pin.sym} 1700 530 0 1 {name=l72 lab=vss}
 T {0.21 pF with r_in and r_fb puts a feedback pole near 85 MHz on the zero of the bank's series resistance, which would otherwise lift the loop's phase at crossover without damping its step} 1590 560 0 0 0.2 0.2 {}
-C {capa.sym} 1800 350 0 0 {name=Cw1 m=1 value=20f}
-C {lab_pin.sym} 1800 320 0 1 {name=l64 lab=vout}
-C {lab_pin.sym} 1800 380 0 1 {name=l65 lab=vss}
-C {capa.sym} 1950 350 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 1950 320 0 1 {name=l66 lab=vminus}
-C {lab_pin.sym} 1950 380 0 1 {name=l67 lab=vss}
-C {capa.sym} 2100 350 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 2100 320 0 1 {name=l68 lab=stage1}
-C {lab_pin.sym} 2100 380 0 1 {name=l69 lab=vss}
-T {estimated wire loads} 1800 420 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=ib}

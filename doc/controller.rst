@@ -115,11 +115,11 @@ The waits are counted in reference cycles and kept in one table, rtl/lorband_wai
      - 10 ns
      - the delay with which the chain bench was signed off
    * - ready wait, last enable change to ready
-     - 4
-     - 40 ns
-     - at least 35 ns after en_if
+     - 8
+     - 80 ns
+     - at least 75 ns after en_if, because the drawn bias cell charges the mixer's and the buffer's tail lines slowly and the IF is within 1 MHz of its settled value only by then
 
-From off, normal mode therefore raises en_bias at the first clock, en_h and en_l 2560 cycles later, en_if one cycle after them and ready four cycles after en_if, 25.65 µs in all.
+From off, normal mode therefore raises en_bias at the first clock, en_h and en_l 2560 cycles later, en_if one cycle after them and ready eight cycles after en_if, 25.69 µs in all.
 
 Sequence
 --------
@@ -158,7 +158,7 @@ The Icarus testbench (benches/lorband_ctrl_tb.sv) drives the controller and chec
    * - en_if rises
      - en_h and en_l have both been high for at least 10 ns, and the request is normal
    * - ready rises
-     - no enable changes at the same edge, en_bias has been high for at least 25 µs, and no enable has changed for at least 35 ns
+     - no enable changes at the same edge, en_bias has been high for at least 25 µs, and no enable has changed for at least 75 ns
    * - ready is high
      - the enables are exactly those of the request
    * - an enable rises
@@ -197,7 +197,7 @@ Every comparison counts as one check. The testbench prints each failure and ends
      - 0
      - ``signoff sim signoff/lorband.toml logic --corner tt``
    * - checks
-     - 5054
+     - 4755
      - same run, about 7 s
 
 The planted fault bias_wait_short sizes the bias counter one bit short, so its load of 2559 is cut to 511 and the VCOs start 5.12 µs after en_bias. Applied to a copy of rtl/ and run with the same bench, it gave 374 failures (the first two: ready in standby 5.120 µs after en_bias, then en_h 5.120 µs after en_bias). ``signoff run --only faults`` was not run, because without a full spec check in the same run it repeats every bench at every corner to get the fault-free result.

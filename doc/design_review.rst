@@ -205,7 +205,7 @@ The built specification was reviewed in the same way, with runs outside the proj
      - blocks a row
      - Splitting the top level into lorband_core and lorband would leave the model bench's table netlist and the probe paths without their instances.
      - The split, the table netlist and the probes move in one change when the macro is drawn.
-     - Not covered yet. The top level has not been split.
+     - spice/lorband_core.spice holds the six cells and lorband the core with its two coils. The model bench's table netlist is lorband_core less its splitter with vtune_l brought out (lorband.model's pair_subckt), and every probe path names the core (xdut.xcore.xvcoh.gate_p, xdut.xcore.vbias_h, xdut.xcoilh.lp). The top cell's instances carry the netlist's names and vbias_h, vbias_l and vtune_l are labelled in it. Bench ``model`` and every whole-circuit bench at the three corners in ``signoff run signoff/lorband.toml``, and bench ``core`` of signoff/lorband_core.toml. Unit tests ``test_pair_has_no_splitter_and_a_vco_l_pin``, ``test_core_without_splitter_fails`` and ``test_top_level_without_core_fails``.
    * - F26
      - costs margin (records)
      - The notes beside the VCO cores' tail, pair and switch gave sizes from before the tank repair.

@@ -111,6 +111,33 @@ Fixed capacitor below 8 um
 Mismatch of merged devices
    The kit's models scale a device's mismatch by its instance parameter mult, and Magic's merged extraction writes a group of parallel fingers as one line with M only. Every merged device then drew one mismatch for all of its fingers, at the size of a single finger, so a VCO bank of 113 varactor units shifted as if it were one unit. In ``make mismatch`` (32 samples at ss_cold) that put sample 19's K_E ratio at 3.35 and six samples above the 1.95 V stress bound. layout/extract.tcl now writes each merged line's count as mult too, which changes no nominal figure, and the same 32 samples read a worst K_E ratio of 2.77 and two samples above the stress bound.
 
+IF buffer drawn
+   Drawn, the IF buffer's pair added about 14 fF from each output to the tail through its alternating source and drain columns, and about 1.7 fF of gate-to-drain coupling a device, which the cross-coupled capacitors no longer cancelled. The output pole fell to 1.16 GHz at tt and the ladder's second pole rose to 1.61 GHz. Cout is now 7.1 µm square (was 7.6) and Cnp and Cnn 3.7 µm (were 3.5), which put the poles at 0.93, 1.23 and 1.26 GHz (bench poles on the mixer and the buffer alone).
+
+IF buffer tail in wide fingers
+   The IF buffer's tail drawn as 20 fingers of 15 µm mirrored more current from its 2 µm reference than the schematic's 150 units of 2 µm, because narrow devices have the higher threshold. The gain fell from 6.45 to 5.29 and the output pole rose from 1.28 to 1.61 GHz. The tail is drawn as the schematic's units.
+
+Metal 4 over a MIM's bottom plate
+   Magic counts metal 4 over a MIM's bottom plate as capacitance, although the top plate screens it, which put about 4.9 fF between the IF buffer's outputs through Cout. The top-plate contacts of Cout, Cnp and Cnn are narrow central strips.
+
+Splitter nulling resistor too short to draw
+   The kit draws res_high_po no shorter than 0.5 µm, and R1 at 2.85/0.3 µm failed Magic's DRC between its contact heads. R1 is 5.73/1.87 µm, 176 Ω at tt like before.
+
+Bias taps slow once drawn
+   The drawn bias cell's taps settled in 15.5 µs on the cell alone, against 2.4 µs on the schematic. About 15 fF of coupling from filt_l, vbias_h and vbias_l reached sink_gate, which sits behind 0.5 MΩ and 4 pF and moves both taps by about 3 mV for each millivolt. vss shield tracks around filt_h, filt_l, sink_gate and tail_gate brought it to 4.9 µs.
+
+Tank route beside the plate
+   The first top cell joined each tank route to its VCO's plate at 13.2 µm above the cell's origin, the lower edge of the metal 5 in a bounding-box listing, but the plate proper starts at 20.8 µm, and below it runs only a narrow strap. The routes touched no plate, and the extraction named the mixer's LO nets apart from the tanks. The routes now meet the plates at their own lower edges.
+
+Top cell read from an earlier run
+   Magic's load reads a cell from disk when a file of its name exists, so each run of the top-cell script drew over the previous run's cell, and placement read stale bounding boxes. The script deletes the old file before it loads the cell.
+
+Tank routes crossed on metal 4
+   Every line from the corridor of tracks crosses the vertical run of tank_h_n or tank_l_n, and none crosses tank_h_p or tank_l_p. Passing under them on metal 4, the crossings left tank_h_n 9 fF above tank_h_p. They pass on metal 3, which leaves about 4 fF between the two sides of each tank.
+
+IF buffer beside the corridor
+   With the IF buffer in the column east of the tracks and 20 fF on each IF pin, bench poles run on the whole core put the buffer pole at 1.185 GHz at tt, under the 1.2 GHz window. The buffer lies at the core's west edge beside the mixer, where the IF pins carry 0.3 fF of wiring and the IF pair 13 and 21 fF.
+
 Whole circuit
 -------------
 

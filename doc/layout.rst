@@ -245,3 +245,220 @@ Each core has its own testbench, which runs the core with its lumped coil, vctl 
      - yes
 
 Both columns are `signoff sim` runs of the cell testbench at tt on the present design, the schematic one with ``--schematic``. A drawn cell's schematic carries no wire loads or gate estimates, so the extracted cells run 5 to 10 % below it, most at the top of each band, where the fixed capacitance weighs most. With the schematic's former estimates (20 fF on each tank, 80 fF on each gate), the extracted cores first ran 2.8 to 4.5 % low and missed both band tops (3.010 and 2.128 GHz), which set VCO_H's 113 varactor units and the trimmed fixed capacitors (C4 6.7 µm and 12.8 µm square). One extracted run of the testbench takes 39 s of CPU time for vco_core_h and 33 s for vco_core_l, with signoff's own start-up of about 2 s.
+
+Splitter
+--------
+
+.. image:: split.png
+   :width: 60 %
+
+layout/split.tcl draws the splitter in the same way, as one flat cell of 155.5 µm by 101.5 µm. The resistor array and the enable logic lie at the west end, the two stages in the middle and the Miller capacitor C1 at the east end, as two columns of three 30 µm plates whose bottom plates (vout) join on metal 3 and whose top plates (comp) join on metal 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - device
+     - drawn as
+   * - M3, M4
+     - 32 fingers of 10 µm in one diffusion. Units of two fingers share a drain in the order ABBA ABBA ABBA ABBA, so both centroids lie on the row's centre. A dummy at each end is tied to the pair's substrate ring.
+   * - M5, M6
+     - 31 fingers each of the 12/0.35 µm load in one row, with the drains alternating M5, M6 along the row. With an odd count, ABBA blocks would leave the two centroids 1.3 µm apart, and alternation leaves them 0.02 µm apart. A dummy on vdd ends each side.
+   * - R2, R3
+     - One array, dummy, R2, R3, R3, R2, dummy, of 34.5 µm segments, two in series for each resistor, both ending at vminus. The dummies lie on vss.
+   * - M7, M8, R1, C1, C2
+     - M7 as one row of 52 fingers, M8 as two rows of 30, R1 between M7 and C1, and C2 beside the vminus wiring.
+
+R1 is drawn 5.73 µm wide and 1.87 µm long, 176 Ω at tt like the schematic's former 2.85/0.3 µm, because the kit draws this resistor no shorter than 0.5 µm. Each series segment of R2 and R3 adds one contact head, about 115 Ω (1.4 %), to both alike, so their ratio holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - kind
+     - nets
+   * - ports, in order
+     - vdd, vss, ib, en, vin, vref, vout, vfb
+   * - inner nets
+     - stage1, mirror, tail, nbias, en_n, vminus, comp
+
+The cell's own configuration (signoff/split.toml) holds its phase margin into VCO_L's bank to the specification's 45°. The bank is a stand-in of 508 Ω in series with 2.39 pF (vtune_l at 1.50 V) or 5.20 pF (0.30 V), fitted within 2 % from 25 to 400 MHz to an .ac run of the drawn vco_core_l, held off with its coil and the bias cell, at tt. The bank's values move by about 10 % over the corners, and the bench keeps the tt values, since the whole circuit's stability bench runs the real bank at every corner. The stability bench reads the output device's headroom from a replica of M7 in the bench, biased at the labelled nets stage1 and vout, because extraction renumbers the devices. In a mismatch run the replica draws its own threshold.
+
+IF buffer
+---------
+
+.. image:: ifbuf.png
+   :width: 30 %
+
+layout/ifbuf.tcl draws the IF buffer as one flat cell of 33.4 µm by 57.2 µm, mirror-symmetric about its vertical axis. Minp and Minn are each two halves of six 8 µm fingers in the order dummy, Minp, Minn, Minn, Minp, dummy, in one substrate ring on vss. A poly bar and a metal 1 bar join every finger at both ends, and a metal 3 strap feeds each half from both ends. Rp and Rn lie mirrored on either side of Cout, which sits on the axis, and Cnp and Cnn lie mirrored beside the pair. The inputs leave on equal tracks below the pair and the outputs on equal tracks above it, and each Minp half has its own drain riser, so out_n crosses no Minn finger.
+
+The tail Mtail is drawn as the schematic's own 150 units of 2/0.25 µm in three rows on the axis. Drawn as 20 fingers of 15 µm it would mirror more current from the 2 µm reference, because narrow devices have the higher threshold, and at tt the gain fell from 6.45 to 5.29 and the pole rose from 1.28 to 1.61 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - kind
+     - nets
+   * - ports, in order
+     - vdd, vss, ib, en, in_p, in_n, out_p, out_n
+   * - inner nets
+     - tail, disable
+
+Drawn, the pair's alternating source and drain columns add about 14 fF between each output and the tail, and the fingers' gate-to-drain coupling adds about 1.7 fF a device. That moved the output pole to 1.16 GHz at tt and the ladder's second pole to 1.61 GHz. Cout is therefore 7.1 µm square (was 7.6) and Cnp and Cnn 3.7 µm (were 3.5), which put the three poles back at 0.93, 1.23 and 1.26 GHz at tt (bench poles as it then ran, on the mixer and the buffer alone without the wiring between them). The cell's own configuration (signoff/ifbuf.toml) holds the gain to at least 4 and the output pole, into the divider-input pair, to 0.8 to 2.0 GHz at every corner and to the buffer_pole window at tt.
+
+Bias cell
+---------
+
+.. image:: bias.png
+   :width: 40 %
+
+layout/bias.tcl draws the bias cell as one flat cell of 238.5 µm by 404.6 µm, in rows of devices separated by routing channels, with a spine of trunks along the west side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - devices
+     - drawn as
+   * - M1, M3 to M9, M53
+     - The PMOS mirror as seven rows of 3/3 µm units with a dummy at each end of every row. M1 and M3 to M7 are spread through every row by proportional interleaving, M8 and M9 sit as one pair at the end of the third row and M53 at the end of the fifth.
+   * - M10, M11, M17, M18, M27, M44
+     - The NMOS 3/3 µm units. M27 and M44 alternate over three rows with dummies, and a further row holds M10 and M11 interleaved between M17 and M18.
+   * - M13, M14
+     - The replicas as four fingers each of the varactor's own 5/0.35 µm unit, side by side between dummies.
+   * - M20, M21 and M37, M38
+     - Each tap buffer's input pair in the order A, B, A with dummies: M20 in two halves of 16 fingers around M21's 32. The cascodes (40 fingers of 25/0.5 µm) and the PMOS loads (8 of 10/4 µm) are mirrored about the row's centre.
+   * - R1, R2, R3
+     - One array of 93 equal 2 µm segments (35, 11 and 47), interleaved, with two dummy segments on vss at each end. Equal segments keep the ratio whatever their head resistance. The 93 heads raise the total by about 45 %, so the divider draws 3.3 µA from vref instead of 4.8 µA.
+   * - R4 to R7
+     - Folded 12.5 µm segments in series, 40 each for R4, R5 and R7 and 4 for R6. The segment heads make them about 8 % (R6 6 %) longer than drawn.
+   * - C1, C2, M19, M36, M55, M66, M67
+     - The four 30 µm MIM plates lie over the row of MOS capacitors, which are drawn as fewer, wider fingers of the same total width at L = 10 µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - kind
+     - nets
+   * - ports, in order
+     - vdd, vss, ibias, en, vref, ib_h, ib_l, ib_split, ib_mix, ib_if, vbias_h, vbias_l
+   * - inner nets
+     - filt_h, filt_l, ref_h, ref_l, source_h, source_l, pgate, mirror, tail_gate, sink_gate, en_n
+
+sink_gate sits behind 0.5 MΩ and 4 pF, and 1 mV on it moves both taps by about 3 mV through the sinks. In the first drawing, about 15 fF of coupling from filt_l, vbias_h and vbias_l onto sink_gate made the taps settle in 15.5 µs on the cell alone. vss shield tracks now run around filt_h, filt_l, sink_gate and tail_gate. The cell's own configuration (signoff/bias.toml) holds each tap against its replica's threshold to the project's windows, on a bench of the cell alone. The taps bench reads each threshold from a replica of M13 or M14 in the bench, biased at the labelled nets ref and source, because extraction renumbers the devices.
+
+Core
+----
+
+.. image:: lorband_core.png
+   :width: 100 %
+
+layout/lorband_core.tcl places the six drawn cells as the hard macro lorband_core and draws every wire between them. The core is 727.0 µm by 379.3 µm (0.28 mm²). VCO_H sits above the mixer and VCO_L below it, upside down, so that both tanks' coupling-capacitor plates lie at the core's top and bottom edges and each VCO's circuits face the mixer. The IF buffer sits mirrored at the west edge beside the mixer, so that the IF pair from the mixer and the IF pins stay short, because the ladder's second pole and the buffer's output pole leave their windows with a few tens of femtofarads more. East of the stack, a corridor of vertical metal 4 tracks carries every other net, and beyond it the bias cell lies on its side with the splitter above it. The coils stay outside the core, and each VCO's tank plates reach its edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 30 32
+
+   * - instance
+     - cell
+     - placed
+     - lower left, size (µm)
+   * - xvcoh
+     - vco_core_h
+     - as drawn
+     - (-65.2, 40.0), 130.5 × 139.0
+   * - xmixer
+     - mixer
+     - as drawn
+     - (-24.4, -45.7), 48.8 × 69.7
+   * - xvcol
+     - vco_core_l
+     - upside down
+     - (-92.9, -200.3), 185.9 × 138.8
+   * - xifbuf
+     - ifbuf
+     - mirrored
+     - (-151.4, -28.0), 33.4 × 57.2
+   * - xbias
+     - bias
+     - turned a quarter clockwise
+     - (168.0, -198.3), 404.6 × 238.5
+   * - xsplit
+     - split
+     - as drawn
+     - (168.0, 56.3), 155.5 × 101.5
+
+Coordinates are those of the script, with the mixer's origin at (0, 0). The core spans x from -153.4 to 573.6 µm and y from -200.3 to 179.0 µm.
+
+Each tank leaves its VCO's plate at the plate's lower outer corner on metal 5, 3 µm wide, runs down (VCO_H) or up (VCO_L) outside the VCO, 75 µm (VCO_H) or 103 µm (VCO_L) from the axis, and turns in to its mixer port, the LO bus on metal 2 for VCO_H and the RF pad on metal 4 for VCO_L. The two sides of each tank are mirror images about the vertical axis. Every line from the corridor to a cell west of it crosses the vertical run of tank_h_n or tank_l_n, and passes under it on metal 3. Lines into the VCOs and the mixer run on metal 5 across the cells, which are free of metal 5 there, and drop through stacked vias onto each port. The IF buffer's bias, enable and supplies cross the stack at the mixer's height, under both tank_l routes or both tank_h routes, so the crossings load the two sides of a tank alike. Each supply runs as a 3 µm track in the corridor, with a metal 5 line onto every cell's rail, and the bank taps vbias_h and vbias_l run from the bias cell's pins along their own tracks to the strips of metal 5 that feed each VCO's varactor gates.
+
+The wiring capacitance below is the top cell's own, from its hierarchical extraction (``make layout``, lorband.wiring), against the former estimates in the top-level netlist. Each net's figure is its capacitance to vss and to every other net, with the cells' inner nets taken as vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 18 18
+
+   * - net
+     - route
+     - extracted (fF)
+     - former estimate (fF)
+   * - tank_h_p, tank_h_n
+     - metal 5 from VCO_H's plates to the mixer's LO buses
+     - 15.6, 19.8
+     - 15, 15
+   * - tank_l_p, tank_l_n
+     - metal 5 from VCO_L's plates to the mixer's RF pads
+     - 20.9, 25.0
+     - 25, 25
+   * - mix_p, mix_n
+     - metal 5 west from the mixer's outputs, then metal 3 into ifbuf
+     - 13.3, 21.1
+     - 10, 10
+   * - if_p, if_n
+     - metal 3 from ifbuf's outputs to the west edge
+     - 0.3, 0.3
+     - 20, 20
+   * - vtune_l
+     - split's output along its track, metal 5 onto VCO_L's control
+     - 42.8
+     - 20
+   * - vbias_h, vbias_l
+     - the bias cell's pins along their tracks to each VCO's bank strip
+     - 24.1, 44.4
+     - 10, 10
+
+The n side of each tank carries about 4 fF more than the p side, the crossings of the lines from the corridor. mix_n crosses the mixer to reach the buffer and carries 8 fF more than mix_p.
+
+Core pins
+~~~~~~~~~
+
+Every port is a pin on metal at the core's edge, in the order of spice/lorband_core.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - pins
+     - layer
+     - edge
+   * - vdd, vss
+     - metal 4, 3 µm
+     - bottom, at the corridor
+   * - vtune, vref, ibias, en_bias, en_h, en_l, en_if
+     - metal 4, 0.8 µm
+     - bottom, at the corridor
+   * - if_p, if_n
+     - metal 3
+     - west, beside the IF buffer
+   * - tank_h_p, tank_h_n
+     - metal 5, 16 µm
+     - top, on VCO_H's plates, 32 µm either side of the axis
+   * - tank_l_p, tank_l_n
+     - metal 5, 16 µm
+     - bottom, on VCO_L's plates, 46 µm either side of the axis
+
+Magic writes the LEF abstract build/layout/lorband_core.lef (``lef write -hide``), a block of class BLOCK whose size is the core's outline, with each pin on its own metal and every other shape under one obstruction. The top cell's instances carry the netlist's names (xbias, xsplit, xvcoh, xvcol, xmixer, xifbuf), and the nets between cells carry labels (vbias_h, vbias_l, vtune_l, ib_h, ib_l, ib_split, ib_mix, ib_if, mix_p, mix_n), so the extraction keeps every probe path of the benches.
+
+``make layout`` extracts the core twice. extract.tcl writes the flat merged extraction build/layout/lorband_core.spice, which the core's own configuration (signoff/lorband_core.toml) simulates. layout/wiring.tcl writes the hierarchical one, from which lorband.wiring writes build/layout/lorband_core_wiring.spice: the six instances of spice/lorband_core.spice with the top cell's wiring capacitance. The whole-circuit benches simulate that netlist with each cell's own merged extraction. signoff/lorband_core.toml runs Magic's and KLayout's DRC, LVS against spice/lorband_core.spice over the six cells' netlists, the LEF check and bench core, which starts the core from its enables at vtune 0.90 V and reads the IF swing at its pins.

@@ -19,7 +19,10 @@ extract all
 ext2spice hierarchy off
 ext2spice format ngspice
 ext2spice scale off
-ext2spice cthresh 0
+# couplings under 0.1 fF are left out: in the bias cell they are 1,300 of 2,150 capacitors but 0.6 % of
+# its capacitance, mostly between a filter resistor's segments and its ends, and they took a third of
+# the time of a whole-circuit sweep run
+ext2spice cthresh 0.1
 ext2spice subcircuit top on
 ext2spice merge none
 ext2spice -p $cell -o $cell/unmerged.spice
@@ -57,8 +60,9 @@ set have [junctions $cell/merged.spice]
 set input [open $cell/merged.spice]
 set output [open $cell.spice w]
 while {[gets $input line] >= 0} {
-    # a dummy with all four terminals on one net carries nothing but simulation time
+    # a dummy with all its terminals on one net carries nothing but simulation time
     if {[regexp {^X\S* (\S+) \1 \1 \1 sky130_fd_pr__[np]fet} $line]} continue
+    if {[regexp {^X\S* (\S+) \1 \S+ sky130_fd_pr__res} $line]} continue
     if {[regexp {^X\S* (\S+) \S+ (\S+) \S+ sky130_fd_pr__[np]fet} $line -> drain source]} {
         foreach {key net} [list ad $drain as $source pd $drain ps $source] {
             set kind $net,[string index $key 0]

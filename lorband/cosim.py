@@ -61,7 +61,7 @@ def record(sequence, reference, start):
 
     taps = {}
     for bank in "hl":
-        node = f"v(xdut.vbias_{bank})"
+        node = f"v(xdut.xcore.vbias_{bank})"
         taps[bank] = float(np.interp(times["en_h"], t, m.column(sequence, node))) - m.column(start, node)
 
     stop = times["ready"] + WINDOW

@@ -10,7 +10,7 @@ from .sweep import differential, measure_point
 WINDOW = 100e-9
 IF_LIMIT = 1e6
 TAP_LIMIT = 1e-3
-BANKS = {"h": "xdut.vbias_h", "l": "xdut.vbias_l"}
+BANKS = {"h": "xdut.xcore.vbias_h", "l": "xdut.xcore.vbias_l"}
 
 
 def tank(waves, bank):

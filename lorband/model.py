@@ -65,19 +65,32 @@ def split_sweep(path=ROOT / "benches" / "sweep.sp"):
     return body, control, float(vref.group(1))
 
 
-def pair_subckt(text):
-    """lorband with the splitter taken out and VCO_L's tuning node brought to a pin."""
-    match = re.search(r"^\.subckt lorband (.*?)^\.ends lorband\s*$", text, re.MULTILINE | re.DOTALL)
+def subckt(text, name):
+    match = re.search(rf"^\.subckt {name} .*?^\.ends {name}\s*$", text, re.MULTILINE | re.DOTALL)
     if not match:
-        raise m.MeasurementError("no lorband subcircuit in the top level")
-    block = match.group(0)
-    block = replace_once(block, ".subckt lorband vdd vss vtune vref",
-                         ".subckt lorband_pair vdd vss vtune vtune_l vref", "top-level pin list")
-    block = re.sub(r"^\.ends lorband\s*$", ".ends lorband_pair", block, flags=re.MULTILINE)
-    kept = [line for line in block.splitlines() if not line.startswith("xsplit ")]
-    if len(kept) != len(block.splitlines()) - 1:
-        raise m.MeasurementError("expected one splitter instance in the top level")
-    return "\n".join(kept)
+        raise m.MeasurementError(f"no {name} subcircuit in the top level")
+    return match.group(0)
+
+
+def pair_subckt(text):
+    """lorband with the splitter taken out of its core and VCO_L's tuning node brought to a pin."""
+    core = subckt(text, "lorband_core")
+    core = replace_once(core, ".subckt lorband_core vdd vss vtune vref",
+                        ".subckt lorband_core_pair vdd vss vtune vtune_l vref", "core pin list")
+    core = re.sub(r"^\.ends lorband_core\s*$", ".ends lorband_core_pair", core, flags=re.MULTILINE)
+    kept = [line for line in core.splitlines() if not line.lower().startswith("xsplit ")]
+    if len(kept) != len(core.splitlines()) - 1:
+        raise m.MeasurementError("expected one splitter instance in the core")
+
+    top = subckt(text, "lorband")
+    top = replace_once(top, ".subckt lorband vdd vss vtune vref",
+                       ".subckt lorband_pair vdd vss vtune vtune_l vref", "top-level pin list")
+    top = re.sub(r"^\.ends lorband\s*$", ".ends lorband_pair", top, flags=re.MULTILINE)
+    top = re.sub(r"^(xcore vdd vss vtune) (vref .*) lorband_core\s*$", r"\1 vtune_l \2 lorband_core_pair",
+                 top, count=1, flags=re.MULTILINE)
+    if "lorband_core_pair" not in top:
+        raise m.MeasurementError("expected one core instance in the top level")
+    return "\n".join(kept) + "\n\n" + top
 
 
 def deck(title, circuit, control):
@@ -122,10 +135,10 @@ def circuit_deck(body, control, charges):
             f"alterparam charge_l = {charge_l:.6g}",
             "reset",
             "op",
-            "let tap_h = v(xdut.vbias_h)",
-            "let tap_l = v(xdut.vbias_l)",
-            f'echo "v(xdut.vbias_h) $&tap_h" > start_{label}',
-            f'echo "v(xdut.vbias_l) $&tap_l" >> start_{label}',
+            "let tap_h = v(xdut.xcore.vbias_h)",
+            "let tap_l = v(xdut.xcore.vbias_l)",
+            f'echo "v(xdut.xcore.vbias_h) $&tap_h" > start_{label}',
+            f'echo "v(xdut.xcore.vbias_l) $&tap_l" >> start_{label}',
             "destroy all",
             CIRCUIT_WINDOW,
             f"wrdata point_{label} $probes",

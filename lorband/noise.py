@@ -13,9 +13,9 @@ FILES = {"vco_l": "noise_l", "vco_h": "noise_h", "split": "noise_split"}
 
 # the cells whose poly resistors steer each output
 PATHS = {
-    "vco_l": ("xdut.xsplit", "xdut.xbias", "xdut.xvcol.xcore"),
-    "vco_h": ("xdut.xbias", "xdut.xvcoh.xcore"),
-    "split": ("xdut.xsplit",),
+    "vco_l": ("xdut.xcore.xsplit", "xdut.xcore.xbias", "xdut.xcore.xvcol"),
+    "vco_h": ("xdut.xcore.xbias", "xdut.xcore.xvcoh"),
+    "split": ("xdut.xcore.xsplit",),
 }
 RESISTOR = re.compile(r"^onoise_r\.(.+)\.(rbody|rhead)$")
 

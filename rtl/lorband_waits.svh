@@ -6,4 +6,6 @@ localparam int CLOCK_PERIOD_NS = 10;
 localparam int BIAS_WAIT_CYCLES = 2560;
 
 localparam int IF_WAIT_CYCLES = 1;
-localparam int READY_WAIT_CYCLES = 4;
+// the drawn bias cell's feeds charge the mixer's and the buffer's tail lines within 45 ns of en_if at
+// ss_cold, and the VCO gates settle to within 1 MHz of IF by about 75 ns
+localparam int READY_WAIT_CYCLES = 8;

@@ -33,8 +33,8 @@ def sequence(edges=None, f_h=F_H, f_l=F_L, tap_h=TAP_H, stop_after_ready=20e-9):
     waves = {"time": t, "v(vdd)": np.full_like(t, HIGH)}
     for name, node in cosim.EDGES.items():
         waves[node] = logic(t, edges[name])
-    waves["v(xdut.vbias_h)"] = np.full_like(t, tap_h)
-    waves["v(xdut.vbias_l)"] = np.full_like(t, TAP_L)
+    waves["v(xdut.xcore.vbias_h)"] = np.full_like(t, tap_h)
+    waves["v(xdut.xcore.vbias_l)"] = np.full_like(t, TAP_L)
     running = t >= edges["en_h"]
     for node, x in tanks(t, f_h, f_l).items():
         waves[node] = np.where(running, x, 1.8)
@@ -46,7 +46,7 @@ def reference(f_h=F_H, f_l=F_L):
     return {"time": t, **tanks(t, f_h, f_l)}
 
 
-START = {"v(xdut.vbias_h)": TAP_H, "v(xdut.vbias_l)": TAP_L}
+START = {"v(xdut.xcore.vbias_h)": TAP_H, "v(xdut.xcore.vbias_l)": TAP_L}
 
 
 def test_rise_time_is_the_half_level_crossing():
@@ -145,7 +145,7 @@ def test_main_reports_a_pass(tmp_path, capsys):
     keep = (np.arange(len(waves["time"])) % 20 == 0) | (waves["time"] >= 250e-9)
     write_run(tmp_path / "cosim", {key: value[keep] for key, value in waves.items()}, "sequence")
     write_run(tmp_path / "reference", reference(), "reference")
-    (tmp_path / "reference" / "start").write_text(f"v(xdut.vbias_h) {TAP_H}\nv(xdut.vbias_l) {TAP_L}\n")
+    (tmp_path / "reference" / "start").write_text(f"v(xdut.xcore.vbias_h) {TAP_H}\nv(xdut.xcore.vbias_l) {TAP_L}\n")
     waits = tmp_path / "waits.svh"
     waits.write_text("".join(f"localparam int {name} = {value};\n" for name, value in WAITS.items()))
 
@@ -159,11 +159,11 @@ def test_main_reports_a_pass(tmp_path, capsys):
 @pytest.mark.parametrize("damage", ["no sequence", "garbled start", "no waits"])
 def test_main_fails_on_missing_or_garbled_input(tmp_path, capsys, damage):
     write_run(tmp_path / "reference", reference(), "reference")
-    (tmp_path / "reference" / "start").write_text("v(xdut.vbias_h) 1.2\nv(xdut.vbias_l) 1.1\n")
+    (tmp_path / "reference" / "start").write_text("v(xdut.xcore.vbias_h) 1.2\nv(xdut.xcore.vbias_l) 1.1\n")
     waits = tmp_path / "waits.svh"
     waits.write_text("".join(f"localparam int {name} = {value};\n" for name, value in WAITS.items()))
     if damage == "garbled start":
-        (tmp_path / "reference" / "start").write_text("v(xdut.vbias_h) 1.2x\n")
+        (tmp_path / "reference" / "start").write_text("v(xdut.xcore.vbias_h) 1.2x\n")
     if damage == "no waits":
         waits.unlink()
     if damage != "no sequence":

@@ -10,7 +10,7 @@ F_H, F_L = 2.95e9, 2.14e9
 TAP_H, TAP_L = 1.21, 1.08
 STEP = 5e-12
 NAMES = ["time", "v(xdut.tank_h_p)", "v(xdut.tank_h_n)", "v(xdut.tank_l_p)", "v(xdut.tank_l_n)",
-         "v(xdut.vbias_h)", "v(xdut.vbias_l)"]
+         "v(xdut.xcore.vbias_h)", "v(xdut.xcore.vbias_l)"]
 
 
 def record(shift_h=0.0, drift_l=0.0, start=3.5e-6, stop=3.8e-6):
@@ -25,12 +25,12 @@ def record(shift_h=0.0, drift_l=0.0, start=3.5e-6, stop=3.8e-6):
         "v(xdut.tank_h_n)": 1.8 - h / 2,
         "v(xdut.tank_l_p)": 1.8 + low / 2,
         "v(xdut.tank_l_n)": 1.8 - low / 2,
-        "v(xdut.vbias_h)": TAP_H + shift_h + 1e-4 * np.cos(4 * math.pi * F_H * t),
-        "v(xdut.vbias_l)": TAP_L + ramp + 1e-4 * np.cos(4 * math.pi * F_L * t),
+        "v(xdut.xcore.vbias_h)": TAP_H + shift_h + 1e-4 * np.cos(4 * math.pi * F_H * t),
+        "v(xdut.xcore.vbias_l)": TAP_L + ramp + 1e-4 * np.cos(4 * math.pi * F_L * t),
     }
 
 
-START = {"v(xdut.vbias_h)": TAP_H, "v(xdut.vbias_l)": TAP_L}
+START = {"v(xdut.xcore.vbias_h)": TAP_H, "v(xdut.xcore.vbias_l)": TAP_L}
 
 
 def write_run(folder, waves):
@@ -39,7 +39,7 @@ def write_run(folder, waves):
         handle.write(" ".join(NAMES) + "\n")
         for row in np.array([waves[name] for name in NAMES]).T:
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    (folder / "start").write_text(f"v(xdut.vbias_h) {TAP_H}\nv(xdut.vbias_l) {TAP_L}\n")
+    (folder / "start").write_text(f"v(xdut.xcore.vbias_h) {TAP_H}\nv(xdut.xcore.vbias_l) {TAP_L}\n")
 
 
 def test_record_reads_frequencies_and_taps_over_whole_cycles():

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -80,14 +82,24 @@ def test_missing_start_charge_fails():
 
 def test_pair_has_no_splitter_and_a_vco_l_pin():
     pair = model.pair_subckt(model.expand((model.ROOT / "spice" / "lorband.spice").read_text()))
+    assert ".subckt lorband_core_pair vdd vss vtune vtune_l vref" in pair
     assert ".subckt lorband_pair vdd vss vtune vtune_l vref" in pair
     assert "xsplit" not in pair
+    assert re.search(r"^xcore vdd vss vtune vtune_l vref .* lorband_core_pair$", pair, re.MULTILINE)
     assert pair.rstrip().endswith(".ends lorband_pair")
 
 
-def test_top_level_without_splitter_fails():
-    text = ".subckt lorband vdd vss vtune vref ibias\nxvcoh a b c vco_h\n.ends lorband\n"
+def test_core_without_splitter_fails():
+    text = (".subckt lorband_core vdd vss vtune vref ibias\nxvcoh a b c vco_core_h\n.ends lorband_core\n"
+            ".subckt lorband vdd vss vtune vref ibias\nxcore vdd vss vtune vref ibias lorband_core\n.ends lorband\n")
     with pytest.raises(MeasurementError, match="splitter"):
+        model.pair_subckt(text)
+
+
+def test_top_level_without_core_fails():
+    text = (".subckt lorband_core vdd vss vtune vref ibias\nxsplit a b c split\n.ends lorband_core\n"
+            ".subckt lorband vdd vss vtune vref ibias\nxvcoh a b c vco_h\n.ends lorband\n")
+    with pytest.raises(MeasurementError, match="core instance"):
         model.pair_subckt(text)
 
 

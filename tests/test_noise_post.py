@@ -8,16 +8,16 @@ from lorband import noise
 
 FREQS = 1e5 * 10 ** (np.arange(21) / 10)
 RESISTORS = {
-    "vco_l": ["xdut.xsplit.xr2", "xdut.xbias.xr1", "xdut.xvcol.xcore.x17.x0"],
-    "vco_h": ["xdut.xbias.xr1", "xdut.xvcoh.xcore.x19.x0"],
-    "split": ["xdut.xsplit.xr2"],
+    "vco_l": ["xdut.xcore.xsplit.xr2", "xdut.xcore.xbias.xr1", "xdut.xcore.xvcol.x17.x0"],
+    "vco_h": ["xdut.xcore.xbias.xr1", "xdut.xcore.xvcoh.x19.x0"],
+    "split": ["xdut.xcore.xsplit.xr2"],
 }
 
 
-def write_spectrum(path, level, resistors=("xdut.xsplit.xr2",), silent=(), freqs=FREQS, gain=1.5):
+def write_spectrum(path, level, resistors=("xdut.xcore.xsplit.xr2",), silent=(), freqs=FREQS, gain=1.5):
     """A record with a 1/f corner at 1 MHz above a flat floor, and each resistor's body at a tenth of it."""
     density = level * np.sqrt(1 + 1e6 / freqs)
-    names = ["frequency", "frequency", "onoise_spectrum", "inoise_spectrum", "onoise_m.xdut.xsplit.xm1.m0"]
+    names = ["frequency", "frequency", "onoise_spectrum", "inoise_spectrum", "onoise_m.xdut.xcore.xsplit.xm1.m0"]
     columns = [freqs, freqs, density, density / gain, density / 2]
     for resistor in resistors:
         body = np.zeros_like(freqs) if resistor in silent else density / 10
@@ -93,22 +93,22 @@ def test_resistor_head_and_body_add_as_powers(tmp_path):
     found = noise.poly_resistors(spectrum, noise.PATHS["vco_l"])
     assert sorted(found) == sorted(RESISTORS["vco_l"])
     body = 10e-9 * np.sqrt(2) / 10
-    assert found["xdut.xbias.xr1"] == pytest.approx(body * math.hypot(1, 0.01), rel=1e-6)
+    assert found["xdut.xcore.xbias.xr1"] == pytest.approx(body * math.hypot(1, 0.01), rel=1e-6)
 
 
 def test_a_silent_resistor_is_counted(tmp_path, capsys):
-    write_all(tmp_path, even(), silent=("xdut.xbias.xr1",))
+    write_all(tmp_path, even(), silent=("xdut.xcore.xbias.xr1",))
     noise.measure_run(tmp_path)
     output = capsys.readouterr().out
-    assert "poly resistor xdut.xbias.xr1 at vco_l, 0.30 V: 0.000 nV/rtHz at 1 MHz (silent)" in output
+    assert "poly resistor xdut.xcore.xbias.xr1 at vco_l, 0.30 V: 0.000 nV/rtHz at 1 MHz (silent)" in output
     # three points at each of the two outputs that the bias cell steers
     assert "silent_resistors = 6" in output
 
 
 def test_a_cell_with_no_resistor_in_the_record_fails(tmp_path):
-    write_spectrum(tmp_path / "record", 10e-9, ["xdut.xsplit.xr2", "xdut.xbias.xr1"])
+    write_spectrum(tmp_path / "record", 10e-9, ["xdut.xcore.xsplit.xr2", "xdut.xcore.xbias.xr1"])
     spectrum = m.read_wrdata(tmp_path / "record", scale="frequency")
-    with pytest.raises(m.MeasurementError, match="xdut.xvcol.xcore"):
+    with pytest.raises(m.MeasurementError, match="xdut.xcore.xvcol"):
         noise.poly_resistors(spectrum, noise.PATHS["vco_l"])
 
 

@@ -69,8 +69,8 @@ def spectrum(sources, freqs=(1e5, 1e6, 1e7)):
 
 
 def test_separate_sources_add_as_powers_and_a_shared_one_in_amplitude():
-    high = spectrum({"onoise.m.xdut.xbias.xm21": 3e-9, "onoise_r.xfixture.rref": 1e-9})
-    low = spectrum({"onoise_r.xdut.xsplit.xr2": 4e-9, "onoise_r.xfixture.rref": 2e-9})
+    high = spectrum({"onoise.m.xdut.xcore.xbias.xm21": 3e-9, "onoise_r.xfixture.rref": 1e-9})
+    low = spectrum({"onoise_r.xdut.xcore.xsplit.xr2": 4e-9, "onoise_r.xfixture.rref": 2e-9})
     noise = phasenoise.if_frequency_noise(high, low, 1e9, 0.5e9, 1e6)
     expected = math.sqrt(3.0**2 + 2.0**2 + (1.0 + 1.0) ** 2)
     assert noise == pytest.approx(expected, rel=1e-9)

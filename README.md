@@ -17,11 +17,11 @@ The IF is f_H − f_L, and the equivalent gain is K_E(vtune) = K_H(vtune) + K_L(
 
 ## Status
 
-The whole circuit is built at transistor level, and the two VCO cores and the mixer are drawn in Magic, pass DRC and LVS, and are extracted. Every whole-circuit bench simulates those three cells from their extractions and the splitter, the IF buffer and the bias cell from their schematics with estimated wire loads. The Verilog-A model is compared with the transistors at every corner, the controller lorband_ctrl passes its Icarus testbench and the OpenROAD flow, and the four planted faults are caught. Every locked row is met at the three locked corners.
+The whole macro is drawn. The six cells (vco_core_h, vco_core_l, split, mixer, ifbuf and bias) are drawn in Magic, each by one script, pass DRC and LVS in their own configurations, and are extracted. The top cell lorband_core places them and draws every wire between them, passes DRC, LVS and the LEF check, and Magic writes its LEF abstract. Every whole-circuit bench simulates each cell from its own extraction and the nets between cells from the top cell's extraction, so every figure below comes from the drawn circuit. The Verilog-A model is compared with the transistors at every corner, the controller lorband_ctrl passes its Icarus testbench and the OpenROAD flow, and the four planted faults are caught. Every locked row is met at the three locked corners.
 
 The tuning paths are designed for phase noise. The splitter's 8 kohm resistors and wide input pair, and the buffered bank taps, keep the IF phase noise that the tuning paths set at or below -100 dBc/Hz at 1 MHz offset at the three corners and at all 20 crossings of process, supply and temperature with typical and with high passives (-100.8 dBc/Hz worst), an estimate from .noise and the sweep's gains (Tuning-path noise, below). The bias cell's mirrors are built of 3/3 units and the VCO tail mirrors of 2/0.5 units, so the bank taps and the tail currents carry little mismatch. The thin-oxide stress stays within 1.90 V nominal at all 40 crossings, and at the worst one every sample of 32 at each of two seeds stays within 1.90 V, with the mean plus three sigma at 1.910 V at most against the project's 1.95 V. signoff/pending holds one row of the project's own, the first ladder pole, whose three attempts stand in its out_of_reach record.
 
-Figures below are from `signoff run signoff/lorband.toml`, as CI runs it, at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). The view is the same in every row: vco_core_h, vco_core_l and mixer extracted (capacitance only), the other blocks schematic. Where the specification judges a row at one corner, the other corners are printed because the bench runs there for another row.
+Figures below are from `signoff run signoff/lorband.toml`, as CI runs it, at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). The view is the same in every row: the six cells extracted (capacitance only) and the nets between them from the top cell's extraction, with the kit's buffers of the benches' fixture from their own layouts, and signoff's table reads "met", not "met on the schematic", on every row it judges. Where the specification judges a row at one corner, the other corners are printed because the bench runs there for another row.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -99,7 +99,7 @@ doc/tuning.png is drawn by doc/plot_tuning.py (`make plots`) from the sweep wave
 The project needs the SKY130 PDK at `$PDK_ROOT` (sky130A), xschem, ngspice 45, Magic, netgen and KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, Python 3 with NumPy and pytest (matplotlib for the plots, which `make plots` installs), and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
-make netlist layout   # netlists the cells, draws and extracts vco_core_h, vco_core_l and mixer
+make netlist layout   # netlists the cells, draws and extracts the six cells and the core, writes its LEF
 make model            # compiles the Verilog-A model with OpenVAF
 make sweep            # the nine-point sweep at tt, printing its table
 make test             # the measurement code's and the model's tests
@@ -107,7 +107,7 @@ make logic            # lorband_ctrl's Icarus testbench
 make flow             # lorband_ctrl through the OpenROAD flow on sky130hd
 ```
 
-`make signoff` runs `signoff run signoff/lorband.toml`, every bench at every corner. CI runs that and `signoff run` on each drawn cell's own configuration (signoff/vco_core_h.toml, vco_core_l.toml, mixer.toml). Runs go to build/signoff. Longer records are make targets outside CI: `make crossings` runs the sweep and the noise bench at all 20 crossings of process, supply and temperature, with typical and with high passives, three at a time, `make -j3 crossed` runs the short benches and the sweep at five crossings with skewed passives, `make mismatch` runs the sweep with 32 mismatch samples at fs_1v9_cold, the crossing of highest nominal stress, `make longrun` runs the whole circuit for 4 us with no start charge at vtune 0.30, 0.90 and 1.50 V against the sweep, `make disturb` runs VCO_H while en_l rises, `make -j3 pll` runs the model bench at the three corners and the model in a phase-domain PLL over a full chirp, `make cosim` runs lorband_ctrl in d_cosim into the whole macro from reset at tt, and `make plots` redraws the plots.
+`make signoff` runs `signoff run signoff/lorband.toml`, every bench at every corner. CI runs that and `signoff run` on each drawn cell's own configuration (signoff/vco_core_h.toml, vco_core_l.toml, split.toml, mixer.toml, ifbuf.toml, bias.toml) and on the core's (signoff/lorband_core.toml). Runs go to build/signoff. Longer records are make targets outside CI: `make crossings` runs the sweep and the noise bench at all 20 crossings of process, supply and temperature, with typical and with high passives, three at a time, `make -j3 crossed` runs the short benches and the sweep at five crossings with skewed passives, `make mismatch` runs the sweep with 32 mismatch samples at fs_1v9_cold, the crossing of highest nominal stress, `make longrun` runs the whole circuit for 4 us with no start charge at vtune 0.30, 0.90 and 1.50 V against the sweep, `make disturb` runs VCO_H while en_l rises, `make -j3 pll` runs the model bench at the three corners and the model in a phase-domain PLL over a full chirp, `make cosim` runs lorband_ctrl in d_cosim into the whole macro from reset at tt, and `make plots` redraws the plots.
 
 ## Ports
 
