@@ -28,7 +28,7 @@ cref vref 0 10p
 xbias vdd 0 ibias en_bias vref ib_h ib_l ib_split ib_mix ib_if vbias_h vbias_l bias
 xsplit vdd 0 ib_split en_bias vin vref vout vfb split
 xvco vdd 0 ib_l en_l vfb vbias_l tank_p tank_n vco_l
-* vtune_l's wiring in the drawn core, 42.8 fF to vss and its neighbours (make layout, lorband.wiring)
+* vtune_l's wiring in the drawn core, 43 fF to vss and its neighbours (make layout, lorband.wiring)
 cw_vtune_l vfb 0 43f
 
 * replica of the splitter's output device M7 at the labelled nets' voltages, for its headroom:

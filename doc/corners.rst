@@ -47,7 +47,7 @@ Crossed corners
      - nominal
      - Fast NMOS with slow PMOS, the opposite skew.
 
-The crossings are kept in corners/crossed.toml, a configuration of kind models outside signoff/ so that CI does not run it. It holds the six benches below with the same decks, post scripts, cell library, drawn cells and SPICE settings as the sign-off configuration, so vco_core_h, vco_core_l and mixer run from their extractions and the other blocks from their schematics. It also holds the rows that judge these benches, with the specification's limits and the project's own bounds. The VCO tuning ranges and the three pole positions are held at tt only, so they have no row here and their figures are printed without a verdict. ``make -j3 crossed`` builds the netlists and layouts and runs each bench at each crossing, three runs at a time, with::
+The crossings are kept in corners/crossed.toml, a configuration of kind models outside signoff/ so that CI does not run it. It holds the six benches below with the same decks, post scripts, cell library, drawn cells and SPICE settings as the sign-off configuration, so the six cells run from their extractions and the nets between them from the top cell's. It also holds the rows that judge these benches, with the specification's limits and the project's own bounds. The VCO tuning ranges and the three pole positions are held at tt only, so they have no row here and their figures are printed without a verdict. ``make -j3 crossed`` builds the netlists and layouts and runs each bench at each crossing, three runs at a time, with::
 
    signoff sim corners/crossed.toml BENCH --corner CORNER --samples 0 -j 1
 
@@ -58,7 +58,7 @@ Note that ``--corner`` replaces each row's own corners, so the start-up rows, wh
 Results
 -------
 
-Every one of the 30 runs completed, and every row that judges them is met at every crossing. These runs were made with the former tail mirrors (a single reference unit in each core, 100 tail units in vco_core_h) and have not been repeated since the change described under "Tail references and mismatch". The tables below are printed by doc/corner_tables.py from the logs of that ``make -j3 crossed`` run. Figures are as the bench printed them, in the unit that their name ends in, and a verdict follows each figure that a row judges. The decks' intermediate measures, which a loop prints once per pass (the stability bench's crossover and phase, the tank bench's resonance and loss, the sweep's start-charge measures), are in each log and are left out here.
+Every one of the 30 runs completed, and every row that judges them is met at every crossing. The runs were made with ``make -j3 crossed`` on the drawn macro, with the six cells and the nets between them extracted, beside the other records on the same machine. The tables below are printed by doc/corner_tables.py from the logs of that run. Figures are as the bench printed them, in the unit that their name ends in, and a verdict follows each figure that a row judges. The decks' intermediate measures, which a loop prints once per pass (the stability bench's crossover and phase, the tank bench's resonance and loss, the sweep's start-charge measures), are in each log and are left out here.
 
 .. list-table:: taps
    :header-rows: 1
@@ -74,115 +74,131 @@ Every one of the 30 runs completed, and every row that judges them is met at eve
    * - tap_h_v
      - no row
      - none
-     - 1.2818
-     - 1.1286
-     - 1.1379
-     - 1.179
-     - 1.246
+     - 1.2829
+     - 1.1279
+     - 1.1345
+     - 1.1789
+     - 1.2453
    * - tap_l_v
      - no row
      - none
-     - 1.1542
-     - 1.0003
-     - 1.0098
-     - 1.0512
-     - 1.1182
+     - 1.159
+     - 1.0029
+     - 1.0093
+     - 1.0543
+     - 1.1207
    * - vth_h_v
      - no row
      - none
-     - 0.83154
-     - 0.67681
-     - 0.67799
-     - 0.72606
-     - 0.7923
+     - 0.83168
+     - 0.67669
+     - 0.67747
+     - 0.72602
+     - 0.79215
    * - vth_l_v
      - no row
      - none
-     - 0.81192
-     - 0.65558
-     - 0.65687
-     - 0.70571
-     - 0.77198
+     - 0.81258
+     - 0.65596
+     - 0.65679
+     - 0.70617
+     - 0.77232
    * - source_h_v
      - no row
      - none
-     - 0.55317
-     - 0.55839
-     - 0.56464
-     - 0.55752
-     - 0.55905
+     - 0.55398
+     - 0.55777
+     - 0.56188
+     - 0.55732
+     - 0.55826
    * - source_l_v
      - no row
      - none
-     - 0.44453
-     - 0.45004
-     - 0.4565
-     - 0.44904
-     - 0.45063
+     - 0.44811
+     - 0.45194
+     - 0.45612
+     - 0.45146
+     - 0.45244
    * - tap_minus_vth_h_mv
      - tap_track_h
      - at least 443, at most 463
-     - 450.24 met
-     - 451.83 met
-     - 459.89 met
-     - 452.99 met
-     - 453.72 met
+     - 451.19 met
+     - 451.19 met
+     - 457.02 met
+     - 452.92 met
+     - 453.14 met
    * - tap_minus_vth_l_mv
      - tap_track_l
      - at least 336, at most 356
-     - 342.25 met
-     - 344.74 met
-     - 352.92 met
-     - 345.45 met
-     - 346.19 met
+     - 346.42 met
+     - 346.9 met
+     - 352.51 met
+     - 348.11 met
+     - 348.4 met
    * - overdrive_h_mv
      - no row
      - none
-     - -102.92
-     - -106.56
-     - -104.75
-     - -104.53
-     - -105.32
+     - -102.79
+     - -106.59
+     - -104.86
+     - -104.4
+     - -105.12
    * - overdrive_l_mv
      - no row
      - none
-     - -102.28
-     - -105.31
-     - -103.58
-     - -103.59
-     - -104.44
+     - -101.69
+     - -105.04
+     - -103.61
+     - -103.36
+     - -104.04
+   * - buffer_offset_h_mv
+     - no row
+     - none
+     - -1.2388
+     - -0.52271
+     - 0.089617
+     - -0.53399
+     - -0.47956
+   * - buffer_offset_l_mv
+     - no row
+     - none
+     - -0.6409
+     - -0.05862
+     - 0.30094
+     - -0.3133
+     - -0.14797
    * - ib_h_ua
      - no row
      - none
-     - 19.628
-     - 20.824
-     - 21.554
-     - 20.655
-     - 20.631
+     - 323.87
+     - 334.16
+     - 341.56
+     - 333.9
+     - 333.19
    * - ib_l_ua
      - no row
      - none
-     - 19.628
-     - 20.824
-     - 21.554
-     - 20.655
-     - 20.631
+     - 323.87
+     - 334.16
+     - 341.56
+     - 333.9
+     - 333.19
    * - supply_ua
      - no row
      - none
-     - 142.72
-     - 150.19
-     - 154.84
-     - 149.23
-     - 149
+     - 1082.1
+     - 1110.1
+     - 1130.7
+     - 1110.2
+     - 1106.7
    * - vref_draw_ua
      - no row
      - none
-     - 6.0218
-     - 5.1611
-     - 3.809
-     - 4.7826
-     - 4.7613
+     - 4.0632
+     - 3.5741
+     - 2.6742
+     - 3.2836
+     - 3.2746
 
 .. list-table:: stability
    :header-rows: 1
@@ -198,67 +214,131 @@ Every one of the 30 runs completed, and every row that judges them is met at eve
    * - phase_margin_deg
      - splitter_pm
      - at least 45
-     - 61.729 met
-     - 62.51 met
-     - 69.706 met
-     - 65.878 met
-     - 65.55 met
+     - 57.813 met
+     - 55.441 met
+     - 61.221 met
+     - 59.254 met
+     - 59.261 met
    * - ugf_mhz
      - no row
      - none
-     - 32.371
-     - 27.245
-     - 23.575
-     - 28.239
-     - 27.458
+     - 41.789
+     - 33.503
+     - 27.4
+     - 34.381
+     - 33.681
    * - closed_loop_mhz
      - no row
      - none
-     - 48.184
-     - 39.408
-     - 32.781
-     - 40.827
-     - 39.531
+     - 67.758
+     - 57.367
+     - 42.696
+     - 54.775
+     - 53.58
    * - step_overshoot_pct
      - no row
      - none
-     - 8.356
-     - 7.616
-     - 3.311
-     - 5.4749
-     - 5.8943
+     - 10.536
+     - 12.38
+     - 8.1142
+     - 9.4911
+     - 9.5113
    * - pm_step_deg
      - no row
      - none
-     - 60.487
-     - 61.364
-     - 66.949
-     - 64.01
-     - 63.476
+     - 57.989
+     - 55.956
+     - 60.772
+     - 59.172
+     - 59.149
    * - pm_difference_deg
      - pm_agreement
      - at most 3
-     - 1.2421 met
-     - 1.1463 met
-     - 2.7573 met
-     - 1.8688 met
-     - 2.0738 met
+     - 0.1761 met
+     - 0.5143 met
+     - 0.4496 met
+     - 0.0812 met
+     - 0.1124 met
    * - phase_margin_030_deg
      - no row
      - none
-     - 67.982
-     - 70.956
-     - 75.221
-     - 71.909
-     - 70.992
+     - 64.771
+     - 63.195
+     - 67.081
+     - 65.825
+     - 65.638
    * - phase_margin_150_deg
      - no row
      - none
-     - 61.729
-     - 62.51
-     - 69.706
-     - 65.878
-     - 65.55
+     - 57.813
+     - 55.441
+     - 61.221
+     - 59.254
+     - 59.261
+   * - output_margin_mv
+     - no row
+     - none
+     - 111.84
+     - 79.578
+     - 278.24
+     - 195.25
+     - 194.68
+   * - output_margin_030_mv
+     - no row
+     - none
+     - 111.84
+     - 79.578
+     - 278.24
+     - 195.25
+     - 194.68
+   * - output_margin_150_mv
+     - no row
+     - none
+     - 1314.5
+     - 1285.2
+     - 1484
+     - 1399.6
+     - 1399.3
+   * - vtune_l_error_mv
+     - no row
+     - none
+     - -1.9093
+     - -2.0123
+     - -1.3869
+     - -1.6946
+     - -1.5084
+   * - vtune_l_error_030_mv
+     - no row
+     - none
+     - -1.9093
+     - -2.0123
+     - -1.3869
+     - -1.6946
+     - -1.5084
+   * - vtune_l_error_150_mv
+     - no row
+     - none
+     - 0.60285
+     - 1.1285
+     - 0.99786
+     - 0.76821
+     - 0.72155
+   * - vtune_current_030_ua
+     - no row
+     - none
+     - -87.12
+     - -80.538
+     - -60.686
+     - -72.265
+     - -72.278
+   * - vtune_current_150_ua
+     - no row
+     - none
+     - 88.406
+     - 81.564
+     - 61.249
+     - 73.118
+     - 73.12
 
 .. list-table:: startup
    :header-rows: 1
@@ -274,27 +354,27 @@ Every one of the 30 runs completed, and every row that judges them is met at eve
    * - vco_h_ns
      - startup_h
      - at most 20
-     - 4.8414 met
-     - 6.2948 met
-     - 6.3169 met
-     - 5.3661 met
-     - 5.6259 met
+     - 5.8342 met
+     - 7.1469 met
+     - 7.4186 met
+     - 6.2122 met
+     - 6.1136 met
    * - vco_l_ns
      - startup_l
      - at most 20
-     - 5.751 met
-     - 7.0789 met
-     - 7.7649 met
-     - 6.2026 met
-     - 6.2466 met
+     - 6.389 met
+     - 7.4586 met
+     - 8.1898 met
+     - 6.5826 met
+     - 6.6532 met
    * - tail_settle_ns
      - tail_settle
      - at most 5
-     - 0.71116 met
-     - 0.49353 met
-     - 0.49262 met
-     - 0.4887 met
-     - 0.50767 met
+     - 1.1999 met
+     - 1.1725 met
+     - 1.1858 met
+     - 1.1896 met
+     - 1.2067 met
 
 .. list-table:: poles
    :header-rows: 1
@@ -310,35 +390,35 @@ Every one of the 30 runs completed, and every row that judges them is met at eve
    * - pole1_ghz
      - no row
      - none
-     - 0.91219
-     - 0.81459
-     - 1.0098
-     - 0.94563
-     - 0.9496
+     - 0.77523
+     - 0.69174
+     - 0.68523
+     - 0.74858
+     - 0.7933
    * - pole2_ghz
      - no row
      - none
-     - 2.2182
-     - 2.4512
-     - 1.0098
-     - 1.3613
-     - 1.3495
+     - 2.0588
+     - 2.254
+     - 1.0477
+     - 1.3667
+     - 1.2833
    * - pole3_ghz
      - no row
      - none
-     - 1.5091
-     - 1.4496
-     - 1.0511
-     - 1.2263
-     - 1.2216
+     - 1.5114
+     - 1.5113
+     - 1.2164
+     - 1.3351
+     - 1.1982
    * - buffer_gain
      - buffer_gain
      - at least 4
-     - 6.5587 met
-     - 5.459 met
-     - 5.9191 met
-     - 6.32 met
-     - 6.5227 met
+     - 6.5088 met
+     - 5.5028 met
+     - 5.362 met
+     - 6.2366 met
+     - 6.659 met
 
 .. list-table:: tank
    :header-rows: 1
@@ -354,11 +434,11 @@ Every one of the 30 runs completed, and every row that judges them is met at eve
    * - tank_loss_pct
      - tank_loss
      - at most 20
-     - 9.5322 met
-     - 8.4441 met
-     - 6.3657 met
-     - 7.7997 met
-     - 7.7263 met
+     - 9.5081 met
+     - 8.4219 met
+     - 6.3487 met
+     - 7.7797 met
+     - 7.7065 met
 
 .. list-table:: sweep
    :header-rows: 1
@@ -374,91 +454,91 @@ Every one of the 30 runs completed, and every row that judges them is met at eve
    * - if_low_ghz
      - if_low
      - at most 0.35
-     - 0.15435 met
-     - 0.21262 met
-     - 0.26331 met
-     - 0.21537 met
-     - 0.21006 met
+     - 0.14716 met
+     - 0.20672 met
+     - 0.25523 met
+     - 0.20605 met
+     - 0.20055 met
    * - if_high_ghz
      - if_high
      - at least 1
-     - 1.2743 met
-     - 1.2023 met
-     - 1.2046 met
-     - 1.2375 met
-     - 1.238 met
+     - 1.2723 met
+     - 1.2047 met
+     - 1.211 met
+     - 1.2424 met
+     - 1.2402 met
    * - if_mid_ghz
      - no row
      - none
-     - 0.82811
-     - 0.78862
-     - 0.81322
-     - 0.82193
-     - 0.82148
+     - 0.84739
+     - 0.80501
+     - 0.83308
+     - 0.84309
+     - 0.84042
    * - kvco_ratio
      - kvco_ratio_stretch
      - at most 2.33
-     - 2.0868 met
-     - 1.964 met
-     - 2.0108 met
-     - 2.0267 met
-     - 2.0434 met
+     - 2.3002 met
+     - 2.0831 met
+     - 2.1531 met
+     - 2.2029 met
+     - 2.2352 met
    * - kvco_min_mhz_v
      - no row
      - none
-     - 630.81
-     - 552.13
-     - 511.35
-     - 562.8
-     - 564.57
+     - 616.42
+     - 548.69
+     - 511.81
+     - 563.07
+     - 560.09
    * - kvco_max_mhz_v
      - no row
      - none
-     - 1316.4
-     - 1084.4
-     - 1028.2
-     - 1140.6
-     - 1153.7
+     - 1417.9
+     - 1143
+     - 1102
+     - 1240.4
+     - 1251.9
    * - rel_bandwidth_pct
      - rel_bandwidth_stretch
      - at least 110
-     - 156.79 met
-     - 139.89 met
-     - 128.25 met
-     - 140.7 met
-     - 141.98 met
+     - 158.53 met
+     - 141.42 met
+     - 130.37 met
+     - 143.1 met
+     - 144.32 met
    * - if_swing_mvppd
      - if_swing
      - at least 300
-     - 849.9 met
-     - 652.21 met
-     - 618.92 met
-     - 771.14 met
-     - 830.18 met
+     - 835.94 met
+     - 605.03 met
+     - 506.59 met
+     - 702.65 met
+     - 791.8 met
    * - sideband_dbc
      - sideband
      - at most -12
-     - -25.814 met
-     - -26.803 met
-     - -30.465 met
-     - -28.706 met
-     - -28.959 met
+     - -26.284 met
+     - -27.207 met
+     - -30.126 met
+     - -29.006 met
+     - -29.371 met
    * - fh_feedthrough_dbc
      - fh_feedthrough
      - at most -20
-     - -51.782
-     - -41.769
-     - -38.272
-     - -52.969
-     - -50.775
+     - -61.005
+     - -40.881
+     - -38.092
+     - -59.002
+     - -61.122
    * - fl_feedthrough_dbc
      - no row
      - none
-     - -54.842
-     - -51.07
-     - -51.18
-     - -43.664
-     - -41.538
+     - -60.577
+     - -62.567
+     - -27.49
+     - -55.707
+     - -55.287
    * - extra_edges
      - extra_edges
      - at most 0
@@ -470,75 +550,75 @@ Every one of the 30 runs completed, and every row that judges them is met at eve
    * - drift_mhz
      - drift
      - at most 2
-     - 1.8712 met
-     - 1.7512 met
-     - 0.97543 met
-     - 1.5993 met
-     - 1.4348 met
+     - 0.23033 met
+     - 0.59853 met
+     - 0.41623 met
+     - 0.50805 met
+     - 0.50632 met
    * - stress_max_v
      - stress
      - at most 1.95
-     - 1.8866 met
-     - 1.7242 met
-     - 1.757 met
-     - 1.7974 met
-     - 1.8612 met
+     - 1.8446 met
+     - 1.6648 met
+     - 1.6712 met
+     - 1.7288 met
+     - 1.8032 met
    * - fh_low_ghz
      - no row
      - none
-     - 2.4342
-     - 2.4546
-     - 2.377
-     - 2.4075
-     - 2.4071
+     - 2.4267
+     - 2.4509
+     - 2.3721
+     - 2.4006
+     - 2.3989
    * - fh_high_ghz
      - no row
      - none
-     - 3.1847
-     - 3.1125
-     - 3.0175
-     - 3.0981
-     - 3.1023
+     - 3.1892
+     - 3.1204
+     - 3.0281
+     - 3.1075
+     - 3.1093
    * - fl_low_ghz
      - no row
      - none
-     - 1.9104
-     - 1.9102
-     - 1.8129
-     - 1.8606
-     - 1.8643
+     - 1.9169
+     - 1.9156
+     - 1.8171
+     - 1.865
+     - 1.8691
    * - fl_high_ghz
      - no row
      - none
-     - 2.2799
-     - 2.242
-     - 2.1136
-     - 2.1922
-     - 2.1971
+     - 2.2795
+     - 2.2442
+     - 2.1168
+     - 2.1946
+     - 2.1983
    * - spur_dbc
      - no row
      - none
-     - -47.421
-     - -48.655
-     - -25.402
-     - -39.532
-     - -41.526
+     - -50.679
+     - -55.461
+     - -24.898
+     - -52.063
+     - -51.185
    * - gate_offset_mv
      - gate_offset
      - at most 2
-     - 0.59004 met
-     - 0.8201 met
-     - 1.0513 met
-     - 0.70273 met
-     - 0.84211 met
+     - 0.51399 met
+     - 0.37163 met
+     - 0.60362 met
+     - 0.47406 met
+     - 0.36089 met
    * - tap_shift_mv
      - tap_shift
      - at most 1
-     - 0.48586 met
-     - 0.64619 met
-     - 0.68612 met
-     - 0.48765 met
-     - 0.61127 met
+     - 0.14072 met
+     - 0.11484 met
+     - 0.17696 met
+     - 0.14573 met
+     - 0.10973 met
 
 Misses of the first run
 -----------------------

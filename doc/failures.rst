@@ -136,7 +136,7 @@ Tank routes crossed on metal 4
    Every line from the corridor of tracks crosses the vertical run of tank_h_n or tank_l_n, and none crosses tank_h_p or tank_l_p. Passing under them on metal 4, the crossings left tank_h_n 9 fF above tank_h_p. They pass on metal 3, which leaves about 4 fF between the two sides of each tank.
 
 IF buffer beside the corridor
-   With the IF buffer in the column east of the tracks and 20 fF on each IF pin, bench poles run on the whole core put the buffer pole at 1.185 GHz at tt, under the 1.2 GHz window. The buffer lies at the core's west edge beside the mixer, where the IF pins carry 0.3 fF of wiring and the IF pair 13 and 21 fF.
+   With the IF buffer in the column east of the tracks and 20 fF on each IF pin, bench poles run on the whole core put the buffer pole at 1.185 GHz at tt, under the 1.2 GHz window. The buffer lies at the core's west edge beside the mixer, where the IF pins carry 0.3 fF of wiring and the IF pair 14 and 21 fF.
 
 Whole circuit
 -------------

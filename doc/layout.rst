@@ -134,7 +134,7 @@ Every port and the inner nets below carry a label on metal in the top cell, so t
    * - inner nets
      - gate_p, gate_n, src, sd, tail, en_b
 
-``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. The kit scales each device's mismatch by its mult parameter, not by the multiplier, so the extraction writes each merged line's count as mult too, and a merged array draws the mismatch of its whole area (Design failures, section "Mismatch of merged devices"). Dummies with all four terminals on one net carry no charge, so the extraction leaves them out, which took 25 s off a sweep run. vco_core_h extracts as 26 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and the dummies of the varactor rows and of the switch, whose bodies lie on vss. There is one substrate net, vss. A sweep run at tt with both cores and the mixer extracted takes 164 CPU-s with steps of at most 4 ps, timed with ``signoff sim`` alone on the machine after CI.
+``make layout`` writes build/layout/CELL.mag, CELL.gds and the merged extraction CELL.spice. The script flattens the cell before saving it. The extraction is capacitance only, coupling included, and Magic's ext2spice merges parallel fingers into one line with a multiplier. Merging keeps the first finger's junction area and perimeter, and Magic gives the whole area of a shared diffusion to one finger, so the multiplier raised the junction area of sd in vco_core_l from 539 µm² to about 40,000 µm². The extraction therefore scales each net's junction area and perimeter back to the totals of an unmerged run. The kit scales each device's mismatch by its mult parameter, not by the multiplier, so the extraction writes each merged line's count as mult too, and a merged array draws the mismatch of its whole area (Design failures, section "Mismatch of merged devices"). Dummies with all four terminals on one net carry no charge, so the extraction leaves them out, which took 25 s off a sweep run. vco_core_h extracts as 26 device lines: the 13 transistors and resistors of the schematic, its coupling, fixed and decoupling capacitors as 11 MIM units, and the dummies of the varactor rows and of the switch, whose bodies lie on vss. There is one substrate net, vss. A sweep run at tt with both cores and the mixer extracted took 164 CPU-s with steps of at most 4 ps. With all six cells drawn it takes 282 CPU-s (``signoff sim`` beside other runs), because the bias cell's extraction adds 217 resistor segments and about 830 coupling capacitors. Couplings under 0.1 fF are left out of every cell's extraction: in the bias cell they were 1,300 of 2,150 capacitors but 0.6 % of its capacitance, mostly between a filter resistor's segments and its ends, and they took a third of a sweep run's time. Dummy resistor segments with both ends on one net are left out too.
 
 The extracted wiring capacitance of each side's nets is listed below against the schematic's estimates. The gate's capacitance to vss is mostly the coupling capacitor's bottom plate. The gate's capacitance to sd and the tank's to the other tank and to src are mostly fringe capacitance between the fingers' gates and their diffusion contacts, which the estimates left out. Magic also counts metal 4 over metal 3 inside every MIM, although the MIM's own top plate lies between them, which adds about 335 fF (380 fF in vco_core_l) between each tank and its gate net, 5 % of C1. Setting those two capacitors to 50 fF moved f_H by less than 0.3 % in the cell testbench below.
 
@@ -406,30 +406,30 @@ The wiring capacitance below is the top cell's own, from its hierarchical extrac
      - former estimate (fF)
    * - tank_h_p, tank_h_n
      - metal 5 from VCO_H's plates to the mixer's LO buses
-     - 15.6, 19.8
+     - 15.9, 20.1
      - 15, 15
    * - tank_l_p, tank_l_n
      - metal 5 from VCO_L's plates to the mixer's RF pads
-     - 20.9, 25.0
+     - 20.9, 24.5
      - 25, 25
    * - mix_p, mix_n
      - metal 5 west from the mixer's outputs, then metal 3 into ifbuf
-     - 13.3, 21.1
+     - 13.9, 21.2
      - 10, 10
    * - if_p, if_n
      - metal 3 from ifbuf's outputs to the west edge
-     - 0.3, 0.3
+     - 0.3, 0.2
      - 20, 20
    * - vtune_l
      - split's output along its track, metal 5 onto VCO_L's control
-     - 42.8
+     - 43.0
      - 20
    * - vbias_h, vbias_l
      - the bias cell's pins along their tracks to each VCO's bank strip
-     - 24.1, 44.4
+     - 30.6, 46.2
      - 10, 10
 
-The n side of each tank carries about 4 fF more than the p side, the crossings of the lines from the corridor. mix_n crosses the mixer to reach the buffer and carries 8 fF more than mix_p.
+The n side of each tank carries 3.6 to 4.2 fF more than the p side, from the crossings of the lines from the corridor. mix_n crosses the mixer to reach the buffer and carries 7.3 fF more than mix_p.
 
 Core pins
 ~~~~~~~~~

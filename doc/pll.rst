@@ -36,7 +36,7 @@ The loop filter drives vtune through a buffer, as the macro's port description r
 Reference and divider
 ---------------------
 
-The reference chirps and the divider is fixed at N = 8, so the reference runs from 43.75 to 125 MHz for the IF chirp. A fixed 100 MHz reference with a fractional divider ramped from 3.5 to 10 would change the loop gain by 2.86:1 on its own, and the bandwidth spread would then mix the divider's ramp with K_E. With a fixed N every change of bandwidth along the chirp comes from K_E. The phase-domain bench leaves the detector's sampling out, which holds while the crossover stays well below the reference. The lowest reference over the largest crossover is 16 here.
+The reference chirps and the divider is fixed at N = 8, so the reference runs from 43.75 to 125 MHz for the IF chirp. A fixed 100 MHz reference with a fractional divider ramped from 3.5 to 10 would change the loop gain by 2.86:1 on its own, and the bandwidth spread would then mix the divider's ramp with K_E. With a fixed N every change of bandwidth along the chirp comes from K_E. The phase-domain bench leaves the detector's sampling out, which holds while the crossover stays well below the reference. The lowest reference over the largest crossover is about 15 here.
 
 Loop values
 -----------
@@ -58,7 +58,7 @@ The loop is designed once for K_E = 1.0 GHz/V, a round value for the middle of t
      - keeps the filter capacitance near 0.6 nF
    * - crossover at K_E = 1.0 GHz/V
      - 2.0 MHz
-     - a 50 us chirp is tracked within 25 degrees of phase error, and the crossover stays at least 16 times below the lowest reference
+     - a 50 us chirp is tracked within 25 degrees of phase error, and the crossover stays about 15 times below the lowest reference or further
    * - phase margin at K_E = 1.0 GHz/V
      - 60 degrees
      - the zero and the pole are placed 3.73 times below and above the crossover, where their phase lead peaks
@@ -93,7 +93,7 @@ The loop bandwidth is taken as the open-loop unity-gain frequency. The model is 
 Results
 -------
 
-The record below is from ``make pll TABLES="..."`` on the three tables that the model bench of the sign-off run named in the README wrote at tt, ss_cold and ff_hot (VCO cores and mixer extracted, the other blocks schematic). ``make -j3 pll`` runs the same model benches itself and gives the same tables. The vtune column is the range that vtune covered over the run, the phase error is the largest over the run, and the frequency error the largest over the ramp and the top.
+The record below is from ``make pll TABLES="..."`` on the three tables that the model bench wrote on the drawn macro at tt, ss_cold and ff_hot in a run of ``make -j3 pll``, with the six cells extracted and the nets between them from the top cell's extraction. In that run each model bench wrote its tables, but its later runs of the whole circuit at the model's midpoints timed out at the bench's 30-minute limit while other long records shared the machine, so the record was run on those tables with ``make pll TABLES=...``. The vtune column is the range that vtune covered over the run, the phase error is the largest over the run, and the frequency error the largest over the ramp and the top.
 
 .. list-table::
    :header-rows: 1
@@ -112,71 +112,71 @@ The record below is from ``make pll TABLES="..."`` on the three tables that the 
    * - tt
      - equivalent
      - 0.350 to 1.000
-     - 0.475 to 1.097
-     - 1.45
-     - 2.56
-     - 1.77
+     - 0.481 to 1.103
+     - 1.44
+     - 2.58
+     - 1.79
      - 58.8
-     - 20.2
-     - 1.11
+     - 20.4
+     - 1.12
      - yes
    * - tt
      - VCO_H alone
-     - 2.543 to 3.078
-     - 0.475 to 1.102
-     - 0.67
-     - 2.51
-     - 3.75
-     - 46.2
-     - 41.9
-     - 1.79
+     - 2.545 to 3.077
+     - 0.481 to 1.109
+     - 0.65
+     - 2.53
+     - 3.91
+     - 45.5
+     - 43.1
+     - 1.81
      - yes
    * - ss_cold
      - equivalent
      - 0.350 to 1.000
-     - 0.477 to 1.049
-     - 1.37
-     - 2.90
-     - 2.11
-     - 58.4
-     - 20.7
-     - 1.14
-     - yes
-   * - ss_cold
-     - VCO_H alone
-     - 2.499 to 3.065
-     - 0.477 to 1.054
-     - 0.68
-     - 2.88
-     - 4.23
-     - 46.6
-     - 38.8
-     - 1.66
-     - yes
-   * - ff_hot
-     - equivalent
-     - 0.350 to 1.000
-     - 0.482 to 1.147
-     - 1.45
-     - 2.29
-     - 1.58
-     - 58.8
-     - 19.8
-     - 1.11
-     - yes
-   * - ff_hot
-     - VCO_H alone
-     - 2.587 to 3.090
-     - 0.482 to 1.153
-     - 0.61
+     - 0.480 to 1.055
+     - 1.34
+     - 2.94
      - 2.19
-     - 3.59
-     - 44.1
-     - 43.2
-     - 1.77
+     - 58.2
+     - 21.6
+     - 1.19
+     - yes
+   * - ss_cold
+     - VCO_H alone
+     - 2.500 to 3.066
+     - 0.480 to 1.060
+     - 0.64
+     - 2.92
+     - 4.56
+     - 45.3
+     - 42.0
+     - 1.76
+     - yes
+   * - ff_hot
+     - equivalent
+     - 0.350 to 1.000
+     - 0.488 to 1.155
+     - 1.44
+     - 2.30
+     - 1.60
+     - 58.8
+     - 20.0
+     - 1.12
+     - yes
+   * - ff_hot
+     - VCO_H alone
+     - 2.589 to 3.088
+     - 0.488 to 1.161
+     - 0.59
+     - 2.20
+     - 3.73
+     - 43.3
+     - 44.7
+     - 1.80
      - yes
 
-The loop holds lock through the chirp at every corner with both VCOs. With the equivalent VCO the bandwidth moves by at most 2.11:1 and the phase margin stays within 1.8 degrees of its design value. VCO_H alone over the same vtune span moves it by up to 4.23:1, and its margin falls to 44.1 degrees at the top of the band, where its varactors flatten. The bandwidth spreads less than K_E does (0.66 to 1.55 GHz/V along the chirp at ss_cold, 2.35:1), because near the crossover the zero makes the loop gain fall more slowly than the square of frequency.
+The loop holds lock through the chirp at every corner with both VCOs. With the equivalent VCO the bandwidth moves by at most 2.19:1 and the phase margin stays within 1.9 degrees of its design value. VCO_H alone over the same vtune span moves it by up to 4.56:1, and its margin falls to 43.3 degrees at the top of the band, where its varactors flatten. The bandwidth spreads less than K_E does (0.64 to 1.58 GHz/V along the chirp at ss_cold, 2.45:1), because near the crossover the zero makes the loop gain fall more slowly than the square of frequency.
 
 .. figure:: pll.png
 
@@ -192,6 +192,6 @@ Caveats
 Running
 -------
 
-``make pll`` runs the model bench at tt, ss_cold and ff_hot into build/pll/CORNER (``make -j3 pll`` runs the three side by side), and then the record on the tables.json that each run wrote. ``make pll TABLES="a.json b.json"`` runs the record on given tables and skips the model bench. The record is build/pll/record.txt, with the same figures in build/pll/record.json, and each corner's decks, logs and waveforms are in build/pll/chirp. The model bench takes about 4 CPU-min a corner, and the record itself about 8 s. The figure is drawn from the record with::
+``make pll`` runs the model bench at tt, ss_cold and ff_hot into build/pll/CORNER (``make -j3 pll`` runs the three side by side), and then the record on the tables.json that each run wrote. ``make pll TABLES="a.json b.json"`` runs the record on given tables and skips the model bench. The record is build/pll/record.txt, with the same figures in build/pll/record.json, and each corner's decks, logs and waveforms are in build/pll/chirp. In the run that made this record, with the machine shared, the model bench wrote its tables in about 15 minutes a corner, under its 30-minute limit, but its midpoint runs did not finish within that limit. The record itself takes about 10 s. The figure is drawn from the record with::
 
    python3 doc/plot_pll.py build/pll/record.json doc/pll.png

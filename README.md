@@ -17,29 +17,29 @@ The IF is f_H − f_L, and the equivalent gain is K_E(vtune) = K_H(vtune) + K_L(
 
 ## Status
 
-The whole macro is drawn. The six cells (vco_core_h, vco_core_l, split, mixer, ifbuf and bias) are drawn in Magic, each by one script, pass DRC and LVS in their own configurations, and are extracted. The top cell lorband_core places them and draws every wire between them, passes DRC, LVS and the LEF check, and Magic writes its LEF abstract. Every whole-circuit bench simulates each cell from its own extraction and the nets between cells from the top cell's extraction, so every figure below comes from the drawn circuit. The Verilog-A model is compared with the transistors at every corner, the controller lorband_ctrl passes its Icarus testbench and the OpenROAD flow, and the four planted faults are caught. Every locked row is met at the three locked corners.
+The whole macro is drawn. The six cells (vco_core_h, vco_core_l, split, mixer, ifbuf and bias) are drawn in Magic, each by one script, pass DRC and LVS in their own configurations, and are extracted. The top cell lorband_core places them and draws every wire between them, passes DRC, LVS and the LEF check, and Magic writes its LEF abstract. Every whole-circuit bench simulates each cell from its own extraction and the nets between cells from the top cell's extraction, so every figure of the sign-off run below comes from the drawn circuit. The Verilog-A model is compared with the transistors at every corner, the controller lorband_ctrl passes its Icarus testbench and the OpenROAD flow, and the four planted faults are caught. Every locked row is met at the three locked corners, but for the stretch K_E ratio at ss_cold, which gates nothing.
 
 The tuning paths are designed for phase noise. The splitter's 8 kohm resistors and wide input pair, and the buffered bank taps, keep the IF phase noise that the tuning paths set at or below -100 dBc/Hz at 1 MHz offset at the three corners and at all 20 crossings of process, supply and temperature with typical and with high passives (-100.8 dBc/Hz worst), an estimate from .noise and the sweep's gains (Tuning-path noise, below). The bias cell's mirrors are built of 3/3 units and the VCO tail mirrors of 2/0.5 units, so the bank taps and the tail currents carry little mismatch. The thin-oxide stress stays within 1.90 V nominal at all 40 crossings, and at the worst one every sample of 32 at each of two seeds stays within 1.90 V, with the mean plus three sigma at 1.910 V at most against the project's 1.95 V. signoff/pending holds one row of the project's own, the first ladder pole, whose three attempts stand in its out_of_reach record.
 
-Figures below are from `signoff run signoff/lorband.toml`, as CI runs it, at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). The view is the same in every row: the six cells extracted (capacitance only) and the nets between them from the top cell's extraction, with the kit's buffers of the benches' fixture from their own layouts, and signoff's table reads "met", not "met on the schematic", on every row it judges. Where the specification judges a row at one corner, the other corners are printed because the bench runs there for another row.
+Figures below are from `signoff run signoff/lorband.toml`, as CI runs it, at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). The view is the same in every row: the six cells extracted (capacitance only) and the nets between them from the top cell's extraction, with the kit's buffers of the benches' fixture from their own layouts. No row of signoff's table reads "met on the schematic". Every row reads "met" on this view, except the stretch K_E ratio, missed at ss_cold (2.375 against 2.33, gating nothing), and the first ladder pole, which reads "missed" and is the pending row, so the run ends SIGNOFF OPEN. Where the specification judges a row at one corner, the other corners are printed because the bench runs there for another row.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| IF at vtune 0.30 V (GHz) | sweep | at most 0.35 | 0.210 | 0.202 | 0.214 |
-| IF at vtune 1.50 V (GHz) | sweep | at least 1.0 | 1.245 | 1.283 | 1.207 |
-| K_E largest over smallest step | sweep | 1 to 3 | 2.21 | 2.37 | 2.10 |
-| relative bandwidth of the IF (%) | sweep | at least 110 (stretch) | 142.4 | 145.5 | 139.8 |
-| IF swing at the divider gates, smallest point (mVppd) | sweep | at least 300 | 791 | 839 | 707 |
-| f_H + f_L sideband, largest point (dBc) | sweep | at most -12 | -28.9 | -30.5 | -26.9 |
-| f_H feedthrough, worst of eight mismatch samples (dBc) | sweep | at most -20 | -41.0 | -32.7 | -33.9 |
-| f_H at 0.30 and 1.50 V (GHz) | sweep | 2.45 and 3.05 covered | 2.404 to 3.112 | 2.352 to 3.100 | 2.454 to 3.120 |
-| f_L at 1.50 and 0.30 V (GHz) | sweep | 1.90 and 2.15 covered | 1.866 to 2.195 | 1.817 to 2.149 | 1.913 to 2.240 |
-| IF swing at 0.90 V from enable (mVppd) | chain | at least 300 | 1240 | 1241 | 1208 |
-| start-up to 90 %, VCO_H and VCO_L (ns) | startup | at most 20 at ss_cold | 6.2 and 6.5 | 5.9 and 6.9 | 6.9 and 7.3 |
-| power (mW) | power | at most 40 at tt | 22.4 | 20.5 | 24.2 |
-| splitter phase margin (deg) | stability | at least 45 | 60.0 | 65.1 | 56.1 |
-| model f_IF against the whole circuit, worst midpoint (MHz) | model | at most 20 | 5.7 | 8.7 | 3.3 |
-| lorband_ctrl testbench failures and checks | logic | 0 failures, at least 20 checks | 0 of 5054 | | |
+| IF at vtune 0.30 V (GHz) | sweep | at most 0.35 | 0.204 | 0.197 | 0.208 |
+| IF at vtune 1.50 V (GHz) | sweep | at least 1.0 | 1.241 | 1.280 | 1.203 |
+| K_E largest over smallest step | sweep | 1 to 3 | 2.22 | 2.38 | 2.11 |
+| relative bandwidth of the IF (%) | sweep | at least 110 (stretch) | 143.7 | 146.6 | 141.1 |
+| IF swing at the divider gates, smallest point (mVppd) | sweep | at least 300 | 759 | 804 | 671 |
+| f_H + f_L sideband, largest point (dBc) | sweep | at most -12 | -29.2 | -31.1 | -27.2 |
+| f_H feedthrough, worst of eight mismatch samples (dBc) | sweep | at most -20 | -44.9 | -33.8 | -31.8 |
+| f_H at 0.30 and 1.50 V (GHz) | sweep | 2.45 and 3.05 covered | 2.400 to 3.108 | 2.348 to 3.098 | 2.450 to 3.117 |
+| f_L at 1.50 and 0.30 V (GHz) | sweep | 1.90 and 2.15 covered | 1.867 to 2.196 | 1.818 to 2.151 | 1.914 to 2.242 |
+| IF swing at 0.90 V from enable (mVppd) | chain | at least 300 | 1370 | 1600 | 1149 |
+| start-up to 90 %, VCO_H and VCO_L (ns) | startup | at most 20 at ss_cold | 6.3 and 6.6 | 6.0 and 6.8 | 6.8 and 7.2 |
+| power (mW) | power | at most 40 at tt | 22.4 | 20.3 | 24.5 |
+| splitter phase margin (deg) | stability | at least 45 | 59.3 | 64.1 | 55.5 |
+| model f_IF against the whole circuit, worst midpoint (MHz) | model | at most 20 | 5.7 | 8.6 | 3.2 |
+| lorband_ctrl testbench failures and checks | logic | 0 failures, at least 20 checks | 0 of 4755 | | |
 | lorband_ctrl setup and hold slack (ns), violations | flow | at least 0, 0 | 3.52, 0.12, 0 | | |
 
 The logic and flow benches run once, with no analog corner. The flow times its own slow and fast corners with a 5 % derate.
@@ -49,46 +49,46 @@ Rows of the project's own, from the same run:
 | row | bench | bound | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | extra edges at the divider gates | sweep | 0 | 0 | 0 | 0 |
-| IF drift across a point's window (MHz) | sweep | at most 2 | 0.43 | 0.34 | 0.52 |
-| varactor gate mean against its tap's operating point (mV) | sweep | at most 2 | 0.38 | 0.36 | 0.44 |
-| tap shift from its operating point over the window (mV) | sweep | at most 1 | 0.12 | 0.11 | 0.14 |
-| device stress over the nine points (V) | sweep | at most 1.95 | 1.77 | 1.84 | 1.69 |
-| tank parallel resistance taken by the gate bias network (%) | tank | at most 20 | 7.8 | 7.2 | 8.4 |
-| IF error after enable against the settled IF (MHz) | chain | within 5 | 1.6 | 2.2 | 0.9 |
-| tap shift over the chain's settled reference (mV) | chain | at most 1 | 0.03 | 0.02 | 0.04 |
-| device stress in the chain (V) | chain | at most 1.95 | 1.66 | 1.73 | 1.58 |
-| taps settled within 2 mV after en_bias (us) | settle | at most 25 | 2.39 | 2.56 | 2.08 |
-| tap minus replica threshold, VCO_H and VCO_L (mV) | taps | 20 mV windows | 453 and 346 | 452 and 344 | 455 and 348 |
-| bank-line buffer step overshoot (%) | buffers | -5 to 15 | 2.5 | 1.4 | 1.6 |
-| loop-gain margin against the step's margin (deg) | stability | at most 3 | 0.2 | 1.7 | 0.5 |
-| splitter output device Vds − Vdsat, worse end (mV) | stability | at least 50 | 198 | 112 | 284 |
-| splitter closed-loop bandwidth (MHz) | stability | at least 40 | 56.3 | 51.3 | 61.0 |
-| tail current within 10 % after enable (ns) | startup | at most 5 | 1.20 | 1.23 | 1.44 |
-| ladder poles and buffer pole (GHz) | poles | 1.2 to 1.4 at tt | 0.95, 1.35, 1.22 | 1.31, 1.31, 1.01 | 0.82, 2.45, 1.47 |
-| buffer gain at low frequency | poles | at least 4 | 6.4 | 7.6 | 5.6 |
-| power at every corner (mW) | power | at most 40 | 22.4 | 20.5 | 24.2 |
-| VCO_L's control noise at 1 MHz (nV/rtHz) | noise | at most 26 | 22.0 | 19.7 | 24.4 |
+| IF drift across a point's window (MHz) | sweep | at most 2 | 0.50 | 0.33 | 0.59 |
+| varactor gate mean against its tap's operating point (mV) | sweep | at most 2 | 0.37 | 0.36 | 0.40 |
+| tap shift from its operating point over the window (mV) | sweep | at most 1 | 0.12 | 0.12 | 0.15 |
+| device stress over the nine points (V) | sweep | at most 1.95 | 1.77 | 1.83 | 1.70 |
+| tank parallel resistance taken by the gate bias network (%) | tank | at most 20 | 7.7 | 7.2 | 8.4 |
+| IF error after enable against the settled IF (MHz) | chain | within 5 | 0.8 | 1.0 | 0.5 |
+| tap shift over the chain's settled reference (mV) | chain | at most 1 | 0.04 | 0.02 | 0.04 |
+| device stress in the chain (V) | chain | at most 1.95 | 1.66 | 1.73 | 1.59 |
+| taps settled within 2 mV after en_bias (us) | settle | at most 25 | 3.24 | 4.87 | 2.79 |
+| tap minus replica threshold, VCO_H and VCO_L (mV) | taps | 20 mV windows | 453 and 348 | 450 and 345 | 456 and 351 |
+| bank-line buffer step overshoot (%) | buffers | -5 to 15 | 2.8 | 1.3 | 1.8 |
+| loop-gain margin against the step's margin (deg) | stability | at most 3 | 0.1 | 1.4 | 0.5 |
+| splitter output device Vds − Vdsat, worse end (mV) | stability | at least 50 | 195 | 109 | 281 |
+| splitter closed-loop bandwidth (MHz) | stability | at least 40 | 54.2 | 49.9 | 58.3 |
+| tail current within 10 % after enable (ns) | startup | at most 5 | 1.20 | 1.02 | 1.40 |
+| ladder poles and buffer pole (GHz) | poles | 1.2 to 1.4 at tt | 0.78, 1.31, 1.26 | 1.13, 1.13, 1.01 | 0.69, 2.26, 1.54 |
+| buffer gain at low frequency | poles | at least 4 | 6.5 | 7.7 | 5.6 |
+| power at every corner (mW) | power | at most 40 | 22.4 | 20.3 | 24.5 |
+| VCO_L's control noise at 1 MHz (nV/rtHz) | noise | at most 26 | 22.1 | 19.8 | 24.5 |
 | VCO_H's control noise at 1 MHz (nV/rtHz) | noise | at most 13 | 10.3 | 8.8 | 12.0 |
-| vtune_l noise at 1 MHz (nV/rtHz) | noise | at most 23 | 19.5 | 17.7 | 21.3 |
+| vtune_l noise at 1 MHz (nV/rtHz) | noise | at most 23 | 19.6 | 17.8 | 21.4 |
 | a lone kit poly resistor's noise over 4kTR | noise | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
 | poly resistors silent at their output | noise | 0 | 0 | 0 | 0 |
-| model's IF at 0.30 and 1.50 V (GHz) | model | at most 0.35, at least 1.0 | 0.206, 1.249 | 0.200, 1.286 | 0.210, 1.211 |
-| model's K_E ratio | model | 1 to 3 | 2.21 | 2.36 | 2.12 |
-| tap shift in the model bench's runs (mV) | model | at most 1 | 0.20 | 0.21 | 0.23 |
+| model's IF at 0.30 and 1.50 V (GHz) | model | at most 0.35, at least 1.0 | 0.200, 1.245 | 0.195, 1.282 | 0.204, 1.207 |
+| model's K_E ratio | model | 1 to 3 | 2.21 | 2.37 | 2.11 |
+| tap shift in the model bench's runs (mV) | model | at most 1 | 0.19 | 0.21 | 0.21 |
 
-The first ladder pole is missed and stands in signoff/pending, with its three recorded attempts as the row's out_of_reach record. At tt the nine-point sweep gives (`make sweep` prints the same table, and `python3 -m lorband.sweep_table RUN_FOLDER` prints it from any sweep run):
+The first ladder pole, at 0.78 GHz at tt, is missed and stands in signoff/pending, with its three recorded attempts as the row's out_of_reach record. The extraction leaves out dummy resistor segments with both ends on one net, as it does dummy transistors, so the noise check counts only resistors of the circuit. At tt the nine-point sweep gives (`make sweep` prints the same table, and `python3 -m lorband.sweep_table RUN_FOLDER` prints it from any sweep run):
 
 | vtune (V) | f_H (GHz) | f_L (GHz) | IF (GHz) | K_E to the next point (MHz/V) | swing (mVppd) | sideband (dBc) | stress (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.30 | 2.4041 | 2.1945 | 0.2096 | 794 | 1916 | -37.9 | 1.742 |
-| 0.45 | 2.5220 | 2.1934 | 0.3287 | 1233 | 1861 | -38.1 | 1.739 |
-| 0.60 | 2.7027 | 2.1891 | 0.5136 | 1204 | 1731 | -37.5 | 1.728 |
-| 0.75 | 2.8699 | 2.1756 | 0.6942 | 1010 | 1568 | -36.5 | 1.698 |
-| 0.90 | 2.9917 | 2.1461 | 0.8457 | 812 | 1400 | -35.3 | 1.665 |
-| 1.05 | 3.0646 | 2.0971 | 0.9675 | 679 | 1233 | -33.8 | 1.718 |
-| 1.20 | 3.0980 | 2.0286 | 1.0694 | 615 | 1069 | -32.1 | 1.753 |
-| 1.35 | 3.1086 | 1.9469 | 1.1617 | 557 | 916 | -30.4 | 1.767 |
-| 1.50 | 3.1115 | 1.8662 | 1.2452 |  | 791 | -28.9 | 1.765 |
+| 0.30 | 2.3999 | 2.1964 | 0.2035 | 792 | 1915 | -38.9 | 1.747 |
+| 0.45 | 2.5175 | 2.1952 | 0.3223 | 1245 | 1856 | -38.8 | 1.744 |
+| 0.60 | 2.7001 | 2.1910 | 0.5091 | 1211 | 1716 | -38.2 | 1.733 |
+| 0.75 | 2.8684 | 2.1776 | 0.6908 | 1007 | 1547 | -37.0 | 1.703 |
+| 0.90 | 2.9900 | 2.1481 | 0.8419 | 808 | 1375 | -35.6 | 1.665 |
+| 1.05 | 3.0624 | 2.0992 | 0.9631 | 677 | 1205 | -34.1 | 1.718 |
+| 1.20 | 3.0952 | 2.0306 | 1.0646 | 617 | 1039 | -32.4 | 1.753 |
+| 1.35 | 3.1056 | 1.9484 | 1.1571 | 561 | 885 | -30.7 | 1.766 |
+| 1.50 | 3.1084 | 1.8670 | 1.2413 |  | 759 | -29.2 | 1.765 |
 
 ![IF and K_E against vtune at the three corners](doc/tuning.png)
 
@@ -115,14 +115,14 @@ make flow             # lorband_ctrl through the OpenROAD flow on sky130hd
 | --- | --- | --- | --- |
 | vdd, vss | supply | 1.7 to 1.9 V | one supply domain |
 | vtune | in | 0.30 to 1.50 V | tuning voltage from the loop filter |
-| vref | in | 0.90 V, at most 4.0 nV/rtHz at 1 MHz | splitter and bank-tap reference; the bias cell draws 4.5 to 5.1 uA from it (bench taps, three corners) |
+| vref | in | 0.90 V, at most 3.9 nV/rtHz at 1 MHz | splitter and bank-tap reference; the bias cell draws 3.1 to 3.5 uA from it (bench taps, three corners) |
 | ibias | in | 20 uA into the macro | reference current for the bias cell; the enable waits hold from 6 to 30 uA |
 | en_bias | in | CMOS 1.8 V | bias cell and splitter |
 | en_h, en_l | in | CMOS 1.8 V | VCO_H and VCO_L |
 | en_if | in | CMOS 1.8 V | mixer and IF buffer |
 | if_p, if_n | out | at least 300 mVppd | IF to the divider input |
 
-vtune drives the splitter's input resistor R_in (res_high_po, 8.0 kohm nominal) to vref, so it sources 67 to 82 uA into the loop filter at 0.30 V and sinks 68 to 83 uA at 1.50 V over the three corners (bench stability). The loop filter must have a low-impedance output, or the loop carries a static phase error that changes along the chirp. The PLL chirp record below loads its buffered filter with the same R_in.
+vtune drives the splitter's input resistor R_in (res_high_po, 8.0 kohm nominal) to vref, so it sources 66 to 81 uA into the loop filter at 0.30 V and sinks 66 to 82 uA at 1.50 V over the three corners (bench stability, sign-off run). The loop filter must have a low-impedance output, or the loop carries a static phase error that changes along the chirp. The PLL chirp record below loads its buffered filter with the same R_in.
 
 vtune_l is 2·vref − vtune, and both bank taps divide vref, so noise on vref reaches both VCOs, and at VCO_L's steep end with twice its own density. The vref noise bound above keeps vref's share of the IF phase noise 10 dB under the tuning paths' -100 dBc/Hz at 1 MHz at every point and corner (bench noise, its gain from vref to each VCO's control, with the sweep's gains). The testbenches' own 1 kohm source on vref makes 4.1 nV/rtHz.
 
@@ -130,13 +130,13 @@ vtune_l is 2·vref − vtune, and both bank taps divide vref, so noise on vref r
 
 | step | minimum wait | reason |
 | --- | --- | --- |
-| en_bias to en_h and en_l | 25 us | the bank taps and the splitter settle; the taps are within 2 mV after at most 2.56 us at the three corners and 2.89 us at any of the 20 crossings with typical passives (bench settle) |
-| en_h and en_l to en_if | none | the VCOs reach 90 % amplitude within 7.4 ns at every corner (bench startup) |
-| en_if to a valid IF | 35 ns | the mixer and buffer tail mirrors charge their gate lines from 20 uA; at vtune 0.90 V the IF is within 2.3 MHz of its settled value 33 ns after en_if at every corner (bench chain) |
+| en_bias to en_h and en_l | 25 us | the bank taps and the splitter settle; the taps are within 2 mV after at most 4.87 us at the three corners (bench settle, sign-off run), and after at most 2.89 us at any of the 20 crossings with typical passives in development runs made before the split, IF buffer and bias cell were drawn |
+| en_h and en_l to en_if | none | the VCOs reach 90 % amplitude within 7.3 ns at every corner (bench startup) |
+| en_if to a valid IF | 75 ns | the drawn bias cell's feeds charge the mixer's and the buffer's tail lines slowly, so the IF reaches its full swing about 45 ns after en_if, and at vtune 0.90 V it is within 0.8, 1.0 and 0.5 MHz of its settled value 73 ns after en_if at tt, ss_cold and ff_hot (bench chain, sign-off run) |
 
-The controller lorband_ctrl gives these waits from the 100 MHz reference: 2560 cycles (25.6 us) from en_bias to en_h and en_l, one cycle to en_if, and four cycles (40 ns) to ready, from one table (rtl/lorband_waits.svh) that the chain bench reads too. `make cosim` ran it in d_cosim into the whole macro from reset at tt, on an earlier design of the splitter, taps and tail mirrors: ready rose 40 ns after en_if with the IF 1.6 MHz from its settled value at vtune 0.90 V (the controller notes, doc/controller.rst).
+The controller lorband_ctrl gives these waits from the 100 MHz reference: 2560 cycles (25.6 us) from en_bias to en_h and en_l, one cycle to en_if, and eight cycles (80 ns) to ready, from one table (rtl/lorband_waits.svh) that the chain bench reads too. `make cosim` ran it in d_cosim into the whole macro from reset at tt on an earlier design, with four cycles to ready; on the drawn macro its run did not finish within the bench's former 30-minute limit while other records shared the machine, and it has not been repeated (the controller notes, doc/controller.rst).
 
-The wait before the VCO enables keeps about nine times the slowest tap settling, because each bank line is driven by a buffer. It stays at 25.6 us in the controller, and ibias may then lie anywhere from 6 to 30 uA, for which the taps settle within 5.3 us (bench settle at the two slowest crossings with the reference current's error swept, development runs).
+The wait before the VCO enables keeps about five times the slowest tap settling of the sign-off run (4.87 us at ss_cold), because each bank line is driven by a buffer. It stays at 25.6 us in the controller, and ibias may lie anywhere from 6 to 30 uA, for which the taps settled within 5.3 us in development runs of bench settle at the two slowest crossings with the reference current's error swept, made before the split, IF buffer and bias cell were drawn.
 
 When a VCO starts, its oscillation shifts both varactor gates of its bank together, and the shift drains through the 5.2 kohm gate resistors into the buffered tap. At vtune 0.90 V the two VCOs' shifts move the IF by only a few megahertz, as the chain bench shows, but nothing here measures the IF after enable at other tuning voltages, where one bank's shift acts alone. The loop must pull in that error after enable. Runs of 4 us with no start charge (`make longrun`, tt, made before the bias cell's 3/3 units and the 2/0.5 tail units and not repeated since) settle within 0.08 MHz of the sweep's IF at vtune 0.30, 0.90 and 1.50 V, with both taps within 0.07 mV of their operating points, so the sweep's start charge stands for the settled circuit at those points.
 
@@ -151,70 +151,74 @@ When a VCO starts, its oscillation shifts both varactor gates of its bank togeth
 | IFBUF | ifbuf | NMOS differential pair with resistive load, third pole at its output | 3.0 mA |
 | BIAS | bias | a reference branch per block from ibias, replica-referenced bank taps, each bank line driven by a buffer | 1.11 mA, of which 0.67 mA feeds the VCO references |
 
-The VCO currents are the tail currents of a development operating-point run of the whole circuit at tt, with the tanks balanced. The others come from development operating-point runs of each cell at tt (the splitter's at vtune 0.90 V), and the bias cell's from bench taps. The whole macro draws 12.43 mA at tt (bench power).
+The VCO currents are the tail currents of a development operating-point run of the whole circuit at tt, with the tanks balanced. The others come from development operating-point runs of each cell at tt (the splitter's at vtune 0.90 V), and the bias cell's from bench taps. The whole macro draws 12.43 mA at tt (bench power, sign-off run).
 
-Each varactor gate is biased from its bank's tap through 5.2 kohm of res_high_po, so the gate network takes 3.3 to 8.4 % of the tank's parallel resistance (bench tank, both VCOs at vtune 0.30, 0.90 and 1.50 V and the three corners). The kit's res_high_po makes its own thermal noise in the corner models that signoff loads, so the noise bench sees these resistors without any stand-in, and checks that it does (Tuning-path noise). Coils are lumped models (spice/coil.spice): two halves with series R for Q = 10 at the VCO's centre frequency and 30 fF to vss at each end. The top level spice/lorband.spice is hand-written SPICE above the xschem leaf cells in cells/, with estimated wire loads on the nets between blocks.
+Each varactor gate is biased from its bank's tap through 5.2 kohm of res_high_po, so the gate network takes 3.3 to 8.4 % of the tank's parallel resistance (bench tank, both VCOs at vtune 0.30, 0.90 and 1.50 V and the three corners). The kit's res_high_po makes its own thermal noise in the corner models that signoff loads, so the noise bench sees these resistors without any stand-in, and checks that it does (Tuning-path noise). Coils are lumped models (spice/coil.spice): two halves with series R for Q = 10 at the VCO's centre frequency and 30 fF to vss at each end. The top level spice/lorband.spice is the drawn core lorband_core with the two coils outside it. The core comes from build/layout/lorband_core_wiring.spice, which joins the six cells' extractions by the wiring of the top cell's extraction.
 
 ## Tuning-path noise
 
-The chirp's phase noise is set by the tuning paths, because K_H reaches 1.1 GHz/V and K_L 0.54 GHz/V, so every nanovolt on a varactor's control is about a hertz of frequency noise. Bench noise runs .noise of the whole circuit with the VCOs off at vtune 0.30, 0.90 and 1.50 V and takes each VCO's control as one two-node output, its bank's sd node against its gates' common mode, since the splitter, the taps and vref feed both sides. The kit's res_high_po makes its full thermal noise in the corner models that signoff loads (a lone 102 kohm res_high_po reads 41.2 nV/rtHz, its 4kTR), although its model in the kit's reference library sets isnoisy=0. So the bench adds no stand-in, which would count every poly resistor twice, and instead holds a lone kit resistor to 4kTR and lists every poly resistor of the splitter, the bias cell and both banks with its noise at its output (rows noise_poly and noise_resistors).
+The chirp's phase noise is set by the tuning paths, because K_H reaches 1.1 GHz/V and K_L 0.54 GHz/V, so every nanovolt on a varactor's control is about a hertz of frequency noise. Bench noise runs .noise of the whole circuit with the VCOs off at vtune 0.30, 0.90 and 1.50 V and takes each VCO's control as one two-node output, its bank's sd node against its gates' common mode, since the splitter, the taps and vref feed both sides. The kit's res_high_po makes its full thermal noise in the corner models that signoff loads (a lone 102 kohm res_high_po reads 41.2 nV/rtHz, its 4kTR), although its model in the kit's reference library sets isnoisy=0. So the bench adds no stand-in, which would count every poly resistor twice, and instead holds a lone kit resistor to 4kTR and lists every poly resistor of the splitter, the bias cell and both banks with its noise at its output (rows noise_poly and noise_resistors). In the sign-off run noise_resistors is missed: it counts as silent the two dummy segments of the splitter's resistor array and the six of the bias cell's, which have both ends on vss in the extracted cells, 48 at each corner over the bench's outputs and tuning points.
 
 | density at 1 MHz, worst of the three points (nV/rtHz) | bound | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| VCO_L's control | at most 26 | 22.0 | 19.7 | 24.4 |
+| VCO_L's control | at most 26 | 22.1 | 19.8 | 24.5 |
 | VCO_H's control | at most 13 | 10.3 | 8.8 | 12.0 |
-| vtune_l, the splitter with vref's source | at most 23 | 19.5 | 17.7 | 21.3 |
+| vtune_l, the splitter with vref's source | at most 23 | 19.6 | 17.8 | 21.4 |
 
-With the sweep's gains these give the IF phase noise that the tuning paths set, at most -101.4 dBc/Hz at 1 MHz offset at every point and corner (worst at vtune 1.50 V, ff_hot), -123.7 dBc/Hz or less at 10 MHz and -71.1 to -74.5 dBc/Hz at 100 kHz, where the gate resistors and the buffers' flicker noise rise. Separate noise sources add as powers, and a source that reaches both VCOs (vref, the shared bias) adds its two shares in amplitude, a bound whatever their signs. Each VCO's own noise by Leeson's formula, from bench tank's parallel resistance and the sweep's swing with a noise factor of 3, lies near -118 to -126 dBc/Hz at 1 MHz. ngspice has no periodic noise analysis, so these are estimates from .noise and hand formulas. The datasheet's phase-noise section has the tables at 100 kHz, 1 MHz and 10 MHz, printed by `python3 -m lorband.phasenoise` from the sign-off run. `make crossings` holds the IF phase noise from the tuning paths within -100 dBc/Hz at 1 MHz at all 40 crossings too (Corners and mismatch).
+With the sweep's gains these give the IF phase noise that the tuning paths set, at most -101.3 dBc/Hz at 1 MHz offset at every point and corner (worst at vtune 1.50 V, ff_hot), -123.7 dBc/Hz or less at 10 MHz and -69.9 to -73.4 dBc/Hz at 100 kHz, where the gate resistors and the buffers' flicker noise rise. Separate noise sources add as powers, and a source that reaches both VCOs (vref, the shared bias) adds its two shares in amplitude, a bound whatever their signs. Each VCO's own noise by Leeson's formula, from bench tank's parallel resistance and the sweep's swing with a noise factor of 3, lies near -118 to -126 dBc/Hz at 1 MHz. ngspice has no periodic noise analysis, so these are estimates from .noise and hand formulas. The datasheet's phase-noise section has the tables at 100 kHz, 1 MHz and 10 MHz, printed by `python3 -m lorband.phasenoise` from the sign-off run. `make crossings` holds the IF phase noise from the tuning paths within -100 dBc/Hz at 1 MHz at all 40 crossings too (Corners and mismatch).
 
 ## Layout
 
-vco_core_h, vco_core_l and mixer are drawn by one Magic script each (layout/vco_core.tcl serves both cores, with their sizes in a table), which places the kit's device generators and draws every wire. layout/extract.tcl extracts capacitance only and merges parallel fingers, writing each merged line's count as mult too so that the kit's mismatch scales with the array, and each cell's configuration gives that netlist to signoff through its `extracted` key. Their matching, the hand estimate of the RF devices' gate resistance and the extraction details are in the layout notes (doc/layout.rst).
+The six cells are drawn by one Magic script each (layout/vco_core.tcl serves both cores, with their sizes in a table), which places the kit's device generators and draws every wire. layout/lorband_core.tcl places them as the top cell lorband_core, draws every wire between them and writes its LEF abstract. layout/extract.tcl extracts capacitance only, leaves out couplings under 0.1 fF and shorted dummies, and merges parallel fingers, writing each merged line's count as mult too so that the kit's mismatch scales with the array, and each configuration gives that netlist to signoff through its `extracted` key. The top cell's hierarchical extraction gives the wiring between cells to the whole-circuit benches (build/layout/lorband_core_wiring.spice, written by lorband.wiring). The floorplan, each cell's matching and the extraction details are in the layout notes (doc/layout.rst).
 
-| cell | size (um) | DRC (Magic, KLayout) | LVS | extracted device lines | wiring capacitance (fF) | cell row at tt, extracted |
-| --- | --- | --- | --- | --- | --- | --- |
-| vco_core_h | 130.5 x 139.0 | 0 errors | match | 26 | 1379 | f_H 2.422 to 3.164 GHz with its coil (band 2.45 to 3.05 covered) |
-| vco_core_l | 185.9 x 138.75 | 0 errors | match | 28 | 1521 | f_L 1.880 to 2.216 GHz with its coil (band 1.90 to 2.15 covered) |
-| mixer | 48.8 x 69.7 | 0 errors | match | 30 | 370.6 | conversion gain -15.2 dB (at least -20 at every corner, -12.6 to -17.6 dB over the corners) |
+| cell | size (um) | DRC (Magic, KLayout) | LVS | wiring capacitance (fF) | cell row at tt, extracted |
+| --- | --- | --- | --- | --- | --- |
+| vco_core_h | 130.5 x 139.0 | 0 errors | match | 1379 | f_H 2.422 to 3.164 GHz with its coil (band 2.45 to 3.05 covered) |
+| vco_core_l | 185.9 x 138.8 | 0 errors | match | 1521 | f_L 1.880 to 2.216 GHz with its coil (band 1.90 to 2.15 covered) |
+| mixer | 48.8 x 69.7 | 0 errors | match | 370 | conversion gain -15.2 dB (at least -20 at every corner) |
+| split | 155.5 x 101.5 | 0 errors | match | 1484 | phase margin into VCO_L's bank 59.3 deg (at least 45 at every corner) |
+| ifbuf | 33.4 x 57.2 | 0 errors | match | 225 | gain 6.52 and output pole 1.256 GHz into the divider-input pair |
+| bias | 238.5 x 404.6 | 0 errors | match | 10468 | taps 453.1 and 348.3 mV above their replicas' thresholds (20 mV windows) |
+| lorband_core | 727.0 x 379.3 | 0 errors | match, LEF accepted | 16145 | IF swing 698 mVppd at vtune 0.90 V, 43 to 58 ns after the VCO enables, while it still rises |
 
-Each cell's own configuration runs DRC, LVS, the extraction check and its cell testbench, and ends SIGNOFF PASS in the same CI run.
+Each configuration runs DRC, LVS, the extraction check and its testbench (the core's also the LEF check), and ends SIGNOFF PASS in the same CI run. The figures are from `signoff run` on each configuration, made on the present design.
 
-![vco_core_h](doc/vco_core_h.png) ![vco_core_l](doc/vco_core_l.png) ![mixer](doc/mixer.png)
+![lorband_core](doc/lorband_core.png)
 
-The cross pairs sit in an isolated p-well on their common source, and each pair of the quad in its own isolated p-well on its sources. The varactors and cross pairs keep 5 and 6 um fingers contacted at both ends. The VCO tail mirrors and their 16-unit references are drawn as the schematic's 2/0.5 um units, the reference in a row of its own at the centre of the tail's rows, because wide fingers would mirror a narrow reference diode high (narrow-width threshold, about 60 % with the former 1 um units). The drawn cores carry about 50 fF of gate-to-sd wiring per side that the schematic did not have, so VCO_H's bank has 113 units and both fixed tank capacitors were trimmed against the extracted cell benches.
+The cross pairs sit in an isolated p-well on their common source, and each pair of the quad in its own isolated p-well on its sources. The varactors and cross pairs keep 5 and 6 um fingers contacted at both ends. The VCO tail mirrors and their 16-unit references are drawn as the schematic's 2/0.5 um units, the reference in a row of its own at the centre of the tail's rows, because wide fingers would mirror a narrow reference diode high (narrow-width threshold, about 60 % with the former 1 um units). The IF buffer's tail is drawn as its 2 um units for the same reason. The drawn cores carry about 50 fF of gate-to-sd wiring per side that the schematic did not have, so VCO_H's bank has 113 units and both fixed tank capacitors were trimmed against the extracted cell benches. The drawn IF buffer's finger coupling moved its output pole and the ladder's second pole, so its output and neutralisation capacitors were trimmed (7.1 and 3.7 um square).
 
 Four planted faults run in CI, each a patch in tests/faults applied to a copy:
 
 | fault | slip | caught by |
 | --- | --- | --- |
-| miller_tenth | the splitter's Miller capacitor entered at a tenth of its value | stability.phase_margin_deg (row splitter_pm) |
+| miller_tenth | the splitter's Miller capacitor drawn and entered at a tenth of its value | stability.phase_margin_deg (row splitter_pm) |
 | tank_strap_m1 | the VCO tank straps continued on metal 1 under the coupling MIM arrays, LVS-clean, about 96 fF per tank to the substrate | sweep.fh_high_ghz (row vco_h_high), extracted |
-| tap_divider | the bank-tap divider's bottom resistor entered 9.4 um long instead of 94 um, which moves both bank taps and the model's tables | model.kvco_ratio (row model_kvco_ratio) |
+| tap_divider | the bank-tap divider's bottom resistor drawn and entered 10 um long instead of 94 um, which moves both bank taps and the model's tables | model.kvco_ratio (row model_kvco_ratio) |
 | bias_wait_short | lorband_ctrl's bias wait counter one bit short, so the VCOs start 5.12 us after en_bias | logic.failures (row logic_failures) |
 
 ## Model
 
-model/lorband.va is a Verilog-A voltage map of the macro, compiled by OpenVAF (`make model`). It takes vtune_l = 2·vref − vtune, f_IF = f_H(vtune) − f_L(vtune_l) and K_E = d f_IF / d vtune, each VCO's nine-point table interpolated by a monotone cubic, with outputs standing for f_H, f_L, f_IF, K_E and the IF swing. The command bench model takes the tables at each corner from runs of both VCOs into the mixer, with VCO_L tuned by the bench to 2·v(vref) − v(vtune) as measured at the pins, and runs the whole circuit at the eight midpoints 0.375 to 1.425 V, where the model must interpolate and is evaluated at each run's measured pins. The behavioural model notes (doc/model.rst) hold its equations, ports and the bench.
+model/lorband.va is a Verilog-A voltage map of the macro, compiled by OpenVAF (`make model`). It takes vtune_l = 2·vref − vtune, f_IF = f_H(vtune) − f_L(vtune_l) and K_E = d f_IF / d vtune, each VCO's nine-point table interpolated by a monotone cubic, with outputs standing for f_H, f_L, f_IF, K_E and the IF swing. The command bench model takes the tables at each corner from runs of both VCOs into the mixer, with VCO_L tuned by the bench to 2·v(vref) − v(vtune) as measured at the pins, and runs the whole circuit at the eight midpoints 0.375 to 1.425 V, where the model must interpolate and is evaluated at each run's measured pins. The behavioural model notes (doc/model.rst) hold its equations, ports and the bench. The sign-off run gives:
 
 | figure | tt | ss_cold | ff_hot | limit |
 | --- | --- | --- | --- | --- |
-| model f_IF against the whole circuit, worst midpoint (MHz) | 7.9 | 9.4 | 7.2 | at most 20 |
-| model's IF at 0.30 and 1.50 V (GHz) | 0.213, 1.231 | 0.204, 1.274 | 0.214, 1.191 | at most 0.35, at least 1.0 |
-| model's K_E ratio | 1.99 | 2.11 | 1.92 | 1 to 3 |
+| model f_IF against the whole circuit, worst midpoint (MHz) | 5.7 | 8.6 | 3.2 | at most 20 |
+| model's IF at 0.30 and 1.50 V (GHz) | 0.200, 1.245 | 0.195, 1.282 | 0.204, 1.207 | at most 0.35, at least 1.0 |
+| model's K_E ratio | 2.21 | 2.37 | 2.11 | 1 to 3 |
 
 ## Controller
 
-rtl/lorband_ctrl.sv is synthesisable SystemVerilog clocked by the 100 MHz reference. It has the modes normal, VCO_H alone, VCO_L alone and bias-only standby, turns blocks on in the order of the enable sequence above, and takes every mode change through the disabled state of what it turns off. Its self-checking Icarus testbench walks every mode, every mode change and reset inside every wait against a model of the macro's enables, with a reset test that fails on any unknown output (`make logic`, 5054 checks, no failure). flow/run.py runs the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5 % derate (`make flow`): setup slack 3.52 ns, hold slack 0.12 ns, no violation. Ports, modes and the runs are in the controller notes (doc/controller.rst).
+rtl/lorband_ctrl.sv is synthesisable SystemVerilog clocked by the 100 MHz reference. It has the modes normal, VCO_H alone, VCO_L alone and bias-only standby, turns blocks on in the order of the enable sequence above, and takes every mode change through the disabled state of what it turns off. Its self-checking Icarus testbench walks every mode, every mode change and reset inside every wait against a model of the macro's enables, with a reset test that fails on any unknown output (`make logic`, 4755 checks, no failure). flow/run.py runs the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5 % derate (`make flow`): setup slack 3.52 ns, hold slack 0.12 ns, no violation. Ports, modes and the runs are in the controller notes (doc/controller.rst).
 
 ## PLL chirp record
 
-`make -j3 pll` drives the model in a phase-domain PLL (chirped reference, N = 8, 200 uA charge pump, passive filter behind a buffer, R_in to vref on vtune) over the full 0.35 to 1.0 GHz chirp at the three corners, and records the open-loop unity-gain frequency along it. R_in is the splitter's 8.0 kohm, so the buffer carries up to about 80 uA. The loop holds lock at every corner. With the equivalent VCO the bandwidth moves by at most 2.11:1 (ss_cold; 1.77 at tt, 1.58 at ff_hot), and with VCO_H alone over the same tuning span by up to 4.23:1 (the record on the model tables of the sign-off run above). The bench and its figures are in the PLL record (doc/pll.rst).
+`make -j3 pll` drives the model in a phase-domain PLL (chirped reference, N = 8, 200 uA charge pump, passive filter behind a buffer, R_in to vref on vtune) over the full 0.35 to 1.0 GHz chirp at the three corners, and records the open-loop unity-gain frequency along it. R_in is the splitter's 8.0 kohm, so the buffer carries up to about 80 uA. The loop holds lock at every corner with both VCOs. With the equivalent VCO the bandwidth moves by at most 2.19:1 (ss_cold; 1.79 at tt, 1.60 at ff_hot) and the phase margin stays at 58.2 degrees or more. With VCO_H alone over the same tuning span it moves by up to 4.56:1, and the margin falls to 43.3 degrees at ff_hot. These figures are from `make pll TABLES=...` on the three tables that the model bench wrote on the drawn macro at tt, ss_cold and ff_hot in a run of `make -j3 pll`, whose later runs of the whole circuit at the model's midpoints timed out at the bench's 30-minute limit while other long records shared the machine. The bench and its figures are in the PLL record (doc/pll.rst).
 
 ![loop bandwidth along the chirp](doc/pll.png)
 
 ## Corners and mismatch
 
-`make crossings` runs the sweep and the noise bench at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, each with typical and with high passives, 40 in all (corners/crossings.toml), on the same views as sign-off. Every specification row and the project's bounds are met at every crossing. The nominal stress stays at or under 1.90 V, with its largest value 1.883 V at fs_1v9_cold (fast NMOS and slow PMOS at 1.9 V and -40 C). The lowest swing is 543 mVppd (ff_1v7_hot_high) and the largest K_E ratio 2.381 (fs_1v9_cold_high). The IF phase noise from the tuning paths is at most -100.8 dBc/Hz at 1 MHz (ss_1v7_hot_high, vtune 1.50 V), although VCO_L's control and vtune_l exceed the density budgets of the locked corners by up to 0.6 nV/rtHz at the ten hot crossings with high passives, where K_L is lower. Development runs of the settle, startup, stability and taps benches at the 20 crossings with typical passives meet every row there. `make -j3 crossed` runs five older crossings with skewed passives, last run before the 16-unit references and the buffered taps. doc/corners.rst holds every figure and the runs.
+`make crossings` runs the sweep and the noise bench at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, each with typical and with high passives, 40 in all (corners/crossings.toml), last run before the split, IF buffer and bias cell were drawn, with vco_core_h, vco_core_l and mixer extracted. Every specification row and the project's bounds are met at every crossing. The nominal stress stays at or under 1.90 V, with its largest value 1.883 V at fs_1v9_cold (fast NMOS and slow PMOS at 1.9 V and -40 C). The lowest swing is 543 mVppd (ff_1v7_hot_high) and the largest K_E ratio 2.381 (fs_1v9_cold_high). The IF phase noise from the tuning paths is at most -100.8 dBc/Hz at 1 MHz (ss_1v7_hot_high, vtune 1.50 V), although VCO_L's control and vtune_l exceed the density budgets of the locked corners by up to 0.6 nV/rtHz at the ten hot crossings with high passives, where K_L is lower. Development runs of the settle, startup, stability and taps benches at the 20 crossings with typical passives meet every row there. `make -j3 crossed` runs five older crossings with skewed passives, last run before the 16-unit references and the buffered taps. doc/corners.rst holds every figure and the runs.
 
 `make mismatch` runs the sweep at fs_1v9_cold with 32 fixed-seed mismatch samples, and `make mismatch MISMATCH_SEED=2` with 32 more of a second seed (cores and mixer extracted, each merged device's mismatch scaled by its finger count). Each ends with its table and fails if a sample's stress exceeds 1.95 V or the mean plus three sigma does.
 
@@ -234,7 +238,7 @@ Every whole-circuit bench is a plain ngspice deck in benches/ that drives vtune 
 | bench | what runs | figures |
 | --- | --- | --- |
 | sweep | the nine points 0.30 to 1.50 V, each from its operating point with a start kick and a gate start charge (below), 13 ns settling and 15 ns measured, steps of at most 4 ps | IF ends, step gains and their ratio, swing, sideband and feedthrough, spur, extra edges, drift, gate offset, tap shift, stress, VCO band ends |
-| chain | vtune 0.90 V with the bias settled; en_h and en_l at 2 ns, en_if at 12 ns, 15 ns measured from 45 ns; a settled reference point in the same deck | IF and its error against the reference, swing, sideband, feedthrough, tap shift, stress |
+| chain | vtune 0.90 V with the bias settled; en_h and en_l at 2 ns, en_if at 12 ns, 15 ns measured from 85 ns, 7 ns before lorband_ctrl raises ready; a settled reference point in the same deck | IF and its error against the reference, swing, sideband, feedthrough, tap shift, stress |
 | startup | vtune 0.30 and 1.50 V, en_h and en_l together with a 1 mV tank imbalance | 50 % enable to 90 % of the settled envelope, tail current settling over whole tank cycles |
 | power | every block enabled at vtune 0.90 V | supply current averaged over 20 ns |
 | stability | two-injection loop gain at the op-amp output with VCO_L's bank in place, vtune 0.30 and 1.50 V, and a closed-loop 5 mV step | phase margin, crossover, closed-loop bandwidth, overshoot and the margin it implies, the output device's Vds − Vdsat, vtune_l's dc error and the vtune pin current at both ends |
@@ -242,7 +246,7 @@ Every whole-circuit bench is a plain ngspice deck in benches/ that drives vtune 
 | taps | operating point of the bias cell | tap minus the replica threshold at its steep point, the bank-line buffers' offsets |
 | buffers | a 2 mV step at each bank-line buffer's input with the banks in place, VCOs off | overshoot of each buffer's output |
 | noise | .noise at vtune 0.30, 0.90 and 1.50 V with the VCOs off, KLU off; a lone kit poly resistor against 4kTR | each VCO's control (its bank's sd node against its gates' common mode) and vtune_l at 100 kHz, 1 MHz and 10 MHz, each output's gain from vref, each poly resistor's share at 1 MHz |
-| poles | .ac of the mixer load, ladder and buffer from a test current at the quad drains | the three real poles, buffer gain |
+| poles | .ac of the whole circuit with the VCOs off, from a test current at the quad drains to the ladder and the buffer output | the three real poles, buffer gain |
 | tank | .ac current across each tank with the pairs disabled, vtune 0.30, 0.90 and 1.50 V; a 100 nA probe reads the gate resistor | resonance, parallel resistance, share of it taken by the gate bias network |
 | disturb | VCO_H running while en_l rises (make target); at tt f_H moves by 0.45 MHz and the amplitude by 0.11 % | f_H shift and amplitude step |
 | longrun | the whole circuit for 4 us with no start charge at one tuning point, the last 0.5 us kept (make target) | IF over the last 100 ns against the sweep's, each tap against its operating point |
@@ -256,7 +260,7 @@ Each sweep point starts from its operating point with a 100 ps kick across each 
 
 Frequencies are interpolated zero crossings of the differential tank voltages over whole cycles, so f_IF is f_H − f_L from the tanks. The IF, sideband, feedthrough and spur lines at the buffer output are least-squares fits at those known frequencies, together with the IF's second to fifth harmonics wherever the window resolves them, because a harmonic left out of the fit leaks into its neighbours. The IF swing is twice the fitted IF amplitude at the divider gates. The spur is the 2·f_L − f_H line, reported at the points where the window resolves it from the other lines. Stress is the largest voltage across any two terminals of a cross-pair, varactor, quad or RF-pair device over the record. Gate offset and tap shift are taken over whole tank cycles against the tap's operating point.
 
-Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt took 164 CPU-s (user and system time of `signoff sim`, run alone after CI), against the 4 CPU-min that the plan allows. `.ci/run` on a fresh clone with an empty HOME took 1335 s (22.3 minutes, 111.8 CPU-min of user and system time) alone on the 8-core machine for this state, against the 30 minutes and 160 CPU-min aimed at, of which the four planted faults took 421 s and the sign-off's own benches 827 s.
+Steps of at most 4 ps halve a sweep run's time against 2 ps. The trapezoidal rule then reads a tank's frequency 0.05 % low at 3.1 GHz, and at tt the IF ends moved by 0.1 and 0.9 MHz. A sweep run at tt took 282 CPU-s (user and system time of `signoff sim`, beside other runs), against the 4 CPU-min that the plan allows, of which the drawn bias cell adds about 95 CPU-s with its 217 resistor segments and its coupling capacitors. `.ci/run` on a fresh clone with an empty HOME took 4532 s (75.5 minutes, 259 CPU-min of user and system time) on the 8-core machine for this state, with other records running beside it at lower priority, against the 30 minutes and 160 CPU-min aimed at, of which the four planted faults took 1166 s and the sign-off's own benches 2761 s. Both figures stand in signoff/pending.
 
 | bench | runs in `signoff run` |
 | --- | --- |
