@@ -306,4 +306,4 @@ A failed simulation, a missing or garbled file and a failed record all make the 
    * - verdict
      - pass
 
-Both taps were within the settle bench's 2 mV band at en_h. The figures are from the last ``make cosim``, with the chain bench as the reference. Two earlier runs with a reference deck of its own, the same as the chain's reference point, gave the IF error as +1.641 MHz and en_if to ready as 40.000 ns, and took 286 and 310 s of CPU time for both decks together in 4 min 18 s and 5 min 19 s of wall time on a shared machine. Only a single turn-on from reset in the mode normal was co-simulated, at tt alone. Mode changes, the other modes, reset during a wait and the other corners were not, and the Icarus testbench covers those sequences against its model of the macro.
+Both taps were within the settle bench's 2 mV band at en_h. The figures are from the last complete ``make cosim``, with the chain bench as the reference, made before the split, IF buffer and bias cell were drawn and with four cycles from en_if to ready. On the drawn macro, with eight cycles to ready, its run did not finish within the bench's former 30-minute limit while other records shared the machine, and the limit is now 240 minutes. Two earlier runs with a reference deck of its own, the same as the chain's reference point, gave the IF error as +1.641 MHz and en_if to ready as 40.000 ns, and took 286 and 310 s of CPU time for both decks together in 4 min 18 s and 5 min 19 s of wall time on a shared machine. Only a single turn-on from reset in the mode normal was co-simulated, at tt alone. Mode changes, the other modes, reset during a wait and the other corners were not, and the Icarus testbench covers those sequences against its model of the macro.

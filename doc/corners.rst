@@ -652,7 +652,7 @@ corners/crossings.toml holds every crossing of the five process corners with the
 
 into build/crossings/noise/CROSSING and build/crossings/CROSSING, with each log beside its folder (build/crossings/CROSSING.log for the sweep). The 40 sweeps took about 48 minutes on three cores, beside the two mismatch runs. A run that fails, or that misses a row, leaves its log as CROSSING.log.part and is listed as failed, and the other runs go on. The make variables CROSSINGS_JOBS (runs side by side, 3 by default), CROSSINGS_SWEEPS (the crossings at which the sweep is run, all by default), CROSSINGS_OUT (the folder of the runs) and CROSSINGS_BUILD (a copy of build/netlist and build/layout to run on, so that a long record stays on one design while the build changes) adjust the target. When the last run ends, ``python3 doc/corner_tables.py crossings`` prints the table below from the sweep logs (with ``--rst`` in this form), and the noise table of the next section follows. With ``--samples 0`` the f_H feedthrough row, which is judged on mismatch samples, is left out. The last column is the device and tuning point of the largest stress, from the sweep's report of each point.
 
-All 80 runs of the ``make crossings`` run on the present design completed, and every row is met at every crossing except the stretch K_E ratio, noted below.
+All 80 runs of ``make crossings`` on the drawn macro completed, with the six cells and the nets between them extracted. The noise runs ran three at a time beside CI and the other records, and the sweeps partly so and partly five at a time from a shell loop that runs the target's own command for each crossing, once the target had been stopped to spread the last sweeps over more cores. Every row is met at every crossing except the stretch K_E ratio, noted below.
 
 .. list-table::
    :header-rows: 1
@@ -667,326 +667,326 @@ All 80 runs of the ``make crossings`` run on the present design completed, and e
      - largest stress
    * - tt_1v7_cold
      - complete
-     - 1.8195 met
-     - 885.08 met
-     - 0.18362 met
-     - 1.2669 met
-     - 2.3312 met
+     - 1.8157 met
+     - 853.36 met
+     - 0.17764 met
+     - 1.2629 met
+     - 2.3337 met
      - vco_h varactor n at 1.35 V
    * - tt_1v7_hot
      - complete
-     - 1.6835 met
-     - 633.48 met
-     - 0.2341 met
-     - 1.2265 met
-     - 2.118 met
+     - 1.6829 met
+     - 606.38 met
+     - 0.22874 met
+     - 1.2223 met
+     - 2.1104 met
      - vco_h varactor n at 1.50 V
    * - tt_1v9_cold
      - complete
-     - 1.845 met
-     - 982.68 met
-     - 0.18716 met
-     - 1.2636 met
-     - 2.3302 met
+     - 1.8431 met
+     - 947.87 met
+     - 0.18041 met
+     - 1.2602 met
+     - 2.3343 met
      - vco_h varactor n at 1.35 V
    * - tt_1v9_hot
      - complete
-     - 1.7055 met
-     - 689.07 met
-     - 0.23587 met
-     - 1.2246 met
-     - 2.1332 met
+     - 1.7063 met
+     - 659.84 met
+     - 0.22984 met
+     - 1.2208 met
+     - 2.1314 met
      - vco_h varactor n at 1.50 V
    * - ss_1v7_cold
      - complete
-     - 1.844 met
-     - 895.76 met
-     - 0.17742 met
-     - 1.2805 met
-     - 2.3331 met
+     - 1.8405 met
+     - 849.88 met
+     - 0.17161 met
+     - 1.2766 met
+     - 2.344 met
      - vco_h varactor n at 1.35 V
    * - ss_1v7_hot
      - complete
-     - 1.7096 met
-     - 637.56 met
-     - 0.23028 met
-     - 1.2409 met
-     - 2.1181 met
+     - 1.7087 met
+     - 620.12 met
+     - 0.2251 met
+     - 1.2368 met
+     - 2.1108 met
      - vco_h varactor n at 1.50 V
    * - ss_1v9_cold
      - complete
-     - 1.8697 met
-     - 991.64 met
-     - 0.18111 met
-     - 1.2772 met
-     - 2.3392 met
+     - 1.8679 met
+     - 948.27 met
+     - 0.17443 met
+     - 1.274 met
+     - 2.3423 met
      - vco_h varactor n at 1.35 V
    * - ss_1v9_hot
      - complete
-     - 1.7317 met
-     - 692.87 met
-     - 0.23233 met
-     - 1.2389 met
-     - 2.1333 met
+     - 1.7324 met
+     - 681.41 met
+     - 0.22643 met
+     - 1.2353 met
+     - 2.1341 met
      - vco_h varactor n at 1.50 V
    * - ff_1v7_cold
      - complete
-     - 1.7925 met
-     - 911.43 met
-     - 0.19147 met
-     - 1.2551 met
-     - 2.3176 met
+     - 1.7869 met
+     - 887.61 met
+     - 0.18575 met
+     - 1.2505 met
+     - 2.3155 met
      - vco_h varactor n at 1.35 V
    * - ff_1v7_hot
      - complete
-     - 1.6545 met
-     - 613.05 met
-     - 0.23541 met
-     - 1.2138 met
-     - 2.1103 met
+     - 1.6541 met
+     - 571.13 met
+     - 0.23029 met
+     - 1.2094 met
+     - 2.1028 met
      - vco_h varactor n at 1.50 V
    * - ff_1v9_cold
      - complete
-     - 1.818 met
-     - 1017.2 met
-     - 0.19457 met
-     - 1.2515 met
-     - 2.312 met
+     - 1.8163 met
+     - 976.91 met
+     - 0.18812 met
+     - 1.2476 met
+     - 2.3197 met
      - vco_h varactor n at 1.35 V
    * - ff_1v9_hot
      - complete
-     - 1.6765 met
-     - 676.01 met
-     - 0.23695 met
-     - 1.2117 met
-     - 2.1263 met
+     - 1.6776 met
+     - 620.19 met
+     - 0.2312 met
+     - 1.2078 met
+     - 2.1273 met
      - vco_h varactor n at 1.50 V
    * - sf_1v7_cold
      - complete
-     - 1.7801 met
-     - 816.93 met
-     - 0.18668 met
-     - 1.2685 met
-     - 2.3128 met
+     - 1.7767 met
+     - 799.45 met
+     - 0.1809 met
+     - 1.264 met
+     - 2.314 met
      - vco_h varactor n at 1.35 V
    * - sf_1v7_hot
      - complete
-     - 1.6469 met
-     - 613.28 met
-     - 0.23604 met
-     - 1.2278 met
-     - 2.1161 met
+     - 1.6464 met
+     - 548.52 met
+     - 0.23082 met
+     - 1.2234 met
+     - 2.1068 met
      - vco_h varactor n at 1.50 V
    * - sf_1v9_cold
      - complete
-     - 1.8071 met
-     - 915.31 met
-     - 0.18969 met
-     - 1.2651 met
-     - 2.3083 met
+     - 1.8051 met
+     - 877.54 met
+     - 0.18311 met
+     - 1.2612 met
+     - 2.3148 met
      - vco_h varactor n at 1.35 V
    * - sf_1v9_hot
      - complete
-     - 1.6688 met
-     - 671.35 met
-     - 0.23734 met
-     - 1.2257 met
-     - 2.1358 met
+     - 1.67 met
+     - 584.92 met
+     - 0.23145 met
+     - 1.2218 met
+     - 2.1287 met
      - vco_h varactor n at 1.50 V
    * - fs_1v7_cold
      - complete
-     - 1.8565 met
-     - 944.94 met
-     - 0.18061 met
-     - 1.2653 met
-     - 2.3402 met
+     - 1.8526 met
+     - 888.26 met
+     - 0.17453 met
+     - 1.2616 met
+     - 2.3508 met
      - vco_h varactor n at 1.35 V
    * - fs_1v7_hot
      - complete
-     - 1.72 met
-     - 648.42 met
-     - 0.23152 met
-     - 1.2252 met
-     - 2.1155 met
+     - 1.719 met
+     - 634.05 met
+     - 0.22613 met
+     - 1.2212 met
+     - 2.1093 met
      - vco_h varactor n at 1.50 V
    * - fs_1v9_cold
      - complete
-     - 1.8826 met
-     - 1039.3 met
-     - 0.18423 met
-     - 1.2622 met
-     - 2.3485 met
+     - 1.8806 met
+     - 992.93 met
+     - 0.1774 met
+     - 1.259 met
+     - 2.3559 met
      - vco_h varactor n at 1.35 V
    * - fs_1v9_hot
      - complete
-     - 1.7421 met
-     - 700.68 met
-     - 0.23363 met
-     - 1.2233 met
-     - 2.1294 met
+     - 1.7427 met
+     - 699.49 met
+     - 0.22752 met
+     - 1.2198 met
+     - 2.131 met
      - vco_h varactor n at 1.50 V
    * - tt_1v7_cold_high
      - complete
-     - 1.8117 met
-     - 832.85 met
-     - 0.20786 met
-     - 1.2697 met
-     - 2.3663 met
+     - 1.8072 met
+     - 806.13 met
+     - 0.20254 met
+     - 1.2658 met
+     - 2.3745 met
      - vco_h varactor n at 1.35 V
    * - tt_1v7_hot_high
      - complete
-     - 1.6769 met
-     - 557.87 met
-     - 0.25825 met
-     - 1.229 met
-     - 2.1413 met
+     - 1.6758 met
+     - 534.93 met
+     - 0.2533 met
+     - 1.2252 met
+     - 2.1385 met
      - vco_h varactor n at 1.50 V
    * - tt_1v9_cold_high
      - complete
-     - 1.837 met
-     - 917.47 met
-     - 0.21099 met
-     - 1.2665 met
-     - 2.3712 met
+     - 1.8346 met
+     - 888.78 met
+     - 0.20484 met
+     - 1.2633 met
+     - 2.3773 met
      - vco_h varactor n at 1.35 V
    * - tt_1v9_hot_high
      - complete
-     - 1.6989 met
-     - 593.41 met
-     - 0.25983 met
-     - 1.2272 met
-     - 2.1589 met
+     - 1.6993 met
+     - 569.12 met
+     - 0.25411 met
+     - 1.2238 met
+     - 2.1585 met
      - vco_h varactor n at 1.50 V
    * - ss_1v7_cold_high
      - complete
-     - 1.8364 met
-     - 839 met
-     - 0.20233 met
-     - 1.2831 met
-     - 2.3709 met
+     - 1.8318 met
+     - 803.86 met
+     - 0.19709 met
+     - 1.2796 met
+     - 2.375 met
      - vco_h varactor n at 1.35 V
    * - ss_1v7_hot_high
      - complete
-     - 1.7028 met
-     - 556.91 met
-     - 0.2549 met
-     - 1.2432 met
-     - 2.1442 met
+     - 1.7014 met
+     - 557.8 met
+     - 0.2501 met
+     - 1.2395 met
+     - 2.1444 met
      - vco_h varactor n at 1.50 V
    * - ss_1v9_cold_high
      - complete
-     - 1.862 met
-     - 922.56 met
-     - 0.20555 met
-     - 1.28 met
-     - 2.38 met
+     - 1.8597 met
+     - 897.34 met
+     - 0.19945 met
+     - 1.2771 met
+     - 2.3862 met
      - vco_h varactor n at 1.35 V
    * - ss_1v9_hot_high
      - complete
-     - 1.7251 met
-     - 591.04 met
-     - 0.25675 met
-     - 1.2414 met
-     - 2.164 met
+     - 1.7254 met
+     - 605.89 met
+     - 0.25114 met
+     - 1.2381 met
+     - 2.1599 met
      - vco_h varactor n at 1.50 V
    * - ff_1v7_cold_high
      - complete
-     - 1.7846 met
-     - 858.12 met
-     - 0.21532 met
-     - 1.2579 met
-     - 2.3515 met
+     - 1.7808 met
+     - 823.75 met
+     - 0.2102 met
+     - 1.2534 met
+     - 2.358 met
      - vco_h varactor n at 1.35 V
    * - ff_1v7_hot_high
      - complete
-     - 1.648 met
-     - 543.44 met
-     - 0.25932 met
-     - 1.2166 met
-     - 2.1358 met
+     - 1.6474 met
+     - 483.9 met
+     - 0.25461 met
+     - 1.2125 met
+     - 2.1321 met
      - vco_h varactor n at 1.50 V
    * - ff_1v9_cold_high
      - complete
-     - 1.8103 met
-     - 949.22 met
-     - 0.218 met
-     - 1.2544 met
-     - 2.3548 met
+     - 1.8087 met
+     - 886.53 met
+     - 0.21215 met
+     - 1.2508 met
+     - 2.3634 met
      - vco_h varactor n at 1.35 V
    * - ff_1v9_hot_high
      - complete
-     - 1.6699 met
-     - 587.21 met
-     - 0.26064 met
-     - 1.2146 met
-     - 2.1543 met
+     - 1.6712 met
+     - 506.59 met
+     - 0.25523 met
+     - 1.211 met
+     - 2.1531 met
      - vco_h varactor n at 1.50 V
    * - sf_1v7_cold_high
      - complete
-     - 1.7721 met
-     - 774.61 met
-     - 0.21112 met
-     - 1.2708 met
-     - 2.3537 met
+     - 1.7679 met
+     - 737.85 met
+     - 0.20598 met
+     - 1.2665 met
+     - 2.3595 met
      - vco_h varactor n at 1.35 V
    * - sf_1v7_hot_high
      - complete
-     - 1.6403 met
-     - 546.02 met
-     - 0.26055 met
-     - 1.2301 met
-     - 2.1431 met
+     - 1.6393 met
+     - 442.73 met
+     - 0.25572 met
+     - 1.226 met
+     - 2.1375 met
      - vco_h varactor n at 1.50 V
    * - sf_1v9_cold_high
      - complete
-     - 1.7989 met
-     - 864.52 met
-     - 0.21376 met
-     - 1.2675 met
-     - 2.3491 met
+     - 1.7968 met
+     - 789.97 met
+     - 0.20777 met
+     - 1.264 met
+     - 2.3596 met
      - vco_h varactor n at 1.35 V
    * - sf_1v9_hot_high
      - complete
-     - 1.6625 met
-     - 587.63 met
-     - 0.26167 met
-     - 1.2282 met
-     - 2.1582 met
+     - 1.6631 met
+     - 451.97 met
+     - 0.25612 met
+     - 1.2246 met
+     - 2.1578 met
      - vco_h varactor n at 1.50 V
    * - fs_1v7_cold_high
      - complete
-     - 1.8497 met
-     - 880.2 met
-     - 0.20476 met
-     - 1.2686 met
-     - 2.3782 met
+     - 1.845 met
+     - 842.32 met
+     - 0.19929 met
+     - 1.2651 met
+     - 2.3771 met
      - vco_h varactor n at 1.35 V
    * - fs_1v7_hot_high
      - complete
-     - 1.7133 met
-     - 564.98 met
-     - 0.25547 met
-     - 1.228 met
-     - 2.1475 met
+     - 1.712 met
+     - 578.17 met
+     - 0.25046 met
+     - 1.2244 met
+     - 2.1504 met
      - vco_h varactor n at 1.50 V
    * - fs_1v9_cold_high
      - complete
-     - 1.8751 met
-     - 954.39 met
-     - 0.20793 met
-     - 1.2655 met
-     - 2.3807 met
+     - 1.8726 met
+     - 943.02 met
+     - 0.20168 met
+     - 1.2626 met
+     - 2.3883 met
      - vco_h varactor n at 1.35 V
    * - fs_1v9_hot_high
      - complete
-     - 1.7357 met
-     - 592.54 met
-     - 0.25729 met
-     - 1.2262 met
-     - 2.155 met
+     - 1.7358 met
+     - 633.62 met
+     - 0.25152 met
+     - 1.2231 met
+     - 2.1577 met
      - vco_h varactor n at 1.50 V
 
-Stress is highest at 1.9 V and -40 C, where the tanks swing most, and fast NMOS with slow PMOS is the worst process corner by a small step. The largest stress is 1.883 V at fs_1v9_cold, on VCO_H's varactor at vtune 1.35 V, so that crossing carries the mismatch runs below. High passives lower the stress by 6 to 8 mV, since the larger capacitors lower the tank frequencies and with them the parallel resistance. The lowest swing at the divider gates is 543 mVppd (ff_1v7_hot_high), and the largest K_E ratio is 2.381 (fs_1v9_cold_high), above the 2.33 stretch ratio at 16 of the 20 cold crossings and within the specification's 3.
+Stress is highest at 1.9 V and -40 C, where the tanks swing most, and fast NMOS with slow PMOS is the worst process corner by a small step. The largest stress is 1.881 V at fs_1v9_cold, on VCO_H's varactor at vtune 1.35 V, so that crossing carries the mismatch runs below. High passives lower the stress by 6 to 9 mV, since the larger capacitors lower the tank frequencies and with them the parallel resistance. The lowest swing at the divider gates is 443 mVppd (sf_1v7_hot_high), and the largest K_E ratio is 2.388 (fs_1v9_cold_high), above the 2.33 stretch ratio at 16 of the 20 cold crossings and within the specification's 3.
 
 Before the change, development runs of the same configuration put fs_1v9_cold at 1.943 V, tt_1v9_cold at 1.911 V and ff_1v9_cold at 1.891 V. A 16-unit reference with 100 tail units left fs_1v9_cold at 1.942 V, and 90 and 88 tail units brought it to 1.894 and 1.884 V, about 5 mV for each tail unit. With the 2/0.5 tail units of the present design, 84 units hold it at 1.883 V.
 
@@ -997,7 +997,7 @@ Tuning-path noise at the crossings
 
 A crossing whose noise or sweep run was not made, or whose records are missing or can't be read, is listed on the standard error, and the printer exits non-zero after printing every figure that it could read. A run that missed a row still has its figures printed.
 
-The IF phase noise from the tuning paths stays at or below -100 dBc/Hz at 1 MHz at all 40 crossings of the ``make crossings`` run on the present design, worst -100.8 dBc/Hz at ss_1v7_hot_high, and every crossing's worst point is vtune 1.50 V, where K_L is largest. The densities follow the temperature and the poly resistors' corner, and hardly the process or the supply: VCO_L's control reads 18.9 nV/rtHz at -40 C and 25.4 to 25.5 nV/rtHz at 105 C with typical passives, and 26.3 to 26.4 nV/rtHz at 105 C with high passives. At those ten hot crossings with high passives the VCO_L control and vtune_l densities exceed the budgets that hold at the locked corners (26 and 23 nV/rtHz) by up to 0.4 and 0.6 nV/rtHz, while K_L there is about 0.50 GHz/V against the 0.54 GHz/V that the budgets assume, so the IF phase noise keeps 0.8 dB of margin. The splitter's resistors and input pair set most of it, and their noise grows as the square root of resistance and temperature. noise_poly and noise_resistors are met at every crossing.
+On the drawn macro, all 40 noise runs of ``make crossings`` completed with rows noise_poly and noise_resistors met at every crossing. The largest densities at 1 MHz are 26.5 nV/rtHz for VCO_L's control (ss_1v7_hot_high), 12.3 for VCO_H's (ss_1v9_hot_high) and 23.7 for vtune_l (fs_1v7_hot_high), read from the runs' post logs. The printer above was stopped before it finished on these runs, so the IF phase noise at the crossings is not given for the drawn macro. The table and the rest of this paragraph are from the run before the split, IF buffer and bias cell were drawn: The IF phase noise from the tuning paths stays at or below -100 dBc/Hz at 1 MHz at all 40 crossings of the ``make crossings`` run on the present design, worst -100.8 dBc/Hz at ss_1v7_hot_high, and every crossing's worst point is vtune 1.50 V, where K_L is largest. The densities follow the temperature and the poly resistors' corner, and hardly the process or the supply: VCO_L's control reads 18.9 nV/rtHz at -40 C and 25.4 to 25.5 nV/rtHz at 105 C with typical passives, and 26.3 to 26.4 nV/rtHz at 105 C with high passives. At those ten hot crossings with high passives the VCO_L control and vtune_l densities exceed the budgets that hold at the locked corners (26 and 23 nV/rtHz) by up to 0.4 and 0.6 nV/rtHz, while K_L there is about 0.50 GHz/V against the 0.54 GHz/V that the budgets assume, so the IF phase noise keeps 0.8 dB of margin. The splitter's resistors and input pair set most of it, and their noise grows as the square root of resistance and temperature. noise_poly and noise_resistors are met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -1345,7 +1345,7 @@ An operating-point mismatch run of the whole circuit at fs_1v9_cold (32 samples 
    signoff sim corners/crossings.toml sweep --corner fs_1v9_cold --samples 32 -j 4 --out build/mismatch
    signoff sim corners/crossings.toml sweep --corner fs_1v9_cold --samples 32 -j 4 --seed 2 --out build/mismatch_seed2
 
-signoff runs the nominal point and 32 samples, numbered 1 to 32 with the default seed and 20001 to 20032 with the second, and each sample's draw is the same on every run. vco_core_h, vco_core_l and mixer are simulated from their extractions and the other blocks from their schematics, and each merged line of the extraction carries its finger count as mult, so the kit scales its mismatch by the whole array's area. Both runs below were made with ``make mismatch`` on the present design (``MISMATCH_JOBS=3`` and ``2`` beside ``make crossings``), and each table is printed by ``python3 doc/corner_tables.py mismatch fs_1v9_cold RUN_FOLDER`` at the end of the target, which fails when a sample exceeds 1.95 V or the stress's mean plus three sigma does.
+signoff runs the nominal point and 32 samples, numbered 1 to 32 with the default seed and 20001 to 20032 with the second, and each sample's draw is the same on every run. Each merged line of the extraction carries its finger count as mult, so the kit scales its mismatch by the whole array's area. The two full runs below were made with ``make mismatch`` before the split, IF buffer and bias cell were drawn, with vco_core_h, vco_core_l and mixer extracted and the other blocks from their schematics (``MISMATCH_JOBS=3`` and ``2`` beside ``make crossings``), and each table is printed by ``python3 doc/corner_tables.py mismatch fs_1v9_cold RUN_FOLDER`` at the end of the target, which fails when a sample exceeds 1.95 V or the stress's mean plus three sigma does.
 
 Default seed (build/mismatch):
 
@@ -1472,6 +1472,72 @@ Second seed (build/mismatch_seed2):
 Sigma is the sample standard deviation of the 32 samples. Worst is the smallest value for the swing and the IF at 1.50 V, and the largest for the others, and the last column lies three sigma from the mean toward the worst. Every one of the 64 samples holds the stress within 1.90 V, the worst being 1.898 V in sample 10 and 1.896 V in sample 20021, both on VCO_H's varactor, and the stress's mean plus three sigma is 1.910 V at the default seed and 1.903 V at the second (sigma 9.7 and 7.2 mV), within the project's 1.95 V bound at both seeds. Every sample meets the specification's f_H feedthrough, swing, IF coverage, K_E ratio and sideband limits. The same tables show the taps' smaller spread in the IF at vtune 0.30 V (2.0 to 2.3 MHz sigma, against 6.1 MHz with 1/1 units in the bias cell) and in the K_E ratio (0.024 to 0.029, against 0.093).
 
 With 1/1 units in the bias cell and 1/0.25 units in the tail mirrors, ``make mismatch`` read a stress sigma of 24 mV and a worst sample of 1.938 V (sample 11) at the default seed, and 16 samples with another seed reached 1.973 V (mean 1.896 V, sigma 30 mV). In a run of the default samples before the bank taps were buffered, the spread of VCO_H's varactor stress (23 mV sigma) came from its tap voltage (11 mV sigma) and its gate swing (19 mV sigma), and the tank amplitudes of the two cores correlated (0.52), which pointed at the bias cell's diodes that feed both references.
+
+On the drawn macro
+~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` was started on the drawn macro, with the six cells and the wiring between them extracted, with the default seed and ``MISMATCH_JOBS=2``, beside CI and the other records on the same machine, and the run with the second seed was stopped for lack of time. When this record was written, 28 of the 32 samples with the default seed had finished (samples 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29). The run's nominal point and the other samples had written no figures by then, and the nominal figures below are those of fs_1v9_cold in the ``make crossings`` run, the same configuration and corner. The figures are computed from the finished samples' post logs in the same way as doc/corner_tables.py computes them for a whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 22 12 18
+
+   * - figure
+     - nominal
+     - mean
+     - worst (sample)
+     - sigma
+     - 3 sigma from the mean, toward the worst
+   * - fh_feedthrough_dbc
+     - -66.22
+     - -53.27
+     - -43.27 (10)
+     - 7.1
+     - -32.01
+   * - if_swing_mvppd
+     - 992.9
+     - 975.5
+     - 917.3 (10)
+     - 36
+     - 868
+   * - if_low_ghz
+     - 0.1774
+     - 0.1775
+     - 0.1848 (15)
+     - 0.0031
+     - 0.187
+   * - if_high_ghz
+     - 1.259
+     - 1.259
+     - 1.248 (15)
+     - 0.0046
+     - 1.245
+   * - kvco_ratio
+     - 2.356
+     - 2.358
+     - 2.417 (4)
+     - 0.036
+     - 2.466
+   * - sideband_dbc
+     - -28.99
+     - -28.96
+     - -28.52 (21)
+     - 0.22
+     - -28.3
+   * - stress_max_v
+     - 1.881
+     - 1.877
+     - 1.896 (26)
+     - 0.012
+     - 1.912
+   * - tap_shift_mv
+     - 0.1663
+     - 0.1297
+     - 0.1731 (19)
+     - 0.014
+     - 0.1721
+
+Every finished sample holds the stress within 1.90 V, and the stress's mean plus three sigma over them is 1.912 V, within the project's 1.95 V. The spread is close to that of the two earlier runs below (sigma 12 mV against 9.7 and 7.2 mV).
 
 Earlier run at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~

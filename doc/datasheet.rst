@@ -903,12 +903,12 @@ The sign-off run holds f_H feedthrough on eight fixed-seed mismatch samples at e
      - 0.0097, 0.0072
      - at most 1.95, project bound
 
-Every sample meets the specification's rows and the project's stress bound, and the stress's mean plus three sigma is 1.910 V at the first seed and 1.903 V at the second. The varactor stress is the tap voltage plus the gate swing. The bias cell's mirrors use 3/3 units, so each tap's feed and sink match to about 5 mV of tap sigma, and the VCO tail mirrors use 2/0.5 units, so the tail current carries about 1.4 % sigma. The run's figures and their sigmas are in Corners and mismatch, section "Tail references and mismatch".
+The table above is from the two runs made before the split, IF buffer and bias cell were drawn, in which every sample met the specification's rows and the project's stress bound, with the stress's mean plus three sigma at 1.910 V at the first seed and 1.903 V at the second. On the drawn macro, 28 of the 32 samples of the default seed had finished when this datasheet was written and the second seed was not run. Every finished sample meets the rows and holds the stress within 1.90 V (worst 1.896 V, sample 26), the stress's mean plus three sigma is 1.912 V, the worst f_H feedthrough is -43.3 dBc, the smallest IF swing 917 mVppd and the largest K_E ratio 2.42 (Corners and mismatch, section "On the drawn macro"). The varactor stress is the tap voltage plus the gate swing. The bias cell's mirrors use 3/3 units, so each tap's feed and sink match to about 5 mV of tap sigma, and the VCO tail mirrors use 2/0.5 units, so the tail current carries about 1.4 % sigma. The run's figures and their sigmas are in Corners and mismatch, section "Tail references and mismatch".
 
 Crossings
 ---------
 
-``make crossings`` runs the sweep and the noise bench at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, each with typical and with high passives, 40 in all, on the extracted view without mismatch samples. Every row that judges them is met, and the stretch K_E ratio of 2.33 is exceeded at 16 of the 20 cold crossings.
+``make crossings`` runs the sweep and the noise bench at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, each with typical and with high passives, 40 in all, on the extracted view without mismatch samples. Every row that judges them is met, and the stretch K_E ratio of 2.33 is exceeded at 16 of the 20 cold crossings. The figures below are from ``make crossings`` on the drawn macro, whose 80 runs all completed, except the IF phase noise, whose printer was not run to its end on those runs and which is given from the run before the split, IF buffer and bias cell were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -918,23 +918,23 @@ Crossings
      - worst
      - at
    * - device stress (V)
-     - 1.883
+     - 1.881
      - fs, 1.9 V, -40 C, typical passives, VCO_H's varactor at vtune 1.35 V
    * - IF swing (mVppd)
-     - 543
-     - ff, 1.7 V, 105 C, high passives
+     - 443
+     - sf, 1.7 V, 105 C, high passives
    * - IF at vtune 0.30 V (GHz)
-     - 0.262
+     - 0.256
      - sf, 1.9 V, 105 C, high passives
    * - IF at vtune 1.50 V (GHz)
-     - 1.212
+     - 1.208
      - ff, 1.9 V, 105 C, typical passives
    * - K_E ratio
-     - 2.38
+     - 2.39
      - fs, 1.9 V, -40 C, high passives
    * - IF phase noise from the tuning paths at 1 MHz (dBc/Hz)
      - -100.8
-     - ss, 1.7 V, 105 C, high passives, vtune 1.50 V
+     - ss, 1.7 V, 105 C, high passives, vtune 1.50 V (before the split, IF buffer and bias cell were drawn)
 
 The stress stays at or under 1.90 V at every crossing, and with mismatch its mean plus three sigma stays within 1.95 V (section "Mismatch"). At the ten hot crossings with high passives VCO_L's control and vtune_l exceed the density budgets of the locked corners by up to 0.6 nV/rtHz at 1 MHz, but K_L is lower there (about 0.50 GHz/V at vtune 1.50 V), so the IF phase noise stays within -100 dBc/Hz. Development runs of the settle, startup, stability and taps benches at the 20 crossings with typical passives meet every row there. Five older crossings with skewed passives (``make -j3 crossed``) were last run before the 16-unit references and the buffered taps, and met every row then. Every figure of these runs is in Corners and mismatch.
 
@@ -1210,10 +1210,10 @@ Runs
      - ``make pll TABLES=...`` on the tables that the model bench wrote on the drawn macro in ``make -j3 pll``, whose midpoint runs timed out at the bench's 30-minute limit with the machine shared
      - PLL chirp record and its plot
    * - crossed
-     - ``make -j3 crossed``, before the 16-unit references and the buffered taps
+     - ``make -j3 crossed`` on the drawn macro
      - Corners and mismatch only
    * - co-simulation
-     - ``make cosim``, before the present splitter, taps and tail references
+     - ``make cosim``, before the present splitter, taps and tail references; on the drawn macro its run did not finish within the bench's former 30-minute limit with the machine shared
      - controller with the macro from reset
    * - development cell runs
      - operating points of the split, mixer and ifbuf cells and of the whole circuit, and bench settle with the reference current's error swept, at the corners named

@@ -41,7 +41,7 @@ def main(output):
     lower.set_xlabel("vtune (V)")
     lower.set_ylim(bottom=0)
     lower.grid(True, alpha=0.4)
-    figure.suptitle("IF and K_E, sweep bench, cores and mixer extracted")
+    figure.suptitle("IF and K_E, sweep bench, drawn macro extracted")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

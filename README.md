@@ -19,7 +19,7 @@ The IF is f_H − f_L, and the equivalent gain is K_E(vtune) = K_H(vtune) + K_L(
 
 The whole macro is drawn. The six cells (vco_core_h, vco_core_l, split, mixer, ifbuf and bias) are drawn in Magic, each by one script, pass DRC and LVS in their own configurations, and are extracted. The top cell lorband_core places them and draws every wire between them, passes DRC, LVS and the LEF check, and Magic writes its LEF abstract. Every whole-circuit bench simulates each cell from its own extraction and the nets between cells from the top cell's extraction, so every figure of the sign-off run below comes from the drawn circuit. The Verilog-A model is compared with the transistors at every corner, the controller lorband_ctrl passes its Icarus testbench and the OpenROAD flow, and the four planted faults are caught. Every locked row is met at the three locked corners, but for the stretch K_E ratio at ss_cold, which gates nothing.
 
-The tuning paths are designed for phase noise. The splitter's 8 kohm resistors and wide input pair, and the buffered bank taps, keep the IF phase noise that the tuning paths set at or below -100 dBc/Hz at 1 MHz offset at the three corners and at all 20 crossings of process, supply and temperature with typical and with high passives (-100.8 dBc/Hz worst), an estimate from .noise and the sweep's gains (Tuning-path noise, below). The bias cell's mirrors are built of 3/3 units and the VCO tail mirrors of 2/0.5 units, so the bank taps and the tail currents carry little mismatch. The thin-oxide stress stays within 1.90 V nominal at all 40 crossings, and at the worst one every sample of 32 at each of two seeds stays within 1.90 V, with the mean plus three sigma at 1.910 V at most against the project's 1.95 V. signoff/pending holds one row of the project's own, the first ladder pole, whose three attempts stand in its out_of_reach record.
+The tuning paths are designed for phase noise. The splitter's 8 kohm resistors and wide input pair, and the buffered bank taps, keep the IF phase noise that the tuning paths set at or below -100 dBc/Hz at 1 MHz offset at the three corners (Tuning-path noise, below), an estimate from .noise and the sweep's gains, and did so at all 40 crossings before the split, IF buffer and bias cell were drawn (-100.8 dBc/Hz worst). The bias cell's mirrors are built of 3/3 units and the VCO tail mirrors of 2/0.5 units, so the bank taps and the tail currents carry little mismatch. The thin-oxide stress stays within 1.90 V nominal at all 40 crossings of the drawn macro, and at the worst one every finished mismatch sample (28 of 32) stays within 1.90 V, with the mean plus three sigma at 1.912 V against the project's 1.95 V. signoff/pending holds one row of the project's own, the first ladder pole, whose three attempts stand in its out_of_reach record.
 
 Figures below are from `signoff run signoff/lorband.toml`, as CI runs it, at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 105 C, low). The view is the same in every row: the six cells extracted (capacitance only) and the nets between them from the top cell's extraction, with the kit's buffers of the benches' fixture from their own layouts. No row of signoff's table reads "met on the schematic". Every row reads "met" on this view, except the stretch K_E ratio, missed at ss_cold (2.375 against 2.33, gating nothing), and the first ladder pole, which reads "missed" and is the pending row, so the run ends SIGNOFF OPEN. Where the specification judges a row at one corner, the other corners are printed because the bench runs there for another row.
 
@@ -138,7 +138,7 @@ The controller lorband_ctrl gives these waits from the 100 MHz reference: 2560 c
 
 The wait before the VCO enables keeps about five times the slowest tap settling of the sign-off run (4.87 us at ss_cold), because each bank line is driven by a buffer. It stays at 25.6 us in the controller, and ibias may lie anywhere from 6 to 30 uA, for which the taps settled within 5.3 us in development runs of bench settle at the two slowest crossings with the reference current's error swept, made before the split, IF buffer and bias cell were drawn.
 
-When a VCO starts, its oscillation shifts both varactor gates of its bank together, and the shift drains through the 5.2 kohm gate resistors into the buffered tap. At vtune 0.90 V the two VCOs' shifts move the IF by only a few megahertz, as the chain bench shows, but nothing here measures the IF after enable at other tuning voltages, where one bank's shift acts alone. The loop must pull in that error after enable. Runs of 4 us with no start charge (`make longrun`, tt, made before the bias cell's 3/3 units and the 2/0.5 tail units and not repeated since) settle within 0.08 MHz of the sweep's IF at vtune 0.30, 0.90 and 1.50 V, with both taps within 0.07 mV of their operating points, so the sweep's start charge stands for the settled circuit at those points.
+When a VCO starts, its oscillation shifts both varactor gates of its bank together, and the shift drains through the 5.2 kohm gate resistors into the buffered tap. At vtune 0.90 V the two VCOs' shifts move the IF by only a few megahertz, as the chain bench shows, but nothing here measures the IF after enable at other tuning voltages, where one bank's shift acts alone. The loop must pull in that error after enable. Runs of 4 us with no start charge (`make longrun`, tt, made before the bias cell's 3/3 units and the 2/0.5 tail units; on the drawn macro its runs did not finish within the bench's former 60-minute limit with the machine shared, and the limit is now 240 minutes) settle within 0.08 MHz of the sweep's IF at vtune 0.30, 0.90 and 1.50 V, with both taps within 0.07 mV of their operating points, so the sweep's start charge stands for the settled circuit at those points.
 
 ## Blocks
 
@@ -218,18 +218,18 @@ rtl/lorband_ctrl.sv is synthesisable SystemVerilog clocked by the 100 MHz refere
 
 ## Corners and mismatch
 
-`make crossings` runs the sweep and the noise bench at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, each with typical and with high passives, 40 in all (corners/crossings.toml), last run before the split, IF buffer and bias cell were drawn, with vco_core_h, vco_core_l and mixer extracted. Every specification row and the project's bounds are met at every crossing. The nominal stress stays at or under 1.90 V, with its largest value 1.883 V at fs_1v9_cold (fast NMOS and slow PMOS at 1.9 V and -40 C). The lowest swing is 543 mVppd (ff_1v7_hot_high) and the largest K_E ratio 2.381 (fs_1v9_cold_high). The IF phase noise from the tuning paths is at most -100.8 dBc/Hz at 1 MHz (ss_1v7_hot_high, vtune 1.50 V), although VCO_L's control and vtune_l exceed the density budgets of the locked corners by up to 0.6 nV/rtHz at the ten hot crossings with high passives, where K_L is lower. Development runs of the settle, startup, stability and taps benches at the 20 crossings with typical passives meet every row there. `make -j3 crossed` runs five older crossings with skewed passives, last run before the 16-unit references and the buffered taps. doc/corners.rst holds every figure and the runs.
+`make crossings` runs the sweep and the noise bench at every crossing of the five process corners with 1.7 and 1.9 V and -40 and 105 C, each with typical and with high passives, 40 in all (corners/crossings.toml). On the drawn macro all 80 runs completed, and every specification row and the project's bounds are met at every crossing, but for the stretch K_E ratio at 16 of the 20 cold crossings. The nominal stress stays at or under 1.90 V, with its largest value 1.881 V at fs_1v9_cold (fast NMOS and slow PMOS at 1.9 V and -40 C). The lowest swing is 443 mVppd (sf_1v7_hot_high) and the largest K_E ratio 2.388 (fs_1v9_cold_high). The largest densities at 1 MHz are 26.5 nV/rtHz for VCO_L's control (ss_1v7_hot_high) and 23.7 nV/rtHz for vtune_l (fs_1v7_hot_high), above the budgets of the locked corners by 0.5 and 0.7 nV/rtHz at hot crossings with high passives, as before the drawing. The IF phase noise at the crossings was last printed before the split, IF buffer and bias cell were drawn (-100.8 dBc/Hz worst), and its printer was not run to its end on the drawn macro. `make -j3 crossed` runs five crossings with skewed passives, and on the drawn macro every one of its 105 rows is met. doc/corners.rst holds every figure and the runs.
 
-`make mismatch` runs the sweep at fs_1v9_cold with 32 fixed-seed mismatch samples, and `make mismatch MISMATCH_SEED=2` with 32 more of a second seed (cores and mixer extracted, each merged device's mismatch scaled by its finger count). Each ends with its table and fails if a sample's stress exceeds 1.95 V or the mean plus three sigma does.
+`make mismatch` runs the sweep at fs_1v9_cold with 32 fixed-seed mismatch samples, and `make mismatch MISMATCH_SEED=2` with 32 more of a second seed, each merged device's mismatch scaled by its finger count. Each ends with its table and fails if a sample's stress exceeds 1.95 V or the mean plus three sigma does. On the drawn macro, 28 of the 32 samples of the default seed had finished when this record was written, and the second seed was not run for lack of time.
 
-| figure | nominal | mean, seeds 1 and 2 | worst, seeds 1 and 2 (sample) | sigma, seeds 1 and 2 | limit |
+| figure | nominal | mean of 28 samples | worst (sample) | sigma | limit |
 | --- | --- | --- | --- | --- | --- |
-| f_H feedthrough (dBc) | -57.5 | -52.1, -52.9 | -41.5 (5), -43.4 (20029) | 4.9, 6.3 | at most -20 |
-| IF swing (mVppd) | 1039 | 1017, 1008 | 828 (12), 707 (20004) | 73, 97 | at least 300 |
-| K_E ratio | 2.35 | 2.35, 2.36 | 2.39 (26), 2.41 (20016) | 0.024, 0.029 | at most 3 |
-| stress (V) | 1.883 | 1.881, 1.881 | 1.898 (10), 1.896 (20021) | 0.0097, 0.0072 | project bound 1.95 |
+| f_H feedthrough (dBc) | -66.2 | -53.3 | -43.3 (10) | 7.1 | at most -20 |
+| IF swing (mVppd) | 993 | 976 | 917 (10) | 36 | at least 300 |
+| K_E ratio | 2.36 | 2.36 | 2.42 (4) | 0.036 | at most 3 |
+| stress (V) | 1.881 | 1.877 | 1.896 (26) | 0.0115 | project bound 1.95 |
 
-signoff judges only the feedthrough row on samples. Every sample meets the specification's rows and the project's stress bound, and the stress's mean plus three sigma is 1.910 and 1.903 V. With 1/1 units in the bias cell and 1/0.25 units in the tail mirrors, each tap carried 15 mV of mismatch sigma and the tail current 3.9 %, and 16 samples with another seed reached 1.973 V (Design failures, section "Stress margin with mismatch").
+signoff judges only the feedthrough row on samples. Every finished sample meets the specification's rows and the project's stress bound, and the stress's mean plus three sigma is 1.912 V. Before the drawing, 32 samples at each of two seeds gave 1.910 and 1.903 V. With 1/1 units in the bias cell and 1/0.25 units in the tail mirrors, each tap carried 15 mV of mismatch sigma and the tail current 3.9 %, and 16 samples with another seed reached 1.973 V (Design failures, section "Stress margin with mismatch").
 
 ## Benches
 
