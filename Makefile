@@ -31,15 +31,8 @@ build/layout/vco_core_h.gds build/layout/vco_core_l.gds: build/layout/%.gds: lay
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl $* > extract.log 2>&1
 	@test -s $@ && test -s build/layout/$*.spice || { tail -n 20 build/layout/$*/draw.log build/layout/$*/extract.log; exit 1; }
 
-build/layout/mixer.gds: layout/mixer.tcl layout/extract.tcl
-	@mkdir -p build/layout
-	@rm -f $@ build/layout/mixer.spice
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mixer.tcl > mixer.log 2>&1
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl mixer > mixer_extract.log 2>&1
-	@test -s $@ && test -s build/layout/mixer.spice || { tail -n 20 build/layout/mixer.log build/layout/mixer_extract.log; exit 1; }
-
-# split, ifbuf and bias draw and extract like the mixer, each from its own script
-build/layout/split.gds build/layout/ifbuf.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl layout/extract.tcl
+# the mixer, split, ifbuf and bias each draw from their own script and extract in build/layout
+build/layout/mixer.gds build/layout/split.gds build/layout/ifbuf.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl layout/extract.tcl
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1

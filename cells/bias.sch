@@ -11,7 +11,7 @@ T {ib_h and ib_l: 160 units each, 320 uA, for the 16-unit tail references of the
 T {tap feeds: one 2 uA unit each into the replica node ref, which no bank loads. feed less sink flows into the divider (about 40 kohm), so a 1/1 unit pair moved each tap by 15 mV sigma, and the 3/3 units hold it near 5 mV} 1160 -120 0 0 0.2 0.2 {}
 T {replicas: 4 x 5/0.35, the bank unit, at 0.5 uA per unit, where the overdrive drift offsets the divider drift over corners} 1100 240 0 0 0.2 0.2 {}
 T {sinks take the replica current back out of the divider, so only the mirror error reaches it. 3/3 units, as the ibias diode and its mirror} 1100 800 0 0 0.2 0.2 {}
-T {divider on vref: about 5 uA, holds the replica sources at 0.62 and 0.50 of vref} 1650 120 0 0 0.2 0.2 {}
+T {divider on vref: about 5 uA, 3.3 uA as drawn in 93 equal 2 um segments whose heads add about 45 %. the ratio holds the replica sources at 0.62 and 0.50 of vref} 1650 120 0 0 0.2 0.2 {}
 T {bank line decoupling, also the buffer's load at high frequency} 1860 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=3 W=3 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}

@@ -138,6 +138,15 @@ Tank routes crossed on metal 4
 IF buffer beside the corridor
    With the IF buffer in the column east of the tracks and 20 fF on each IF pin, bench poles run on the whole core put the buffer pole at 1.185 GHz at tt, under the 1.2 GHz window. The buffer lies at the core's west edge beside the mixer, where the IF pins carry 0.3 fF of wiring and the IF pair 14 and 21 fF.
 
+IF slow after en_if once drawn
+   With the drawn bias cell, the chain bench read the IF 5.4 MHz from its settled value at ss_cold 33 ns after en_if (bound 5 MHz), and the IF swing only 609 mVppd. The bias cell's feed lines to the mixer and the buffer carry about 200 fF each inside the cell, and its PMOS mirrors' common gate line about 1.2 pF, so the tail lines charge from 20 uA in about 25 ns and the IF reaches full swing about 45 ns after en_if. lorband_ctrl raises ready 80 ns after en_if (was 40), and the chain bench measures from 7 ns before ready, where the error is 1.0 MHz at ss_cold. Less capacitance on those lines in the bias cell's layout would shorten the wait again.
+
+Dummy resistors counted as silent
+   The noise bench's check that every poly resistor makes noise at its output counted 48 silent resistors on the drawn macro: the dummy segments of the splitter's and the bias cell's resistor arrays, both of whose ends lie on vss. layout/extract.tcl now leaves out resistors with both ends on one net, as it does shorted dummy transistors.
+
+Drawn bias cell slows every run
+   With the bias cell extracted, a sweep run took about 530 s beside other runs against about 190 s with its schematic, from its 217 resistor segments (each the kit's two resistors, two capacitors and an inner node) and 2,150 coupling capacitors. Leaving out couplings under 0.1 fF, 0.6 % of the cell's capacitance, brought it to 282 CPU-s, still over the plan's 4 CPU-min, and CI over its 30 minutes. The long filter resistors drawn as serpentines would remove most of the segments, and have not been tried.
+
 Whole circuit
 -------------
 
